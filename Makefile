@@ -1,0 +1,45 @@
+# URVIK: the user's interface. `make help` lists the targets.
+# Everything installs itself into .venv (project-local) and writes under build/ (git-ignored).
+
+SHELL   := /bin/bash
+PYTHON  ?= $(shell command -v python3.11 || command -v python3)
+VENV    := .venv
+URVIK   := $(VENV)/bin/urvik
+PYTEST  := $(VENV)/bin/pytest
+JOBS    ?=
+BLOCKS  := rrio_amp
+J       := $(if $(JOBS),-j $(JOBS),)
+
+.PHONY: help setup env spec hand datasheet test test-fast clean
+
+help:  ## list the targets
+	@grep -hE '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 14
+
+setup: $(VENV)/.installed  ## create .venv and install the kit (idempotent)
+
+$(VENV)/.installed: pyproject.toml
+	@$(PYTHON) -c 'import sys; sys.exit(0 if sys.version_info[:2] == (3, 11) else "urvik needs Python 3.11, found " + sys.version.split()[0] + " at $(PYTHON)")'
+	@test -x $(VENV)/bin/python || $(PYTHON) -m venv $(VENV)
+	@$(VENV)/bin/python -m pip install -q --disable-pip-version-check -e '.[test]'
+	@touch $@
+
+env: setup  ## check ngspice, xschem, magic, netgen, klayout and the sky130A kit (PDK_ROOT)
+	@$(URVIK) env
+
+spec: env  ## validate and print every block's specification table
+	@for b in $(BLOCKS); do $(URVIK) spec $$b || exit $$?; done
+
+hand: env  ## hand analysis of every block (figures per corner, hand_report.md)
+	@for b in $(BLOCKS); do $(URVIK) $(J) hand $$b || exit $$?; done
+
+datasheet: env  ## the main job: characterise every block and write its datasheet
+	@for b in $(BLOCKS); do $(URVIK) $(J) datasheet $$b || exit $$?; done
+
+test: env  ## the whole test suite (fast tier and tool-backed tier)
+	@$(PYTEST) -q
+
+test-fast: setup  ## only the tests that need no EDA tool
+	@$(PYTEST) -q -m "not tools"
+
+clean:  ## remove build/ (runs, reports, layouts)
+	rm -rf build

@@ -1,0 +1,12 @@
+block: x
+conditions: {vdd_v: 3.3}
+rows:
+  - name: dc_gain_db
+    quantity: DC gain
+    condition: unity buffer
+    brief: ">= 80"
+    limit: "at least 80"
+    unit: dB
+    hand: null
+    decision: confirmed
+    reason: ""

@@ -1,0 +1,3 @@
+block: x
+conditions: {vdd_v: 3.3
+rows: []

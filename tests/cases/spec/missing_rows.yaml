@@ -1,0 +1,2 @@
+block: x
+conditions: {vdd_v: 3.3}

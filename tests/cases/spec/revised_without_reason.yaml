@@ -1,0 +1,12 @@
+block: x
+conditions: {vdd_v: 3.3}
+rows:
+  - name: dc_gain_db
+    quantity: DC gain
+    condition: unity buffer
+    brief: ">= 80"
+    limit: ">= 70"
+    unit: dB
+    hand: null
+    decision: revised
+    reason: ""

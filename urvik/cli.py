@@ -1,0 +1,126 @@
+"""The `urvik` command. Every failure the user can cause or meet is one line on stderr and a
+non-zero exit; nothing partial is passed off as whole."""
+
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import BLOCKS, BUILD, corners, hand, ngspice, spec, tools
+from .errors import UrvikError
+
+
+def _jobs(value: str) -> int:
+    n = int(value)
+    if n < 1:
+        raise argparse.ArgumentTypeError("-j takes a positive number")
+    return n
+
+
+def cmd_env(args) -> int:
+    for line in tools.check_all():
+        print(line)
+    return 0
+
+
+def cmd_spec(args) -> int:
+    s = spec.load(BLOCKS / args.block / "spec.yaml")
+    from rich.console import Console
+    from rich.table import Table
+    t = Table(title=f"{s.block}: specification ({s.path.relative_to(BLOCKS.parent)})")
+    for col in ("row", "brief", "limit", "unit", "decision", "condition"):
+        t.add_column(col, overflow="fold")
+    for r in s.rows:
+        t.add_row(r.name, str(r.brief) if r.brief else "-", str(r.limit), r.unit, r.decision, r.condition)
+    Console(width=160).print(t)
+    return 0
+
+
+def cmd_hand(args) -> int:
+    spec.load(BLOCKS / args.block / "spec.yaml")          # a malformed table stops here, before any run
+    res = hand.run(args.block, args.jobs, BUILD, progress=not args.quiet)
+    hand.print_result(res)
+    print(f"report: {(BLOCKS / args.block / 'hand_report.md').relative_to(BLOCKS.parent)}")
+    return 0
+
+
+def cmd_milestone(args) -> int:
+    from .milestone import write_milestone
+    path = write_milestone(args.block, args.jobs, force=args.force)
+    print(f"written: {path}")
+    return 0
+
+
+def cmd_datasheet(args) -> int:
+    from .datasheet import write_datasheet
+    path = write_datasheet(args.block, args.jobs, progress=not args.quiet)
+    print(f"datasheet: {path}")
+    return 0
+
+
+def cmd_run(args) -> int:
+    deck = Path(args.deck)
+    params = {}
+    for item in args.param or []:
+        key, sep, val = item.partition("=")
+        if not sep:
+            raise UrvikError(f"--param '{item}': expected name=value")
+        try:
+            params[key] = float(val)
+        except ValueError:
+            params[key] = val
+    jobs = [ngspice.Job(deck, c, params) for c in corners.corner_set(args.corners)]
+    results, failures = ngspice.run_many(jobs, BUILD / "runs", n_jobs=args.jobs, timeout_s=args.timeout,
+                                         progress=not args.quiet)
+    for res in results:
+        for rec in res.records:
+            print(res.job.corner.name, " ".join(f"{k}={v}" for k, v in rec.items()))
+    for f in failures:
+        print(f"FAILED: {f}", file=sys.stderr)
+    if failures:
+        raise UrvikError(f"{len(failures)} of {len(jobs)} runs failed")
+    return 0
+
+
+def build_parser() -> argparse.ArgumentParser:
+    p = argparse.ArgumentParser(prog="urvik", description=__doc__)
+    p.add_argument("-j", "--jobs", type=_jobs, default=None, help="parallel ngspice runs (default: all cores)")
+    p.add_argument("-q", "--quiet", action="store_true", help="no progress output")
+    sub = p.add_subparsers(dest="cmd", required=True)
+    sub.add_parser("env", help="check the tools and the process kit").set_defaults(func=cmd_env)
+    for name, func, helptext in (
+        ("spec", cmd_spec, "validate and print a block's specification table"),
+        ("hand", cmd_hand, "hand analysis as code: figures per corner and the report"),
+        ("datasheet", cmd_datasheet, "characterise a block and write its datasheet"),
+    ):
+        sp = sub.add_parser(name, help=helptext)
+        sp.add_argument("block")
+        sp.set_defaults(func=func)
+    sp = sub.add_parser("milestone", help="write milestone1.md once from spec.yaml and the hand analysis")
+    sp.add_argument("block")
+    sp.add_argument("--force", action="store_true", help="overwrite (only before the table is frozen)")
+    sp.set_defaults(func=cmd_milestone)
+    sp = sub.add_parser("run", help="run one ngspice deck over corners and print its URVIK result lines")
+    sp.add_argument("deck")
+    sp.add_argument("--corners", default="tt_27C_3v3", help="ci, full, or names like tt_27C_3v3,ss_125C_3v0")
+    sp.add_argument("--param", action="append", help="name=value, written to params.spice")
+    sp.add_argument("--timeout", type=float, default=ngspice.DEFAULT_TIMEOUT_S, help="seconds per run")
+    sp.set_defaults(func=cmd_run)
+    return p
+
+
+def main(argv: list[str] | None = None) -> int:
+    args = build_parser().parse_args(argv)
+    try:
+        return args.func(args)
+    except UrvikError as exc:
+        print(f"urvik: error: {exc}", file=sys.stderr)
+        return 2
+    except KeyboardInterrupt:
+        print("urvik: interrupted", file=sys.stderr)
+        return 130
+
+
+if __name__ == "__main__":
+    sys.exit(main())

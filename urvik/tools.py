@@ -1,0 +1,79 @@
+"""Where the EDA tools and the process kit are, and one clear line when something is missing."""
+
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+from .errors import ToolMissing
+
+#: Tools the kit drives; each checked by name on PATH.
+TOOLS = ("ngspice", "xschem", "magic", "netgen", "klayout")
+
+
+def pdk_root() -> Path:
+    """$PDK_ROOT with sky130A inside, or ToolMissing naming what is wrong."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise ToolMissing("PDK_ROOT is not set: point it at the folder that holds sky130A (e.g. /opt/pdk)")
+    path = Path(root)
+    if not (path / "sky130A").is_dir():
+        raise ToolMissing(f"PDK_ROOT={root} has no sky130A folder")
+    return path
+
+
+def sky130_lib() -> Path:
+    """The combined model library (loads several times faster than libs.tech/ngspice's)."""
+    lib = pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not lib.is_file():
+        raise ToolMissing(f"sky130 model library not found: {lib}")
+    return lib
+
+
+def spinit() -> Path:
+    init = pdk_root() / "sky130A" / "libs.tech" / "combined" / "spinit"
+    if not init.is_file():
+        raise ToolMissing(f"sky130 ngspice init file not found: {init}")
+    return init
+
+
+def require(*names: str) -> None:
+    """Raise ToolMissing for the first tool not on PATH."""
+    for name in names:
+        if shutil.which(name) is None:
+            raise ToolMissing(f"{name} not found on PATH: install it or add it to PATH")
+
+
+def check_all() -> list[str]:
+    """Check every tool and the kit; return their version lines. Raises on the first missing one."""
+    pdk_root()
+    sky130_lib()
+    require(*TOOLS)
+    return [f"{name}: {version(name)}" for name in TOOLS] + [f"PDK_ROOT: {pdk_root()}"]
+
+
+_VERSION_ARGS = {
+    "ngspice": ["-v"],
+    "xschem": ["-v"],
+    "magic": ["-dnull", "-noconsole", "--version"],
+    "netgen": ["-batch", "quit"],
+    "klayout": ["-v"],
+}
+
+
+def version(name: str) -> str:
+    """First non-empty line a tool prints about its version (for datasheets and reports)."""
+    try:
+        out = subprocess.run(
+            [name, *_VERSION_ARGS.get(name, ["--version"])],
+            capture_output=True, text=True, timeout=20, stdin=subprocess.DEVNULL,
+        )
+    except (OSError, subprocess.TimeoutExpired) as exc:
+        return f"unknown ({exc.__class__.__name__})"
+    for line in (out.stdout + out.stderr).splitlines():
+        line = line.strip(" *")
+        if line and ("ngspice" in line or any(c.isdigit() for c in line)):
+            return line
+    return "unknown"
