@@ -59,6 +59,13 @@ def cmd_datasheet(args) -> int:
     return 0
 
 
+def cmd_check(args) -> int:
+    from .check import print_check, run_check
+    res = run_check(args.block, args.corners, BUILD, n_jobs=args.jobs, progress=not args.quiet)
+    print_check(res)
+    return 0 if res.passed else 1
+
+
 def cmd_run(args) -> int:
     deck = Path(args.deck)
     params = {}
@@ -101,6 +108,10 @@ def build_parser() -> argparse.ArgumentParser:
     sp.add_argument("block")
     sp.add_argument("--force", action="store_true", help="overwrite (only before the table is frozen)")
     sp.set_defaults(func=cmd_milestone)
+    sp = sub.add_parser("check", help="run every bench over a corner set and hold each row against its limit")
+    sp.add_argument("block")
+    sp.add_argument("--corners", default="ci", help="ci, full, or names like tt_27C_3v3,ss_125C_3v0")
+    sp.set_defaults(func=cmd_check)
     sp = sub.add_parser("run", help="run one ngspice deck over corners and print its URVIK result lines")
     sp.add_argument("deck")
     sp.add_argument("--corners", default="tt_27C_3v3", help="ci, full, or names like tt_27C_3v3,ss_125C_3v0")

@@ -28,6 +28,7 @@ from typing import Callable, Iterable
 
 from . import tools
 from .corners import Corner
+from .dut import Dut
 from .errors import SimulationError
 
 DEFAULT_TIMEOUT_S = 600.0
@@ -48,7 +49,7 @@ class Job:
     params: dict[str, float] = field(default_factory=dict)
     tag: str = ""
     variables: dict[str, str | int | float] = field(default_factory=dict)
-    dut: Path | None = None
+    dut: "Dut | None" = None
 
     @property
     def label(self) -> str:
@@ -116,7 +117,7 @@ def prepare(job: Job, workdir: Path) -> Path:
         + "".join(f".param {k}={v:g}\n" if isinstance(v, (int, float)) else f".param {k}={v}\n"
                   for k, v in job.params.items()),
     )
-    dut = f".include {job.dut.resolve()}\n" if job.dut else ""
+    dut = job.dut.wrapper() if job.dut else ""
     _write_atomic(workdir / "dut.spice", "* device under test (written by urvik)\n" + dut)
     init = tools.spinit().read_text()
     init += "".join(f"set {k}={v}\n" for k, v in job.variables.items())

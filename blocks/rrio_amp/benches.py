@@ -1,0 +1,165 @@
+"""rrio_amp's benches: which schematic, which corners, which parameters, and how each run's
+URVIK lines become spec-row values. The benches themselves are the xschem schematics in xschem/."""
+
+from __future__ import annotations
+
+import math
+import statistics
+
+from urvik.bench import Bench, pvt
+from urvik.corners import Corner, parse
+
+DUT = dict(schematic="xschem/rrio_amp.sch", subckt="rrio_amp",
+           pins=("VDD", "VSS", "INP", "INN", "OUT", "EN", "IBIAS"))
+
+CL_F = 10e-12
+IBIAS_A = 10e-6
+RL_RATED_OHM = 100e3
+GAIN_BOUND_DB = 60.0        # open-loop gain that bounds the output swing and the input range
+VCM_END_MARGIN_V = 0.2      # "ends of the input range": 0.2 V from either rail
+THD_VPP_AT_3V3 = 2.93       # reference's 2.66 Vpp at 3 V, scaled to 3.3 V
+
+MC_SEED = 20261216
+
+
+def base_params(c: Corner) -> dict:
+    return {"cl": CL_F, "ibias": IBIAS_A, "rl": RL_RATED_OHM, "vcm": round(c.vdd_v / 2, 4)}
+
+
+def ends(c: Corner) -> list[float]:
+    return [round(c.vdd_v / 2, 4), VCM_END_MARGIN_V, round(c.vdd_v - VCM_END_MARGIN_V, 4)]
+
+
+def vlist(values) -> str:
+    return "( " + " ".join(f"{v:g}" for v in values) + " )"
+
+
+# ------------------------------------------------------------------ reducers
+def by_vcm(recs):
+    return {round(r["vcm"], 4): r for r in recs}
+
+
+def reduce_loopgain(c: Corner, recs):
+    r = by_vcm(recs)
+    mid, lo, hi = ends(c)
+    m = r[mid]
+    return {"dc_gain_db": m["dc_gain_db"], "ugb_mhz": m["ugb_mhz"], "pm_deg": m["pm_deg"],
+            "gain_margin_db": m["gain_margin_db"], "ugb_cm_ends_mhz": min(r[lo]["ugb_mhz"], r[hi]["ugb_mhz"]),
+            "pm_cm_ends_deg": min(r[lo]["pm_deg"], r[hi]["pm_deg"])}
+
+
+def cm_points(c: Corner, n: int = 23) -> list[float]:
+    return [round(c.vdd_v * i / (n - 1), 4) for i in range(n)]
+
+
+def contiguous_fraction(xs, ok, span, centre):
+    """Width of the run of passing points that contains the point nearest `centre`, over `span`."""
+    pts = sorted(zip(xs, ok))
+    i0 = min(range(len(pts)), key=lambda i: abs(pts[i][0] - centre))
+    if not pts[i0][1]:
+        return 0.0
+    lo = hi = i0
+    while lo > 0 and pts[lo - 1][1]:
+        lo -= 1
+    while hi < len(pts) - 1 and pts[hi + 1][1]:
+        hi += 1
+    return 100.0 * (pts[hi][0] - pts[lo][0]) / span
+
+
+def reduce_cmsweep(c: Corner, recs):
+    xs = [r["vcm"] for r in recs]
+    ok = [r["dc_gain_db"] >= GAIN_BOUND_DB for r in recs]
+    vos = [r["vos_mv"] for r in recs]
+    return {"icmr_pct_vdd": contiguous_fraction(xs, ok, c.vdd_v, c.vdd_v / 2),
+            "vos_span_over_cm_mv": max(vos) - min(vos)}
+
+
+def swing_points(c: Corner) -> list[float]:
+    edge = [0.02 * i for i in range(1, 16)]
+    return sorted(set([round(v, 4) for v in edge] + [round(c.vdd_v - v, 4) for v in edge] + [round(c.vdd_v / 2, 4)]))
+
+
+def reduce_swing(c: Corner, recs):
+    xs = [r["vout"] for r in recs]
+    ok = [r["gain_db"] >= GAIN_BOUND_DB for r in recs]
+    return {"swing_pct_vdd": contiguous_fraction(xs, ok, c.vdd_v, c.vdd_v / 2)}
+
+
+def reduce_slew(c: Corner, recs):
+    r = recs[0]
+    return {"sr_v_per_us": min(r["sr_rise_v_per_us"], r["sr_fall_v_per_us"]),
+            "sr_rise_v_per_us": r["sr_rise_v_per_us"], "sr_fall_v_per_us": r["sr_fall_v_per_us"]}
+
+
+def reduce_thd(c: Corner, recs):
+    r = recs[0]
+    return {"thd_db": r["thd_db"], "thd_input_db": r["thd_input_db"]}
+
+
+def reduce_noise(c: Corner, recs):
+    v = {k: x for r in recs for k, x in r.items()}
+    return {"noise_1k_nv_rthz": v["noise_1k_nv_rthz"], "noise_10k_nv_rthz": v["noise_10k_nv_rthz"],
+            "noise_int_uv": v["noise_int_uv"]}
+
+
+def reduce_psrr(c: Corner, recs):
+    return {k: x for r in recs for k, x in r.items()}
+
+
+def reduce_startup(c: Corner, recs):
+    v = {k: x for r in recs for k, x in r.items()}
+    out = {"iq_ua": v["iq_ua"], "t_enable_settled_us": v["t_enable_settled_us"], "idis_na": v["idis_na"]}
+    if c.temp_c == 27:
+        out["idis_27c_na"] = v["idis_na"]
+    return out
+
+
+def reduce_offset(c: Corner, recs):
+    groups = {}
+    for r in recs:
+        groups.setdefault(round(r["vcm"], 4), []).append(r["vos_mv"])
+    if any(len(v) < 2 for v in groups.values()):
+        raise ValueError("fewer than two Monte Carlo samples")
+    three_sigma = {vc: 3 * statistics.stdev(v) for vc, v in groups.items()}
+    worst = max(three_sigma, key=three_sigma.get)
+    return {"offset_3sigma_mv": three_sigma[worst], "offset_mean_mv": statistics.mean(groups[worst]),
+            "offset_samples": float(len(groups[worst]))}
+
+
+# ------------------------------------------------------------------ corner choices
+def mc_corners(which: str) -> list[Corner]:
+    if which == "ci":
+        return [parse("tt_mm_27C_3v3")]
+    if which == "full":
+        return [parse(n) for n in ("tt_mm_27C_3v3", "ss_mm_125C_3v0", "ff_mm_m40C_3v6")]
+    return [parse(n) for n in which.split(",") if n.startswith(tuple(p + "_mm" for p in ("tt", "ss", "ff", "sf", "fs")))] \
+        or [parse("tt_mm_27C_3v3")]
+
+
+def mc_samples(c: Corner, which: str) -> int:
+    """Short fixed-seed run in CI; the datasheet's full run: 200 samples at tt, 60 at the extremes."""
+    if which == "ci":
+        return 20
+    return 200 if c.process == "tt" else 60
+
+
+BENCHES = [
+    Bench("loopgain", "xschem/tb_loopgain.sch",
+          ("dc_gain_db", "ugb_mhz", "pm_deg", "gain_margin_db", "ugb_cm_ends_mhz"), pvt, base_params,
+          lambda c, which: {"urvik_vcms": vlist(ends(c)), "urvik_bode": f"{c.vdd_v / 2:g}"}, reduce_loopgain),
+    Bench("cmsweep", "xschem/tb_loopgain.sch", ("icmr_pct_vdd",), pvt, base_params,
+          lambda c, which: {"urvik_vcms": vlist(cm_points(c)), "urvik_bode": "-1"}, reduce_cmsweep),
+    Bench("swing", "xschem/tb_swing.sch", ("swing_pct_vdd",), pvt, base_params,
+          lambda c, which: {"urvik_vins": vlist(swing_points(c))}, reduce_swing),
+    Bench("slew", "xschem/tb_slew.sch", ("sr_v_per_us",), pvt, base_params, lambda c, which: {}, reduce_slew),
+    Bench("thd", "xschem/tb_thd.sch", ("thd_db",), pvt, lambda c: {**base_params(c), "amp_pp_33": THD_VPP_AT_3V3},
+          lambda c, which: {}, reduce_thd),
+    Bench("noise", "xschem/tb_noise.sch", ("noise_10k_nv_rthz", "noise_int_uv"), pvt, base_params,
+          lambda c, which: {}, reduce_noise),
+    Bench("psrr_cmrr", "xschem/tb_psrr_cmrr.sch", ("psrr_dc_db", "psrr_100k_db", "cmrr_dc_db", "cmrr_100k_db"),
+          pvt, base_params, lambda c, which: {}, reduce_psrr),
+    Bench("startup", "xschem/tb_startup.sch", ("iq_ua", "t_enable_settled_us", "idis_27c_na"), pvt, base_params,
+          lambda c, which: {}, reduce_startup),
+    Bench("offset_mc", "xschem/tb_offset.sch", ("offset_3sigma_mv",), mc_corners, base_params,
+          lambda c, which: {"urvik_seed": MC_SEED, "urvik_nmc": mc_samples(c, which), "urvik_vcms": vlist(ends(c))}, reduce_offset),
+]

@@ -1,0 +1,147 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {tb_loopgain: loop gain of the unity-gain buffer by Tian's probe (VPRB, IPRB), over input common mode} -200 -500 0 0 0.4 0.4 {}
+C {vsource.sym} 0 0 0 0 {name=VDD value="\{vdd\}"}
+N 0 -30 0 -50 {lab=VDDS}
+C {lab_pin.sym} 0 -50 0 0 {name=l1 sig_type=std_logic lab=VDDS}
+N 0 30 0 50 {lab=GND}
+C {gnd.sym} 0 50 0 0 {name=l2 lab=GND}
+C {ammeter.sym} 200 0 0 0 {name=VDDM savecurrent=true spice_ignore=0}
+N 200 -30 200 -50 {lab=VDDS}
+C {lab_pin.sym} 200 -50 0 0 {name=l3 sig_type=std_logic lab=VDDS}
+N 200 30 200 50 {lab=VDD}
+C {lab_pin.sym} 200 50 0 0 {name=l4 sig_type=std_logic lab=VDD}
+C {vsource.sym} 400 0 0 0 {name=VEN value="\{vdd\}"}
+N 400 -30 400 -50 {lab=EN}
+C {lab_pin.sym} 400 -50 0 0 {name=l5 sig_type=std_logic lab=EN}
+N 400 30 400 50 {lab=GND}
+C {gnd.sym} 400 50 0 0 {name=l6 lab=GND}
+C {vsource.sym} 600 0 0 0 {name=VIBS value="\{vdd\}"}
+N 600 -30 600 -50 {lab=VIB}
+C {lab_pin.sym} 600 -50 0 0 {name=l7 sig_type=std_logic lab=VIB}
+N 600 30 600 50 {lab=GND}
+C {gnd.sym} 600 50 0 0 {name=l8 lab=GND}
+C {isource.sym} 800 0 0 0 {name=IB value="\{ibias\}"}
+N 800 -30 800 -50 {lab=VIB}
+C {lab_pin.sym} 800 -50 0 0 {name=l9 sig_type=std_logic lab=VIB}
+N 800 30 800 50 {lab=IBP}
+C {lab_pin.sym} 800 50 0 0 {name=l10 sig_type=std_logic lab=IBP}
+C {diode.sym} 1000 0 0 0 {name=DCL model=dclamp area=1}
+N 1000 -30 1000 -50 {lab=IBP}
+C {lab_pin.sym} 1000 -50 0 0 {name=l11 sig_type=std_logic lab=IBP}
+N 1000 30 1000 50 {lab=VIB}
+C {lab_pin.sym} 1000 50 0 0 {name=l12 sig_type=std_logic lab=VIB}
+C {ammeter.sym} 1200 0 0 0 {name=VIBM savecurrent=true spice_ignore=0}
+N 1200 -30 1200 -50 {lab=IBP}
+C {lab_pin.sym} 1200 -50 0 0 {name=l13 sig_type=std_logic lab=IBP}
+N 1200 30 1200 50 {lab=IB}
+C {lab_pin.sym} 1200 50 0 0 {name=l14 sig_type=std_logic lab=IB}
+C {vsource.sym} 1400 0 0 0 {name=VIN value="\{vcm\}"}
+N 1400 -30 1400 -50 {lab=INP}
+C {lab_pin.sym} 1400 -50 0 0 {name=l15 sig_type=std_logic lab=INP}
+N 1400 30 1400 50 {lab=GND}
+C {gnd.sym} 1400 50 0 0 {name=l16 lab=GND}
+C {dut_amp.sym} 1600 0 0 0 {name=XDUT}
+N 1600 -80 1600 -100 {lab=VDD}
+C {lab_pin.sym} 1600 -100 0 0 {name=l17 sig_type=std_logic lab=VDD}
+N 1600 80 1600 100 {lab=GND}
+C {gnd.sym} 1600 100 0 0 {name=l18 lab=GND}
+N 1500 -30 1470 -30 {lab=INP}
+C {lab_pin.sym} 1470 -30 0 0 {name=l19 sig_type=std_logic lab=INP}
+N 1500 30 1470 30 {lab=INN}
+C {lab_pin.sym} 1470 30 0 0 {name=l20 sig_type=std_logic lab=INN}
+N 1700 0 1730 0 {lab=OUT}
+C {lab_pin.sym} 1730 0 2 0 {name=l21 sig_type=std_logic lab=OUT}
+N 1500 -80 1470 -80 {lab=EN}
+C {lab_pin.sym} 1470 -80 0 0 {name=l22 sig_type=std_logic lab=EN}
+N 1500 80 1470 80 {lab=IB}
+C {lab_pin.sym} 1470 80 0 0 {name=l23 sig_type=std_logic lab=IB}
+C {capa.sym} 2000 0 0 0 {name=CL value="\{cl\}" m=1}
+N 2000 -30 2000 -50 {lab=OUT}
+C {lab_pin.sym} 2000 -50 0 0 {name=l24 sig_type=std_logic lab=OUT}
+N 2000 30 2000 50 {lab=GND}
+C {gnd.sym} 2000 50 0 0 {name=l25 lab=GND}
+C {vsource.sym} 2200 0 0 0 {name=VPRB value="dc 0 ac 0"}
+N 2200 -30 2200 -50 {lab=INN}
+C {lab_pin.sym} 2200 -50 0 0 {name=l26 sig_type=std_logic lab=INN}
+N 2200 30 2200 50 {lab=OUT}
+C {lab_pin.sym} 2200 50 0 0 {name=l27 sig_type=std_logic lab=OUT}
+C {isource.sym} 2400 0 0 0 {name=IPRB value="dc 0 ac 0"}
+N 2400 -30 2400 -50 {lab=GND}
+C {gnd.sym} 2400 -50 0 0 {name=l28 lab=GND}
+N 2400 30 2400 50 {lab=INN}
+C {lab_pin.sym} 2400 50 0 0 {name=l29 sig_type=std_logic lab=INN}
+C {code_shown.sym} 0 350 0 0 {name=SETUP only_toplevel=false value="* models, temperature and supply of the corner, bench parameters, device under test:
+* written into the run folder by urvik (corner.spice, params.spice, dut.spice)
+.include corner.spice
+.include params.spice
+.include dut.spice
+.model dclamp D
+* the ammeters add .save lines; keep every node and branch as well
+.save all
+"}
+C {code_shown.sym} 900 350 0 0 {name=CONTROL only_toplevel=false value="
+* Loop gain by Tian's method: probe VPRB (series) and IPRB (shunt) at INN, inside the closed loop.
+* For each input common mode in $urvik_vcms both inputs sit at that level while the output stays
+* at VDD/2 (VPRB carries the DC difference), so the input stage alone is swept: offset
+* V(INP) - V(INN) from the op, then two AC runs and
+* T = -1/(1 - 1/(2(I1 V2 - V1 I2) + V1 + I2)).  One URVIK line per common mode.
+.control
+if $?urvik_vcms = 0
+  set urvik_vcms = ( 1.65 )
+end
+if $?urvik_bode = 0
+  set urvik_bode = 1.65
+end
+set wr_singlescale
+set wr_vecnames
+op
+let vm = v(vdd)/2
+set vmid = $&vm
+foreach vc $urvik_vcms
+  alter vin dc = $vc
+  let sh = $vc - $vmid
+  alter vprb dc = $&sh
+  alter vprb acmag = 0
+  alter iprb acmag = 0
+  op
+  let vos_mv = 1000*(v(inp) - v(inn))
+  let vo = v(out)
+  set vo_s = $&vo
+  set vos_s = $&vos_mv
+  alter vprb acmag = 1
+  ac dec 20 0.1 1e9
+  set p1 = $curplot
+  alter vprb acmag = 0
+  alter iprb acmag = 1
+  ac dec 20 0.1 1e9
+  set p2 = $curplot
+  let t = -1/(1-1/(2*(\{$p1\}.i(vprb)*\{$p2\}.v(inn)-\{$p1\}.v(inn)*\{$p2\}.i(vprb))+\{$p1\}.v(inn)+\{$p2\}.i(vprb)))
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  let dc_gain_db = tdb[0]
+  meas ac ugb_hz when tdb=0 fall=LAST
+  meas ac ph_ugb find tph at=ugb_hz
+  let pm_deg = 180 + ph_ugb
+  let ugb_mhz = ugb_hz/1e6
+  let phmin = vecmin(tph)
+  let gain_margin_db = 999
+  if phmin < -180
+    meas ac f180 when tph=-180 fall=1
+    meas ac t180 find tdb at=f180
+    let gain_margin_db = -t180
+  end
+  echo URVIK vcm=$vc vout=$vo_s vos_mv=$vos_s dc_gain_db=$&dc_gain_db ugb_mhz=$&ugb_mhz pm_deg=$&pm_deg gain_margin_db=$&gain_margin_db
+  if $vc = $urvik_bode
+    let freq = real(frequency)
+    wrdata bode.txt freq tdb tph
+  end
+end
+echo URVIK_DONE
+quit
+.endc
+"}
