@@ -78,12 +78,14 @@ def evaluate(s: spec.Spec, outcome: Outcome, which: str) -> CheckResult:
 
 
 def run_check(block: str, which: str, build: Path, n_jobs: int | None = None, progress: bool = True,
-              dut=None) -> CheckResult:
+              dut=None, outcome_out: list | None = None) -> CheckResult:
     s = spec.load(BLOCKS / block / "spec.yaml")
     if milestone_path(block).exists():
         check_frozen(s)
     outcome = run_benches(block, which, build / block, n_jobs=n_jobs, progress=progress, dut=dut)
     res = evaluate(s, outcome, which)
+    if outcome_out is not None:
+        outcome_out.append(outcome)
     write_atomic(build / block / f"check_{which.replace(',', '+')}.json", json.dumps(asdict(res), indent=1))
     return res
 

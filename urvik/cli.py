@@ -54,9 +54,9 @@ def cmd_milestone(args) -> int:
 
 def cmd_datasheet(args) -> int:
     from .datasheet import write_datasheet
-    path = write_datasheet(args.block, args.jobs, progress=not args.quiet)
+    path, res = write_datasheet(args.block, args.jobs, progress=not args.quiet, which=args.corners)
     print(f"datasheet: {path}")
-    return 0
+    return 1 if res.failures else 0
 
 
 def cmd_check(args) -> int:
@@ -99,11 +99,14 @@ def build_parser() -> argparse.ArgumentParser:
     for name, func, helptext in (
         ("spec", cmd_spec, "validate and print a block's specification table"),
         ("hand", cmd_hand, "hand analysis as code: figures per corner and the report"),
-        ("datasheet", cmd_datasheet, "characterise a block and write its datasheet"),
     ):
         sp = sub.add_parser(name, help=helptext)
         sp.add_argument("block")
         sp.set_defaults(func=func)
+    sp = sub.add_parser("datasheet", help="characterise a block over a corner set and write its datasheet")
+    sp.add_argument("block")
+    sp.add_argument("--corners", default="full", help="full (default), ci, or corner names")
+    sp.set_defaults(func=cmd_datasheet)
     sp = sub.add_parser("milestone", help="write milestone1.md once from spec.yaml and the hand analysis")
     sp.add_argument("block")
     sp.add_argument("--force", action="store_true", help="overwrite (only before the table is frozen)")
