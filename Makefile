@@ -10,7 +10,7 @@ JOBS    ?=
 BLOCKS  := rrio_amp
 J       := $(if $(JOBS),-j $(JOBS),)
 
-.PHONY: help setup env spec hand datasheet test test-fast clean
+.PHONY: help setup env spec hand check datasheet benchmark test test-fast clean
 
 help:  ## list the targets
 	@grep -hE '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 14
@@ -31,6 +31,12 @@ spec: env  ## validate and print every block's specification table
 
 hand: env  ## hand analysis of every block (figures per corner, hand_report.md)
 	@for b in $(BLOCKS); do $(URVIK) $(J) hand $$b || exit $$?; done
+
+check: env  ## spec check of every block at the CI corners (CORNERS=full for full PVT + MC)
+	@for b in $(BLOCKS); do $(URVIK) $(J) check $$b --corners $(or $(CORNERS),ci) || exit $$?; done
+
+benchmark: env  ## full-PVT wall time and the share of ngspice time spent in analyses
+	@for b in $(BLOCKS); do $(URVIK) $(J) benchmark $$b --corners $(or $(CORNERS),full) || exit $$?; done
 
 datasheet: env  ## the main job: characterise every block and write its datasheet
 	@for b in $(BLOCKS); do $(URVIK) $(J) datasheet $$b || exit $$?; done

@@ -66,6 +66,15 @@ def cmd_check(args) -> int:
     return 0 if res.passed else 1
 
 
+def cmd_benchmark(args) -> int:
+    from .check import run_check
+    from .datasheet import benchmark_line
+    box: list = []
+    res = run_check(args.block, args.corners, BUILD, n_jobs=args.jobs, progress=not args.quiet, outcome_out=box)
+    print(f"benchmark {args.block} over '{args.corners}': {benchmark_line(args.block, args.corners, res, box[0])}")
+    return 0
+
+
 def cmd_run(args) -> int:
     deck = Path(args.deck)
     params = {}
@@ -115,6 +124,10 @@ def build_parser() -> argparse.ArgumentParser:
     sp.add_argument("block")
     sp.add_argument("--corners", default="ci", help="ci, full, or names like tt_27C_3v3,ss_125C_3v0")
     sp.set_defaults(func=cmd_check)
+    sp = sub.add_parser("benchmark", help="time a corner set: wall time and the share spent in analyses")
+    sp.add_argument("block")
+    sp.add_argument("--corners", default="full")
+    sp.set_defaults(func=cmd_benchmark)
     sp = sub.add_parser("run", help="run one ngspice deck over corners and print its URVIK result lines")
     sp.add_argument("deck")
     sp.add_argument("--corners", default="tt_27C_3v3", help="ci, full, or names like tt_27C_3v3,ss_125C_3v0")

@@ -5,6 +5,7 @@ per-corner tables, the run's date, corner set, wall time and tool versions."""
 from __future__ import annotations
 
 import datetime as dt
+import json
 import os
 import platform
 from pathlib import Path
@@ -13,6 +14,21 @@ from . import BLOCKS, BUILD, hand, spec, tools
 from .check import CheckResult, fmt, print_check, run_check
 from .milestone import check_frozen, milestone_path
 from .report import write_atomic
+
+
+def benchmark_line(block: str, which: str, res: CheckResult, outcome) -> str:
+    """Wall time and the share of ngspice time spent in analyses (not in loading the library);
+    written to build/<block>/benchmark_<set>.json."""
+    from .corners import parse
+    from .ngspice import startup_cost_s
+    t_load = startup_cost_s(BUILD / block / "runs" / "load_only", parse("tt_27C_3v3"))
+    n_starts = len(outcome.runs) + len(outcome.failures)
+    share = max(0.0, 1 - n_starts * t_load / res.sim_s) if res.sim_s else 0.0
+    write_atomic(BUILD / block / f"benchmark_{which}.json", json.dumps(
+        {"corners": which, "wall_s": res.wall_s, "ngspice_s": res.sim_s, "starts": n_starts, "load_s": t_load,
+         "analysis_share": share, "cores": os.cpu_count()}, indent=1))
+    return (f"wall {res.wall_s:.0f} s on {os.cpu_count()} cores; {n_starts} ngspice starts at {t_load:.1f} s of "
+            f"library load each, so {share:.0%} of the {res.sim_s:.0f} s of ngspice time went into analyses")
 
 
 def write_datasheet(block: str, n_jobs: int | None, progress: bool = True, which: str = "full") -> tuple[Path, CheckResult]:
@@ -31,6 +47,7 @@ def write_datasheet(block: str, n_jobs: int | None, progress: bool = True, which
     if mod_path.is_file():
         mod = hand.load_block_module(block, "plots")
         made = mod.make(outcome, s, plots_dir)
+    bench_line = benchmark_line(block, which, res, outcome)
     now = dt.datetime.now(dt.timezone.utc)
     n_pass = sum(r.status == "PASS" for r in res.rows)
     lines = [f"# {block} datasheet", "",
@@ -76,6 +93,7 @@ def write_datasheet(block: str, n_jobs: int | None, progress: bool = True, which
               f"- date: {now.isoformat(timespec='seconds')}",
               f"- corner set: {which}; {len(outcome.runs)} bench runs; wall {res.wall_s:.0f} s, "
               f"ngspice time {res.sim_s:.0f} s, on {os.cpu_count()} cores",
+              f"- speed: {bench_line}",
               f"- host: {platform.node() or 'unknown'}, Python {platform.python_version()}"]
     lines += [f"- {v}" for v in versions]
     path = BLOCKS / block / "datasheet.md"

@@ -228,3 +228,15 @@ class _Progress:
     def close(self) -> None:
         if self._rich:
             self._rich.stop()
+
+
+LOAD_ONLY_DECK = Path(__file__).resolve().parent / "decks" / "load_only.spice"
+
+
+def startup_cost_s(root: Path, corner: Corner, repeats: int = 3) -> float:
+    """Median wall time of an ngspice start that only loads the corner's library."""
+    times = []
+    for i in range(repeats):
+        res = run(Job(LOAD_ONLY_DECK, corner, {}), root / f"load_only_{i}")
+        times.append(res.elapsed_s)
+    return sorted(times)[len(times) // 2]
