@@ -33,10 +33,12 @@ from .errors import SimulationError
 
 DEFAULT_TIMEOUT_S = 600.0
 
-# ngspice's words for a run that did not give valid results (stdout or stderr).
+# ngspice's words for a run that did not give valid results (stdout or stderr). A failed *dynamic*
+# gmin or source stepping that ngspice recovers from by another method is not one: if every method
+# fails, ngspice reports the analysis as aborted, which is caught here.
 _FATAL = re.compile(
     r"^\s*(Error\b.*|.*\bTimestep too small.*|.*\bsingular matrix.*|.*simulation\(s\) aborted.*"
-    r"|.*\bno convergence\b.*|.*\bfailed to converge.*|.*\bgmin stepping failed.*|.*\bsource stepping failed.*"
+    r"|.*\bno convergence\b.*|.*\bfailed to converge.*"
     r"|.*\bmeas\b.*\bfailed!.*|Fatal.*)$",
     re.IGNORECASE | re.MULTILINE,
 )

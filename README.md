@@ -12,13 +12,22 @@ make test        # the test suite (fast tier + tool-backed tier); CI runs this
 Both set themselves up on a fresh machine: a project-local `.venv` (Python 3.11; numpy,
 matplotlib, PyYAML, rich, pytest) and a check that ngspice, xschem, magic, netgen, klayout and
 `$PDK_ROOT/sky130A` are there, failing with one line that names what is missing. `make help`
-lists the other targets (`spec`, `hand`, `test-fast`, `clean`); `JOBS=N` limits parallel runs.
+lists the other targets (`spec`, `hand`, `check`, `benchmark`, `test-fast`, `clean`);
+`JOBS=N` limits parallel runs, `CORNERS=ci|full|<names>` picks the corner set.
+
+`make datasheet` runs the hand analysis, every bench over full PVT (tt ss ff sf fs x -40/27/125 C
+x 3.0/3.3/3.6 V) plus Monte Carlo, holds each row of the frozen table against its limit and
+writes the datasheet. `make test` runs the fast tier, then the benches at the CI corners
+(tt_27C_3v3, ss_125C_3v0, ff_m40C_3v6 and a 20-sample fixed-seed Monte Carlo), the spec check,
+the benches against an ideal amplifier with known answers, and the planted phase-margin fault.
+The spec check reports failing rows; `make test` does not yet require every row to pass,
+because the amplifier does not meet its table yet (see the datasheet's status line).
 
 ## Blocks
 
 | block | what | status | datasheet |
 |---|---|---|---|
-| rrio_amp | rail-to-rail I/O class-AB amplifier, common-gate compensation (one MIM Cc) | milestone 1: spec frozen from hand analysis | [datasheet](blocks/rrio_amp/datasheet.md), [hand analysis](blocks/rrio_amp/hand_report.md), [milestone 1](blocks/rrio_amp/milestone1.md) |
+| rrio_amp | rail-to-rail I/O class-AB amplifier, common-gate compensation (one MIM Cc) | spec frozen (milestone 1); schematic and benches done, design iterating (fails PM, GM, offset and hot-corner gain/swing); layout not started | [datasheet](blocks/rrio_amp/datasheet.md), [design](blocks/rrio_amp/design.md), [hand analysis](blocks/rrio_amp/hand_report.md), [milestone 1](blocks/rrio_amp/milestone1.md) |
 
 ## Tree
 
@@ -27,19 +36,28 @@ Makefile                 the user's interface (make help)
 pyproject.toml           the urvik package and its few dependencies
 .ci/run                  CI: make test
 urvik/                   shared by every block
-  cli.py                 `urvik env|spec|hand|milestone|datasheet|run`
+  cli.py                 `urvik env|spec|hand|milestone|check|datasheet|benchmark|run`
   ngspice.py             batch runs, one folder each under build/, parallel, timeouts, error reading
+  bench.py               xschem batch netlisting of benches, (bench x corner) jobs, per-bench reducers
+  dut.py                 the device under test: netlist + subcircuit + pin map -> urvik_dut wrapper
+  check.py               worst value per row over corners, margin, PASS/FAIL, JSON under build/
+  faults.py              planted faults on copies under build/ (device resizing)
   corners.py             (process, temperature, supply)[, mismatch]: tt_27C_3v3 ...; ci and full sets
   spec.py                spec.yaml loading and validation, limits and margins
   milestone.py           milestone1.md: written once, then holds spec.yaml frozen
   handcalc.py            hand-analysis math: Pelgrom, loop metrics, eqs. (4)-(7) and the model with C1
-  hand.py, datasheet.py  drivers: per-block hand analysis, datasheet writer
+  hand.py, datasheet.py  drivers: per-block hand analysis, datasheet writer (plots, per-corner tables)
   tools.py, report.py    tool/kit checks with version lines; atomic file writes
 blocks/rrio_amp/
   spec.yaml              the specification table (data): brief figure, limit, unit, condition, reason
   milestone1.md          frozen record of milestone 1 (generated once)
   sizing.yaml            device roles, sizes and currents (hand analysis and schematic)
   hand.py                the block's hand analysis; hand/tb_devices.spice its ngspice deck
+  xschem/                rrio_amp.sch/.sym (the amplifier), tb_*.sch (the benches), dut_amp.sym,
+                         xschemrc (the kit's set-up plus this folder)
+  benches.py             which bench measures which rows, at which corners, with which parameters
+  plots.py               the datasheet's plots, from the benches' wrdata files
+  datasheet/             the datasheet's PNG plots (generated)
   hand_report.md         generated hand analysis, per corner, with the planted-fault prediction
   design.md              design reasoning
   datasheet.md           generated
@@ -52,4 +70,12 @@ build/                   everything generated (git-ignored)
 `urvik run <deck> --corners tt_27C_3v3,ss_125C_3v0 --param name=value` lays out
 `build/runs/<deck>/<corner>/` with `corner.spice` (the kit's combined library section,
 temperature, `vdd`), `params.spice`, `dut.spice` and `.spiceinit`; `cd` there and
-`ngspice <deck>` to open it interactively.
+`ngspice <deck>` to open it interactively. Every bench run leaves such a folder under
+`build/rrio_amp/runs/<bench>/<corner>_<bench>/`. To open a bench in xschem:
+`cd blocks/rrio_amp/xschem && xschem tb_loopgain.sch`.
+
+## Another team's amplifier
+
+The benches instantiate `urvik_dut` with the pins VDD VSS INP INN OUT EN IBIAS; `urvik.dut.Dut`
+wraps any netlist's subcircuit onto them through a pin map (see `tests/test_benches.py`, which
+characterises an ideal amplifier whose ports are named and ordered differently).
