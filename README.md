@@ -29,6 +29,15 @@ because the amplifier does not meet its table yet (see the datasheet's status li
 |---|---|---|---|
 | rrio_amp | rail-to-rail I/O class-AB amplifier, common-gate compensation (one MIM Cc) | spec frozen (milestone 1); schematic and benches done, design iterating (fails PM, GM, offset and hot-corner gain/swing); layout not started | [datasheet](blocks/rrio_amp/datasheet.md), [design](blocks/rrio_amp/design.md), [hand analysis](blocks/rrio_amp/hand_report.md), [milestone 1](blocks/rrio_amp/milestone1.md) |
 
+## Speed
+
+Every bench batches its analyses in one ngspice start (the loop-gain bench runs 3 common modes x
+(op + 2 AC), the CM sweep 23, the swing bench 31 levels, Monte Carlo all its samples), and runs
+go in parallel over the cores with a progress bar. `make benchmark` times a corner set; the last
+full run (45 PVT corners x 8 benches + Monte Carlo, 363 ngspice starts) took **1277 s wall on 8
+cores**; a start costs 3.8 s of library load, so **86 % of the 9691 s of ngspice time went into
+analyses**. The CI corner set takes about 1 minute on 8 cores.
+
 ## Tree
 
 ```

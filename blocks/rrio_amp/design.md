@@ -31,7 +31,9 @@ the hand analysis now and by the schematic later); the figures quoted here come 
   third VGS. M25 and MG3 have their n-wells tied to their sources (own wells) for the same reason.
 - **Power-down.** EN low: MSIB opens the IBIAS path, MPD1 pulls VBN to VSS, MPD2 VBP to VDD,
   MPD3 GP to VDD and MPD4 GN to VSS: both output devices off, OUT high impedance, every bias
-  branch off (measured disabled current 3-6 nA at 27 C). ENB from the inverter MEP/MEN.
+  branch off; MPD5-MPD9 pull VCGN, VABN, VCN to VSS and VABP, VCP to VDD, because bias lines left
+  floating gave 5-55 nA (and a 4.8 uA state at one corner); now 0.1-0.2 nA at 27 C. ENB from the
+  inverter MEP/MEN.
 
 ## Why the hand analysis does not stop at eq. (7)
 
@@ -85,13 +87,14 @@ Measured with the benches (tt, 27 C, 3.3 V unless said):
 - The hand model's PM (> 100 deg) is therefore not a prediction of the drawn circuit; its offset
   (5.1-5.4 mV 3 sigma) is: Monte Carlo gives 5.4 mV (200 samples).
 
-## Status against the frozen table (schematic, CI corners)
+## Status against the frozen table (schematic, full PVT + Monte Carlo: datasheet.md)
 
-Meets: UGB (13.5 MHz worst), UGB at the range ends, Iq (130 uA), enable-to-settled (1.6 us),
-disabled current (6 nA), slew (9.5 V/us), THD (-70 dB), noise, PSRR, CMRR, input range.
-Fails: phase margin (45 deg at ss/125 C/3.0 V), gain margin (4.5 dB), DC gain at ss/125 C/3.0 V
-(78.6 dB), output swing at ss/125 C/3.0 V (88.7 %), 3 sigma offset (5.4 mV). Area waits for the
-layout. The full-PVT run is in datasheet.md.
+16 of 20 rows pass over all 45 PVT corners (and Monte Carlo for the offset): DC gain (83 dB worst,
+sf/125 C/3.0 V), UGB (11.4 MHz), UGB at the range ends (6.6 MHz), Iq (135 uA), enable-to-settled
+(1.56 us), output swing (91.3 %), disabled current (0.17 nA at 27 C), slew (8.5 V/us), THD
+(-69.6 dB), noise, PSRR, CMRR and the rail-to-rail input range.
+Fails: phase margin (38.7 deg worst, ss/-40 C/3.0 V; 51 deg at tt), gain margin (6.3 dB), and the
+3 sigma offset (5.8 mV at ff/-40 C/3.6 V, 200/60-sample Monte Carlo). Area waits for the layout.
 
 Next iterations, in the order the measurements point to: (1) lower the sinks' mismatch without
 slowing L2 (less sink current: feed the CG branch from separate sources into the cascodes, tried
