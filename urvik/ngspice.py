@@ -165,7 +165,11 @@ def run(job: Job, workdir: Path, timeout_s: float = DEFAULT_TIMEOUT_S) -> Result
 
 
 def default_jobs() -> int:
-    return os.cpu_count() or 1
+    """The cores this process may use (a taskset or CI limit counts), not the machine's total."""
+    try:
+        return len(os.sched_getaffinity(0)) or 1
+    except AttributeError:
+        return os.cpu_count() or 1
 
 
 def run_many(
