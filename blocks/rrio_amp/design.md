@@ -96,7 +96,10 @@ sf/125 C/3.0 V), UGB (11.4 MHz), UGB at the range ends (6.6 MHz), Iq (135 uA), e
 Fails: phase margin (38.7 deg worst, ss/-40 C/3.0 V; 51 deg at tt), gain margin (6.3 dB), and the
 3 sigma offset (5.8 mV at ff/-40 C/3.6 V, 200/60-sample Monte Carlo). Area waits for the layout.
 
-Next iterations, in the order the measurements point to: (1) lower the sinks' mismatch without
+Next iterations, in the order the measurements point to: (0) the worst PM is at ss/-40 C/3.0 V,
+where the weak-inversion input pairs' gm (I/(n*UT)) is highest and the UGB reaches 18.6 MHz while
+the non-dominant poles do not follow: a bias current rising with temperature (constant-gm or PTAT,
+e.g. from the ramp block's pnp_05v5 reference) would hold the UGB, and the PM with it; (1) lower the sinks' mismatch without
 slowing L2 (less sink current: feed the CG branch from separate sources into the cascodes, tried
 once: GM 17-20 dB but PM 34-38 deg with the slower mirror - needs the mirror pole moved at the same
 time); (2) raise the output-side pole (gm_out/C1) within the current budget (20 uA left);
