@@ -44,6 +44,12 @@ _FATAL = re.compile(
 )
 
 
+# ngspice is built with OpenMP: every start would spawn a thread per core and, with several runs in
+# parallel on few cores, the threads spin against each other (two runs on two cores: 9 s -> 6 min).
+# Parallelism comes from running many single-threaded ngspice processes instead.
+_ENV = {**os.environ, "OMP_NUM_THREADS": "1"}
+
+
 @dataclass
 class Job:
     deck: Path
@@ -137,7 +143,7 @@ def run(job: Job, workdir: Path, timeout_s: float = DEFAULT_TIMEOUT_S) -> Result
     try:
         proc = subprocess.run(
             ["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True,
-            timeout=timeout_s, stdin=subprocess.DEVNULL,
+            timeout=timeout_s, stdin=subprocess.DEVNULL, env=_ENV,
         )
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{job.label}: timed out after {timeout_s:g} s (run folder {workdir})") from None
