@@ -45,9 +45,10 @@ _FATAL = re.compile(
 
 
 # ngspice is built with OpenMP: every start would spawn a thread per core and, with several runs in
-# parallel on few cores, the threads spin against each other (two runs on two cores: 9 s -> 6 min).
-# Parallelism comes from running many single-threaded ngspice processes instead.
-_ENV = {**os.environ, "OMP_NUM_THREADS": "1"}
+# parallel on few cores, the threads spin against each other (two runs on two cores: 9 s -> 6 min;
+# even with one OpenMP thread its helper spins unless the wait policy is passive). Parallelism
+# comes from running many single-threaded ngspice processes instead.
+_ENV = {**os.environ, "OMP_NUM_THREADS": "1", "OMP_WAIT_POLICY": "PASSIVE"}
 
 
 @dataclass
