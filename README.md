@@ -37,7 +37,7 @@ go in parallel over the cores with a progress bar. `make benchmark` times a corn
 full run (45 PVT corners x 8 benches + Monte Carlo, 363 ngspice starts) took **1277 s wall on 8
 cores**; a start costs 3.8 s of library load, so **86 % of the 9691 s of ngspice time went into
 analyses**. The CI corner set takes about 1 minute on 8 cores; `make test` as a whole 2.5 minutes
-on 8 cores. ngspice is run single-threaded with a passive OpenMP wait policy: its OpenMP threads
+on 8 cores, 3.0 minutes on 2 cores (`taskset -c 0,1`, fresh clone, set-up included). ngspice is run single-threaded with a passive OpenMP wait policy: its OpenMP threads
 otherwise spin against each other when several runs share few cores (two runs on two cores went
 from 10 s to 6 minutes each).
 
