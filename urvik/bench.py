@@ -12,7 +12,6 @@ A block declares its benches in `blocks/<name>/benches.py`:
 
 from __future__ import annotations
 
-import shutil
 import subprocess
 import time
 from dataclasses import dataclass, field
@@ -20,7 +19,7 @@ from pathlib import Path
 from typing import Callable
 
 from . import BLOCKS, tools
-from .corners import Corner, corner_set, parse
+from .corners import Corner, corner_set
 from .dut import Dut
 from .errors import SimulationError, UrvikError
 from .ngspice import Job, Result, run_many

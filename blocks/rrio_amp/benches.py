@@ -3,7 +3,6 @@ URVIK lines become spec-row values. The benches themselves are the xschem schema
 
 from __future__ import annotations
 
-import math
 import statistics
 
 from urvik.bench import Bench, pvt
