@@ -112,22 +112,20 @@ def build_parser() -> argparse.ArgumentParser:
         sp = sub.add_parser(name, help=helptext)
         sp.add_argument("block")
         sp.set_defaults(func=func)
-    sp = sub.add_parser("datasheet", help="characterise a block over a corner set and write its datasheet")
-    sp.add_argument("block")
-    sp.add_argument("--corners", default="full", help="full (default), ci, or corner names")
-    sp.set_defaults(func=cmd_datasheet)
     sp = sub.add_parser("milestone", help="write milestone1.md once from spec.yaml and the hand analysis")
     sp.add_argument("block")
     sp.add_argument("--force", action="store_true", help="overwrite (only before the table is frozen)")
     sp.set_defaults(func=cmd_milestone)
-    sp = sub.add_parser("check", help="run every bench over a corner set and hold each row against its limit")
-    sp.add_argument("block")
-    sp.add_argument("--corners", default="ci", help="ci, full, or names like tt_27C_3v3,ss_125C_3v0")
-    sp.set_defaults(func=cmd_check)
-    sp = sub.add_parser("benchmark", help="time a corner set: wall time and the share spent in analyses")
-    sp.add_argument("block")
-    sp.add_argument("--corners", default="full")
-    sp.set_defaults(func=cmd_benchmark)
+    # commands that run a block's benches over a corner set
+    for name, func, default, helptext in (
+        ("datasheet", cmd_datasheet, "full", "characterise a block over a corner set and write its datasheet"),
+        ("check", cmd_check, "ci", "run every bench over a corner set and hold each row against its limit"),
+        ("benchmark", cmd_benchmark, "full", "time a corner set: wall time and the share spent in analyses"),
+    ):
+        sp = sub.add_parser(name, help=helptext)
+        sp.add_argument("block")
+        sp.add_argument("--corners", default=default, help=f"ci, full, or names like tt_27C_3v3 (default {default})")
+        sp.set_defaults(func=func)
     sp = sub.add_parser("run", help="run one ngspice deck over corners and print its URVIK result lines")
     sp.add_argument("deck")
     sp.add_argument("--corners", default="tt_27C_3v3", help="ci, full, or names like tt_27C_3v3,ss_125C_3v0")

@@ -12,7 +12,6 @@ from pathlib import Path
 
 from . import BLOCKS, BUILD, hand, spec, tools
 from .check import CheckResult, fmt, print_check, run_check
-from .milestone import check_frozen, milestone_path
 from .report import write_atomic
 
 
@@ -32,9 +31,7 @@ def benchmark_line(block: str, which: str, res: CheckResult, outcome) -> str:
 
 
 def write_datasheet(block: str, n_jobs: int | None, progress: bool = True, which: str = "full") -> tuple[Path, CheckResult]:
-    s = spec.load(BLOCKS / block / "spec.yaml")
-    if milestone_path(block).exists():
-        check_frozen(s)
+    s = spec.load(BLOCKS / block / "spec.yaml")     # run_check holds it to milestone1.md
     versions = tools.check_all()
     hres = hand.run(block, n_jobs, BUILD, progress=progress)
     outcome_box: list = []

@@ -33,6 +33,14 @@ def _save(fig, out: Path, name: str) -> Path:
     return path
 
 
+def _finish(ax, xlabel: str, ylabel: str, title: str, legend: bool = True) -> None:
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.set_title(title)
+    if legend:
+        ax.legend(fontsize=8)
+
+
 def make(outcome, spec, out: Path) -> list[tuple[str, Path]]:
     out.mkdir(parents=True, exist_ok=True)
     made = []
@@ -78,10 +86,7 @@ def make(outcome, spec, out: Path) -> list[tuple[str, Path]]:
                 recs = sorted(sw[name].records, key=lambda r: r["vout"])
                 ax.plot([r["vout"] for r in recs], [r["gain_db"] for r in recs], ".-", label=name)
         ax.axhline(60, color="r", lw=0.8, ls="--", label="bound 60 dB")
-        ax.set_xlabel("output (V)")
-        ax.set_ylabel("open-loop gain (dB)")
-        ax.set_title("Output swing at the rated load (10 pF || 100 kOhm to VDD/2)")
-        ax.legend(fontsize=8)
+        _finish(ax, "output (V)", "open-loop gain (dB)", "Output swing at the rated load (10 pF || 100 kOhm to VDD/2)")
         made.append(("Output swing", _save(fig, out, "swing")))
     sl = _runs(outcome, "slew")
     if TYPICAL in sl:
@@ -90,11 +95,9 @@ def make(outcome, spec, out: Path) -> list[tuple[str, Path]]:
         t = d["time"] * 1e6
         ax.plot(t, d["v(inp)"], label="input")
         ax.plot(t, d["v(out)"], label="output")
-        ax.set_xlabel("time (us)")
-        ax.set_ylabel("V")
         v = sl[TYPICAL].values
-        ax.set_title(f"Large step, {TYPICAL}: SR rise {v['sr_rise_v_per_us']:.1f} V/us, fall {v['sr_fall_v_per_us']:.1f} V/us")
-        ax.legend(fontsize=8)
+        _finish(ax, "time (us)", "V", f"Large step, {TYPICAL}: SR rise {v['sr_rise_v_per_us']:.1f} V/us, "
+                f"fall {v['sr_fall_v_per_us']:.1f} V/us")
         made.append(("Slew", _save(fig, out, "slew")))
     th = _runs(outcome, "thd")
     if TYPICAL in th and (th[TYPICAL].workdir / "thd_spectrum.txt").is_file():
@@ -102,9 +105,8 @@ def make(outcome, spec, out: Path) -> list[tuple[str, Path]]:
         fig, ax = plt.subplots(figsize=(7, 3.5))
         m = d["freq"] <= 100e3
         ax.plot(d["freq"][m] / 1e3, d["mag_db"][m] - d["mag_db"][m].max())
-        ax.set_xlabel("frequency (kHz)")
-        ax.set_ylabel("dBc")
-        ax.set_title(f"Output spectrum, 10 kHz, {TYPICAL}: THD {th[TYPICAL].values['thd_db']:.1f} dB")
+        _finish(ax, "frequency (kHz)", "dBc", f"Output spectrum, 10 kHz, {TYPICAL}: THD {th[TYPICAL].values['thd_db']:.1f} dB",
+                legend=False)
         made.append(("THD spectrum", _save(fig, out, "thd")))
     nz = _runs(outcome, "noise")
     if nz:
@@ -113,10 +115,7 @@ def make(outcome, spec, out: Path) -> list[tuple[str, Path]]:
             if name in nz:
                 d = _table(nz[name].workdir / "noise.txt")
                 ax.loglog(d["freq"], d["nd"] * 1e9, label=name)
-        ax.set_xlabel("frequency (Hz)")
-        ax.set_ylabel("nV/rtHz")
-        ax.set_title("Input-referred noise density")
-        ax.legend(fontsize=8)
+        _finish(ax, "frequency (Hz)", "nV/rtHz", "Input-referred noise density")
         made.append(("Noise", _save(fig, out, "noise")))
     ps = _runs(outcome, "psrr_cmrr")
     if TYPICAL in ps:
@@ -124,10 +123,7 @@ def make(outcome, spec, out: Path) -> list[tuple[str, Path]]:
         for f, lab in (("psrr.txt", "psrr_db"), ("cmrr.txt", "cmrr_db")):
             d = _table(ps[TYPICAL].workdir / f)
             ax.semilogx(d["freq"], d[lab], label=lab.split("_")[0].upper())
-        ax.set_xlabel("frequency (Hz)")
-        ax.set_ylabel("dB")
-        ax.set_title(f"Supply and common-mode rejection, {TYPICAL}")
-        ax.legend(fontsize=8)
+        _finish(ax, "frequency (Hz)", "dB", f"Supply and common-mode rejection, {TYPICAL}")
         made.append(("PSRR and CMRR", _save(fig, out, "psrr_cmrr")))
     su = _runs(outcome, "startup")
     if TYPICAL in su:
@@ -157,9 +153,6 @@ def make(outcome, spec, out: Path) -> list[tuple[str, Path]]:
                 groups.setdefault(rec["vcm"], []).append(rec["vos_mv"])
             for vcm, vals in sorted(groups.items()):
                 ax.hist(vals, bins=25, alpha=0.5, label=f"{r.corner.name}, Vcm {vcm:g} V (n={len(vals)})")
-        ax.set_xlabel("input offset (mV)")
-        ax.set_ylabel("samples")
-        ax.set_title("Monte Carlo offset (device mismatch, fixed seed)")
-        ax.legend(fontsize=7)
+        _finish(ax, "input offset (mV)", "samples", "Monte Carlo offset (device mismatch, fixed seed)")
         made.append(("Monte Carlo offset", _save(fig, out, "offset_mc")))
     return made
