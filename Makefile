@@ -10,7 +10,7 @@ JOBS    ?=
 BLOCKS  := rrio_amp
 J       := $(if $(JOBS),-j $(JOBS),)
 
-.PHONY: help setup env spec hand check datasheet benchmark test test-fast clean
+.PHONY: help setup env spec hand check datasheet benchmark test test-fast clean drc lvs pex signoff layout-tcl
 
 help:  ## list the targets
 	@grep -hE '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 14
@@ -40,6 +40,21 @@ benchmark: env  ## full-PVT wall time and the share of ngspice time spent in ana
 
 datasheet: env  ## the main job: characterise every block and write its datasheet
 	@for b in $(BLOCKS); do $(URVIK) $(J) datasheet $$b || exit $$?; done
+
+drc: env  ## build every block's layout; DRC with Magic drc(full) and the KLayout deck; area
+	@for b in $(BLOCKS); do $(URVIK) drc $$b || exit $$?; done
+
+lvs: env  ## build every block's layout and compare it with the schematic (netgen)
+	@for b in $(BLOCKS); do $(URVIK) lvs $$b || exit $$?; done
+
+pex: env  ## R+C extracted netlist of every block's layout (build/<b>/signoff/<b>_pex.spice)
+	@for b in $(BLOCKS); do $(URVIK) pex $$b || exit $$?; done
+
+signoff: env  ## layout sign-off of every block: build, DRC (both decks), LVS, PEX, area
+	@for b in $(BLOCKS); do $(URVIK) signoff $$b || exit $$?; done
+
+layout-tcl: setup  ## regenerate blocks/*/mag/<b>.tcl from the schematics (needs xschem and magic)
+	@for b in $(BLOCKS); do $(VENV)/bin/python blocks/$$b/mag/gen_layout.py || exit $$?; done
 
 test: env  ## the whole test suite (fast tier and tool-backed tier)
 	@$(PYTEST) -q

@@ -99,6 +99,26 @@ def cmd_run(args) -> int:
     return 0
 
 
+# ---- layout sign-off: urvik drc|lvs|pex|signoff <block> (urvik/signoff.py) ----
+
+def cmd_signoff(args) -> int:
+    from . import signoff
+    res = signoff.run_steps(args.block, args.cmd, echo=print)
+    print(f"{args.cmd} {args.block}: {'PASS' if res['passed'] else 'FAIL'} (reports in "
+          f"{signoff.outdir(args.block).relative_to(BLOCKS.parent)})")
+    return 0 if res["passed"] else 1
+
+
+def add_signoff_commands(sub) -> None:
+    for name, helptext in (("drc", "build the layout; Magic drc(full) and KLayout DRC; area"),
+                           ("lvs", "build the layout; extract and compare with the schematic (netgen)"),
+                           ("pex", "build the layout; R+C extracted netlist usable as the benches' DUT"),
+                           ("signoff", "build, DRC (both decks), LVS, PEX and area")):
+        sp = sub.add_parser(name, help=helptext)
+        sp.add_argument("block")
+        sp.set_defaults(func=cmd_signoff)
+
+
 def build_parser() -> argparse.ArgumentParser:
     p = argparse.ArgumentParser(prog="urvik", description=__doc__)
     p.add_argument("-j", "--jobs", type=_jobs, default=None, help="parallel ngspice runs (default: all cores)")
@@ -132,6 +152,7 @@ def build_parser() -> argparse.ArgumentParser:
     sp.add_argument("--param", action="append", help="name=value, written to params.spice")
     sp.add_argument("--timeout", type=float, default=ngspice.DEFAULT_TIMEOUT_S, help="seconds per run")
     sp.set_defaults(func=cmd_run)
+    add_signoff_commands(sub)
     return p
 
 

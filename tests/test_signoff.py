@@ -1,0 +1,162 @@
+"""Layout sign-off: report parsers (fast, from report samples in tests/cases/signoff/) and the
+whole flow on rrio_amp (tools tier: build, Magic + KLayout DRC, LVS, PEX, area)."""
+
+import re
+import subprocess
+import sys
+
+import pytest
+
+from urvik import signoff
+from urvik.errors import UrvikError
+
+from conftest import CASES, ROOT
+
+S = CASES / "signoff"
+PINS = ["VDD", "VSS", "INP", "INN", "OUT", "EN", "IBIAS"]
+
+
+# ---------------------------------------------------------------------------- fast: parsers
+
+def test_netgen_pass():
+    r = signoff.parse_netgen_report((S / "netgen_pass.out").read_text())
+    assert r["passed"] and r["final"] == "Circuits match uniquely."
+    assert r["devices"] == [52, 52] and r["nets"] == [30, 30]
+
+
+def test_netgen_property_error_fails_although_circuits_match():
+    r = signoff.parse_netgen_report((S / "netgen_property.out").read_text())
+    assert r["final"].startswith("Circuits match uniquely")
+    assert not r["passed"] and "property errors" in r["reason"]
+
+
+def test_netgen_mismatch():
+    r = signoff.parse_netgen_report((S / "netgen_mismatch.out").read_text())
+    assert not r["passed"] and "Netlists do not match" in r["reason"]
+
+
+def test_netgen_pin_mismatch():
+    r = signoff.parse_netgen_report((S / "netgen_pins.out").read_text())
+    assert not r["passed"] and "pins did not match" in r["reason"]
+
+
+def test_netgen_empty_report_fails():
+    r = signoff.parse_netgen_report("netgen crashed before writing anything\n")
+    assert not r["passed"] and "no final result" in r["reason"]
+
+
+def test_lyrdb_counts():
+    assert signoff.parse_lyrdb(S / "drc_errors.lyrdb") == {"poly.1a": 1, "m2.6": 2}
+    assert signoff.parse_lyrdb(S / "drc_clean.lyrdb") == {}
+
+
+def test_lyrdb_unreadable(tmp_path):
+    bad = tmp_path / "bad.lyrdb"
+    bad.write_text("<report-database><items>")
+    with pytest.raises(UrvikError, match="unreadable"):
+        signoff.parse_lyrdb(bad)
+
+
+def test_magic_drc_lines():
+    rules = signoff.parse_magic_drc((S / "magic_drc.txt").read_text())
+    assert rules == {"Metal3 minimum area < 9600 (met3.6)": 13,
+                     "MiM cap spacing to unrelated metal3 < 268 (capm.11)": 10,
+                     "Metal3 overlap of via2 < 5 (met3.4)": 4}
+
+
+def test_dut_pin_order():
+    assert signoff.symbol_pins("rrio_amp") == PINS
+
+
+def test_unknown_block():
+    with pytest.raises(UrvikError, match="no block"):
+        signoff.build("no_such_block")
+
+
+def test_missing_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(UrvikError, match="PDK_ROOT"):
+        signoff.build("rrio_amp")
+
+
+def test_layout_script_is_self_contained():
+    """The committed script needs nothing but Magic and the kit: no absolute paths, no kit cell read."""
+    tcl = (ROOT / "blocks/rrio_amp/mag/rrio_amp.tcl").read_text()
+    assert "magic::gencell" in tcl and "quit -noprompt" in tcl
+    assert "/work/" not in tcl and "/opt/" not in tcl
+    assert not re.search(r"^\s*(getcell|gds read)\b", tcl, re.M)
+
+
+# ---------------------------------------------------------------------------- tools: the flow
+
+@pytest.fixture(scope="module")
+def flow():
+    res = signoff.run_steps("rrio_amp", "signoff")
+    return res["steps"]
+
+
+@pytest.mark.tools
+def test_layout_script_up_to_date():
+    proc = subprocess.run([sys.executable, str(ROOT / "blocks/rrio_amp/mag/gen_layout.py"), "--check"],
+                          capture_output=True, text=True, timeout=300)
+    assert proc.returncode == 0, proc.stderr
+
+
+@pytest.mark.tools
+def test_drc_magic_clean(flow):
+    assert flow["drc_magic"]["errors"] == 0, flow["drc_magic"].get("reason")
+
+
+@pytest.mark.tools
+def test_drc_klayout_clean(flow):
+    assert flow["drc_klayout"]["errors"] == 0, flow["drc_klayout"].get("reason")
+
+
+@pytest.mark.tools
+def test_lvs_unique_match(flow):
+    r = flow["lvs"]
+    assert r["passed"], r.get("reason")
+    assert r["final"] == "Circuits match uniquely."
+
+
+@pytest.mark.tools
+def test_area(flow):
+    assert flow["area"]["area_mm2"] <= 0.03
+
+
+@pytest.mark.tools
+def test_pex_netlist(flow):
+    r = flow["pex"]
+    net = signoff.outdir("rrio_amp") / "rrio_amp_pex.spice"
+    assert r["passed"] and net.stat().st_size > 0 and r["devices"] >= 52
+    text = net.read_text()
+    m = re.search(r"^\.subckt rrio_amp (.*)$", text, re.M)
+    assert m and m[1].split() == PINS
+    assert signoff.pex_dut("rrio_amp").ports() == PINS
+
+
+@pytest.mark.tools
+def test_pex_netlist_simulates(flow, tmp_path):
+    """The extracted amplifier as a unity-gain buffer at 1.65 V: ngspice finds its operating point."""
+    from urvik import tools
+    net = signoff.outdir("rrio_amp") / "rrio_amp_pex.spice"
+    deck = tmp_path / "buf.spice"
+    deck.write_text(f"""* PEX unity-gain buffer
+.lib {tools.sky130_lib()} tt
+.include {net}
+VDD vdd 0 3.3
+VEN en 0 3.3
+VIN inp 0 1.65
+IB vdd ib 10u
+X1 vdd 0 inp out out en ib rrio_amp
+.control
+op
+print v(out)
+quit
+.endc
+.end
+""")
+    proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    m = re.search(r"^v\(out\) = (\S+)", proc.stdout, re.M)
+    assert m, proc.stdout[-500:] + proc.stderr[-500:]
+    assert abs(float(m[1]) - 1.65) < 0.05

@@ -1,0 +1,456 @@
+"""Layout sign-off of a block `blocks/<b>/`: build, DRC (Magic full deck and KLayout deck), LVS, PEX, area.
+
+Everything is written under build/<b>/signoff/:
+
+    sch/<b>.spice         schematic netlist for LVS (xschem, lvs_netlist=1, top_is_subckt=1)
+    <b>.mag, *.mag, <b>.gds   the layout built by blocks/<b>/mag/<b>.tcl (device cells regenerated)
+    <b>_lvs.spice, lvs.out    extracted netlist and netgen's report
+    <b>_pex.spice         R+C extracted subcircuit <b>, pins in the symbol's order (a bench DUT)
+    build.json drc_magic.json drc_klayout.json lvs.json pex.json signoff.json
+
+Each check returns a dict (also written as JSON, atomically) with `passed` and, on failure, `reason`.
+Tools are run in batch; a missing tool, an unset PDK_ROOT or a crashed tool is one UrvikError line.
+"""
+
+from __future__ import annotations
+
+import json
+import re
+import subprocess
+import time
+import xml.etree.ElementTree as ET
+from pathlib import Path
+
+from . import BLOCKS, BUILD, tools
+from .errors import UrvikError
+from .report import write_atomic
+
+MAGICRC = "sky130A/libs.tech/magic/sky130A.magicrc"
+UNIT_UM = 0.005                     # Magic internal unit (magscale 1 2)
+
+def symbol_pins(block: str) -> list[str]:
+    """The DUT pin order the benches use (benches.py DUT pins), else the symbol's pin order."""
+    try:
+        from .bench import load_block
+        return list(load_block(block).DUT["pins"])
+    except (UrvikError, ImportError, AttributeError, KeyError, FileNotFoundError):
+        pass
+    sym = BLOCKS / block / "xschem" / f"{block}.sym"
+    if not sym.is_file():
+        raise UrvikError(f"{sym}: symbol not found")
+    pins = []
+    for m in re.finditer(r"^B 5 [^{]*\{([^}]*)\}", sym.read_text(), re.M):
+        n = re.search(r"name=(\S+)", m[1])
+        if n:
+            pins.append(n[1])
+    if not pins:
+        raise UrvikError(f"{sym}: no pins")
+    return pins
+
+
+def outdir(block: str) -> Path:
+    return BUILD / block / "signoff"
+
+
+def _block_dir(block: str) -> Path:
+    d = BLOCKS / block
+    if not d.is_dir():
+        raise UrvikError(f"no block '{block}' (looked in {d})")
+    return d
+
+
+def _run(cmd: list[str], cwd: Path, what: str, timeout: float = 1200) -> subprocess.CompletedProcess:
+    tools.require(cmd[0])
+    try:
+        proc = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout,
+                              stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired:
+        raise UrvikError(f"{what}: {cmd[0]} did not finish in {timeout:.0f} s")
+    except OSError as exc:
+        raise UrvikError(f"{what}: {cmd[0]} could not start ({exc})")
+    (cwd / f"{what.replace(' ', '_')}.log").write_text(proc.stdout + "\n--- stderr ---\n" + proc.stderr)
+    if proc.returncode < 0 or proc.returncode > 1 or "Segmentation fault" in proc.stderr:
+        raise UrvikError(f"{what}: {cmd[0]} crashed (exit {proc.returncode}): "
+                         f"{(proc.stderr or proc.stdout).strip()[-300:]}")
+    return proc
+
+
+def _magic(script: str, cwd: Path, what: str, timeout: float = 1200) -> subprocess.CompletedProcess:
+    cwd.mkdir(parents=True, exist_ok=True)
+    path = cwd / f"{what.replace(' ', '_')}.tcl"
+    path.write_text(script + "\nputs URVIK_DONE\nquit -noprompt\n")
+    proc = _run(["magic", "-dnull", "-noconsole", "-rcfile", str(tools.pdk_root() / MAGICRC), path.name],
+                cwd, what, timeout)
+    if "URVIK_DONE" not in proc.stdout:
+        raise UrvikError(f"{what}: magic stopped before the end of its script: "
+                         f"{(proc.stderr or proc.stdout).strip()[-300:]}")
+    return proc
+
+
+def _save(block: str, name: str, res: dict) -> dict:
+    write_atomic(outdir(block) / f"{name}.json", json.dumps(res, indent=2) + "\n")
+    return res
+
+
+# ------------------------------------------------------------------------------------------ netlist
+
+
+def lvs_netlist(block: str, out: Path | None = None) -> Path:
+    """The schematic netlisted by xschem for LVS (subcircuit with the kit's device calls)."""
+    bd = _block_dir(block)
+    tools.pdk_root()
+    sch = bd / "xschem" / f"{block}.sch"
+    rc = bd / "xschem" / "xschemrc"
+    for f in (sch, rc):
+        if not f.is_file():
+            raise UrvikError(f"{f}: not found")
+    out = out or outdir(block) / "sch"
+    out.mkdir(parents=True, exist_ok=True)
+    net = out / f"{block}.spice"
+    if net.exists():
+        net.unlink()
+    proc = _run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rc), "-o", str(out),
+                 "--tcl", "set lvs_netlist 1; set top_is_subckt 1", str(sch)], out, "xschem lvs", 120)
+    if not net.is_file() or ".subckt" not in net.read_text():
+        raise UrvikError(f"{sch}: xschem LVS netlisting failed: {(proc.stderr or proc.stdout).strip()[-300:]}")
+    if "IS MISSING" in net.read_text():
+        raise UrvikError(f"{sch}: a symbol was not found in the LVS netlist")
+    return net
+
+
+# ------------------------------------------------------------------------------------------ build
+
+
+def _strip_stamps(text: str) -> str:
+    return re.sub(r"^timestamp \d+\n", "", text, flags=re.M)
+
+
+def build(block: str, copy_back: bool = True) -> dict:
+    """Run blocks/<b>/mag/<b>.tcl in build/<b>/signoff/: <b>.mag, its device cells and <b>.gds."""
+    bd = _block_dir(block)
+    tools.pdk_root()
+    script = bd / "mag" / f"{block}.tcl"
+    if not script.is_file():
+        raise UrvikError(f"{script}: layout script not found")
+    od = outdir(block)
+    od.mkdir(parents=True, exist_ok=True)
+    stale = [od / f"{n}.json" for n in ("build", "drc_magic", "drc_klayout", "lvs", "pex", "area", "signoff")]
+    for f in list(od.glob("*.mag")) + list(od.glob("*.gds")) + list(od.glob("*.ext")) + stale:
+        if f.exists():
+            f.unlink()
+    t0 = time.monotonic()
+    proc = _run(["magic", "-dnull", "-noconsole", "-rcfile", str(tools.pdk_root() / MAGICRC), str(script)],
+                od, "magic build")
+    top, gds = od / f"{block}.mag", od / f"{block}.gds"
+    if not top.is_file() or not gds.is_file():
+        raise UrvikError(f"{script}: magic wrote no {top.name}/{gds.name}: {(proc.stderr or proc.stdout).strip()[-300:]}")
+    uses = re.findall(r"^use (\S+)", top.read_text(), re.M)
+    empty = [u for u in set(uses) if not (od / f"{u}.mag").is_file() or "<< " not in (od / f"{u}.mag").read_text()]
+    if empty:
+        raise UrvikError(f"{script}: device cells missing or empty: {' '.join(sorted(empty))}")
+    if copy_back:                 # the committed top cell follows the script (timestamps aside)
+        dst = bd / "mag" / f"{block}.mag"
+        new = top.read_text()
+        if not dst.is_file() or _strip_stamps(dst.read_text()) != _strip_stamps(new):
+            write_atomic(dst, new)
+    res = {"passed": True, "mag": str(top), "gds": str(gds), "devices": len(uses),
+           "seconds": round(time.monotonic() - t0, 2)}
+    return _save(block, "build", res)
+
+
+def _need_layout(block: str) -> Path:
+    top = outdir(block) / f"{block}.mag"
+    if not top.is_file():
+        build(block)
+    return top
+
+
+# ------------------------------------------------------------------------------------------ DRC
+
+
+def parse_magic_drc(stdout: str) -> dict[str, int]:
+    """'RULE: <why> (<n>)' lines printed by the DRC script -> {rule: count}."""
+    rules: dict[str, int] = {}
+    for m in re.finditer(r"^RULE: (.*) \((\d+)\)\s*$", stdout, re.M):
+        rules[m[1]] = rules.get(m[1], 0) + int(m[2])
+    return rules
+
+
+def drc_magic(block: str) -> dict:
+    _need_layout(block)
+    od = outdir(block)
+    t0 = time.monotonic()
+    proc = _magic("\n".join([
+        "crashbackups stop", "drc euclidean on", "drc style drc(full)", "drc on", "snap internal",
+        f"load {block} -dereference", "select top cell", "expand", "drc check", "drc catchup",
+        'foreach {why boxes} [drc listall why] { puts "RULE: $why ([llength $boxes])" }',
+        'puts "BBOX [box values]"',
+    ]), od, "drc magic")
+    rules = parse_magic_drc(proc.stdout)
+    total = sum(rules.values())
+    res = {"passed": total == 0, "tool": "magic drc(full)", "errors": total, "rules": rules,
+           "seconds": round(time.monotonic() - t0, 2)}
+    if total:
+        res["reason"] = f"{total} Magic DRC errors: " + "; ".join(f"{k} ({v})" for k, v in rules.items())
+    m = re.search(r"^BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)", proc.stdout, re.M)
+    if m:
+        x1, y1, x2, y2 = map(int, m.groups())
+        res["bbox_um"] = [round(v * UNIT_UM, 3) for v in (x1, y1, x2, y2)]
+    return _save(block, "drc_magic", res)
+
+
+def parse_lyrdb(path: Path) -> dict[str, int]:
+    """KLayout report database -> {category: number of items}."""
+    try:
+        root = ET.parse(path).getroot()
+    except (ET.ParseError, OSError) as exc:
+        raise UrvikError(f"{path}: KLayout DRC report unreadable ({exc})")
+    counts: dict[str, int] = {}
+    items = root.find("items")
+    for item in (items if items is not None else []):
+        cat = (item.findtext("category") or "?").strip().strip("'")
+        try:
+            mult = max(1, int(item.findtext("multiplicity") or 1))
+        except ValueError:
+            mult = 1
+        counts[cat] = counts.get(cat, 0) + mult
+    return counts
+
+
+def drc_klayout(block: str) -> dict:
+    top = _need_layout(block)
+    od = outdir(block)
+    deck = tools.pdk_root() / "sky130A/libs.tech/klayout/drc/sky130A_mr.drc"
+    if not deck.is_file():
+        raise UrvikError(f"KLayout DRC deck not found: {deck}")
+    gds, rdb = od / f"{block}.gds", od / f"{block}_drc.lyrdb"
+    if rdb.exists():
+        rdb.unlink()
+    t0 = time.monotonic()
+    proc = _run(["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", f"report={rdb}",
+                 "-rd", f"topcell={block}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1",
+                 "-rd", "thr=4"], od, "drc klayout")
+    if not rdb.is_file():
+        raise UrvikError(f"KLayout DRC wrote no report: {(proc.stderr or proc.stdout).strip()[-300:]}")
+    rules = parse_lyrdb(rdb)
+    total = sum(rules.values())
+    res = {"passed": total == 0, "tool": "klayout sky130A_mr.drc (feol beol offgrid)", "errors": total,
+           "rules": rules, "report": str(rdb), "seconds": round(time.monotonic() - t0, 2)}
+    if total:
+        res["reason"] = f"{total} KLayout DRC items: " + "; ".join(f"{k} ({v})" for k, v in rules.items())
+    return _save(block, "drc_klayout", res)
+
+
+# ------------------------------------------------------------------------------------------ LVS
+
+
+def parse_netgen_report(text: str) -> dict:
+    """Pass only on 'Circuits match uniquely.' as the final result, no property errors, pins matched."""
+    final = re.findall(r"^Final result:\s*(.*)$", text, re.M)
+    res: dict = {"final": final[-1].strip() if final else None}
+    problems = []
+    if not final:
+        problems.append("netgen report has no final result")
+    elif not final[-1].strip().startswith("Circuits match uniquely"):
+        problems.append(f"final result: {final[-1].strip()}")
+    if re.search(r"Property errors were found|match uniquely with property errors", text):
+        problems.append("property errors")
+    if re.search(r"failed pin matching|with port errors|pin lists are not equivalent|\(no matching pin\)", text, re.I):
+        problems.append("pins did not match")
+    if re.search(r"Netlists do not match", text):
+        problems.append("netlists do not match")
+    m = re.findall(r"Number of devices:\s*(\d+)\s*\|\s*Number of devices:\s*(\d+)", text)
+    if m:
+        res["devices"] = [int(m[-1][0]), int(m[-1][1])]
+    m = re.findall(r"Number of nets:\s*(\d+)\s*\*?\*?\s*\|\s*Number of nets:\s*(\d+)", text)
+    if m:
+        res["nets"] = [int(m[-1][0]), int(m[-1][1])]
+    res["passed"] = not problems
+    if problems:
+        res["reason"] = "; ".join(dict.fromkeys(problems))
+    return res
+
+
+def _subckt_ports(path: Path, name: str) -> list[str]:
+    text = re.sub(r"\n\+", " ", path.read_text())
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*)$", text, re.I | re.M)
+    if not m:
+        raise UrvikError(f"{path}: no .subckt {name}")
+    return [p for p in m[1].split() if "=" not in p]
+
+
+def lvs(block: str) -> dict:
+    _need_layout(block)
+    od = outdir(block)
+    t0 = time.monotonic()
+    sch = lvs_netlist(block)
+    (od / "ext").mkdir(exist_ok=True)
+    lay = od / f"{block}_lvs.spice"
+    if lay.exists():
+        lay.unlink()
+    _magic("\n".join([
+        "crashbackups stop", f"load {block} -dereference", "select top cell", "expand",
+        "extract path ext", "extract all", "ext2spice lvs", f"ext2spice -p ext -o {lay.name}",
+    ]), od, "extract lvs")
+    if not lay.is_file():
+        raise UrvikError(f"extraction for LVS wrote no {lay.name} (see {od / 'extract_lvs.log'})")
+    report = od / "lvs.out"
+    if report.exists():
+        report.unlink()
+    setup = tools.pdk_root() / "sky130A/libs.tech/netgen/sky130A_setup.tcl"
+    _run(["netgen", "-batch", "lvs", f"{lay} {block}", f"{sch} {block}", str(setup), str(report), "-json"],
+         od, "netgen lvs")
+    if not report.is_file():
+        raise UrvikError("netgen wrote no report")
+    res = parse_netgen_report(report.read_text())
+    lay_pins = {p.upper() for p in _subckt_ports(lay, block)}
+    sch_pins = {p.upper() for p in _subckt_ports(sch, block)}
+    if lay_pins != sch_pins:
+        res["passed"] = False
+        res["reason"] = "; ".join(filter(None, [res.get("reason"), f"layout pins {sorted(lay_pins)} != "
+                                                f"schematic pins {sorted(sch_pins)}"]))
+    res.update(report=str(report), seconds=round(time.monotonic() - t0, 2))
+    return _save(block, "lvs", res)
+
+
+# ------------------------------------------------------------------------------------------ PEX
+
+
+def pex(block: str, pins: list[str] | None = None) -> dict:
+    """R+C extraction of a flattened copy -> build/<b>/signoff/<b>_pex.spice, subckt <b>, symbol pin order."""
+    _need_layout(block)
+    od = outdir(block)
+    pins = pins or symbol_pins(block)
+    t0 = time.monotonic()
+    flat = f"{block}_flat"
+    raw = od / f"{flat}_pex.spice"
+    for f in (raw, od / f"{block}_pex.spice"):
+        if f.exists():
+            f.unlink()
+    _magic("\n".join([
+        "crashbackups stop", f"load {block} -dereference", "select top cell", "expand",
+        f"flatten {flat}", f"load {flat}", "select top cell",
+        "extract do resistance", "extract all", "ext2sim labels on", "ext2sim",
+        "extresist tolerance 10", "extresist all",
+        "ext2spice lvs", "ext2spice hierarchy off", "ext2spice cthresh 0", "ext2spice rthresh 0",
+        f"ext2spice extresist on", f"ext2spice -o {raw.name}",
+    ]), od, "extract pex")
+    if not raw.is_file():
+        raise UrvikError(f"PEX extraction wrote no {raw.name} (see {od / 'extract_pex.log'})")
+    # the flattened cell keeps its labels but not its ports: ext2spice writes a flat deck whose
+    # label nodes carry the pin names; wrap it into the subcircuit with the DUT pin order
+    text = re.sub(r"\n\+", " ", raw.read_text())
+    if re.search(r"^\.subckt", text, re.I | re.M):
+        raise UrvikError(f"{raw}: unexpected .subckt in the flat PEX deck")
+    body = [l for l in text.splitlines() if l.strip().lower() != ".end"]
+    nodes = {t for l in body if l[:1].upper() in "XRC" for t in l.split()[1:]}
+    missing = [p for p in pins if p not in nodes]
+    if missing:
+        raise UrvikError(f"PEX netlist lacks pins {' '.join(missing)} (labels missing from the layout?)")
+    text = "\n".join([f".subckt {block} " + " ".join(pins)] + body + [f".ends {block}", ""])
+    out = od / f"{block}_pex.spice"
+    write_atomic(out, f"* {block}: R+C extracted by Magic from a flattened copy (urvik signoff pex)\n" + text)
+    n_dev = len(re.findall(r"^X", text, re.M))
+    n_r = len(re.findall(r"^R", text, re.M))
+    n_c = len(re.findall(r"^C", text, re.M))
+    res = {"passed": n_dev > 0, "netlist": str(out), "subckt": block, "pins": pins, "devices": n_dev,
+           "resistors": n_r, "capacitors": n_c, "seconds": round(time.monotonic() - t0, 2)}
+    if not n_dev:
+        res["reason"] = "PEX netlist holds no devices"
+    return _save(block, "pex", res)
+
+
+def pex_dut(block: str):
+    """The extracted netlist as a bench DUT (urvik.dut.Dut)."""
+    from .dut import Dut
+    pins = symbol_pins(block)
+    return Dut(outdir(block) / f"{block}_pex.spice", block, tuple(pins))
+
+
+# ------------------------------------------------------------------------------------------ area, all
+
+
+def area(block: str, limit_mm2: float | None = None) -> dict:
+    d = drc_magic(block) if not (outdir(block) / "drc_magic.json").is_file() else \
+        json.loads((outdir(block) / "drc_magic.json").read_text())
+    if "bbox_um" not in d:
+        d = drc_magic(block)
+    x1, y1, x2, y2 = d["bbox_um"]
+    a = (x2 - x1) * (y2 - y1) * 1e-6
+    res = {"width_um": round(x2 - x1, 3), "height_um": round(y2 - y1, 3), "area_mm2": round(a, 5),
+           "passed": limit_mm2 is None or a <= limit_mm2}
+    if limit_mm2 is not None:
+        res["limit_mm2"] = limit_mm2
+        if a > limit_mm2:
+            res["reason"] = f"area {a:.4f} mm2 > {limit_mm2} mm2"
+    return _save(block, "area", res)
+
+
+def area_limit(block: str) -> float | None:
+    """The '<= x' limit of the spec row area_mm2, if the block's table has one."""
+    path = BLOCKS / block / "spec.yaml"
+    if not path.is_file():
+        return None
+    from . import spec
+    for row in spec.load(path).rows:
+        if row.name == "area_mm2" and row.limit.op == "<=":
+            return row.limit.value
+    return None
+
+
+STEPS = {
+    "drc": ("build", "drc_magic", "drc_klayout", "area"),
+    "lvs": ("build", "lvs"),
+    "pex": ("build", "pex"),
+    "signoff": ("build", "drc_magic", "drc_klayout", "lvs", "pex", "area"),
+}
+
+
+def run_steps(block: str, which: str, echo=None) -> dict:
+    """Run the steps of `urvik drc|lvs|pex|signoff`; `echo` gets one summary line per step."""
+    funcs = {"build": build, "drc_magic": drc_magic, "drc_klayout": drc_klayout, "lvs": lvs, "pex": pex,
+             "area": lambda b: area(b, area_limit(b))}
+    steps = {}
+    for name in STEPS[which]:
+        steps[name] = funcs[name](block)
+        if echo:
+            echo(summary_line(name, steps[name]))
+    res = {"passed": all(s["passed"] for s in steps.values()), "steps": steps}
+    if which == "signoff":
+        _save(block, "signoff", res)
+    return res
+
+
+def signoff(block: str, area_limit_mm2: float | None = None) -> dict:
+    """Build, both DRC decks, LVS, PEX and area; one JSON summary."""
+    steps = {}
+    steps["build"] = build(block)
+    steps["drc_magic"] = drc_magic(block)
+    steps["drc_klayout"] = drc_klayout(block)
+    steps["lvs"] = lvs(block)
+    steps["pex"] = pex(block)
+    steps["area"] = area(block, area_limit_mm2)
+    res = {"passed": all(s["passed"] for s in steps.values()), "steps": steps}
+    return _save(block, "signoff", res)
+
+
+def summary_line(name: str, res: dict) -> str:
+    status = "PASS" if res.get("passed") else "FAIL"
+    if name.startswith("drc"):
+        detail = f"{res['errors']} errors ({res['tool']})"
+    elif name == "lvs":
+        detail = res.get("final") or "-"
+        if res.get("devices"):
+            detail += f", devices {res['devices'][0]}/{res['devices'][1]}"
+    elif name == "pex":
+        detail = f"{res['devices']} devices, {res['resistors']} R, {res['capacitors']} C -> {res['netlist']}"
+    elif name == "area":
+        detail = f"{res['width_um']} x {res['height_um']} um = {res['area_mm2']} mm2"
+    elif name == "build":
+        detail = f"{res['devices']} device cells -> {res['gds']}"
+    else:
+        detail = ""
+    if not res.get("passed") and res.get("reason"):
+        detail += f" -- {res['reason']}"
+    secs = f" [{res['seconds']} s]" if "seconds" in res else ""
+    return f"{name:12s} {status}  {detail}{secs}"
