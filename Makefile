@@ -32,8 +32,8 @@ spec: env  ## validate and print every block's specification table
 hand: env  ## hand analysis of every block (figures per corner, hand_report.md)
 	@for b in $(BLOCKS); do $(URVIK) $(J) hand $$b || exit $$?; done
 
-check: env  ## spec check of every block at the CI corners (CORNERS=full for full PVT + MC)
-	@for b in $(BLOCKS); do $(URVIK) $(J) check $$b --corners $(or $(CORNERS),ci) || exit $$?; done
+check: env  ## spec check at the CI corners (CORNERS=full: full PVT + MC; VIEW=layout: extracted layout)
+	@for b in $(BLOCKS); do $(URVIK) $(J) check $$b --corners $(or $(CORNERS),ci) --view $(or $(VIEW),schematic) || exit $$?; done
 
 benchmark: env  ## full-PVT wall time and the share of ngspice time spent in analyses
 	@for b in $(BLOCKS); do $(URVIK) $(J) benchmark $$b --corners $(or $(CORNERS),full) || exit $$?; done

@@ -66,27 +66,27 @@ def test_noise_and_rejection_benches_on_the_ideal_amplifier(cases, tmp_path):
     assert v["cmrr_dc_db"] == pytest.approx(120, abs=0.5)
 
 
-@pytest.fixture(scope="module")
-def ci_check():
-    res = run_check("rrio_amp", "ci", BUILD, progress=False)
-    return res
+@pytest.fixture(scope="module", params=["schematic", "layout"])
+def ci_check(request):
+    """The CI spec check on the schematic netlist and on the R+C extracted layout."""
+    return run_check("rrio_amp", "ci", BUILD, progress=False, view=request.param)
 
 
-def test_ci_check_measures_every_bench_row(ci_check):
+def test_ci_check_measures_every_row(ci_check):
     s = spec.load(BLOCKS / "rrio_amp" / "spec.yaml")
     assert not ci_check.failures, ci_check.failures
     status = {r.name: r for r in ci_check.rows}
     assert set(status) == {r.name for r in s.rows}
     for name, r in status.items():
-        if name == "area_mm2":                      # from the layout, not from a bench
-            assert r.status == "NOT MEASURED"
-        else:
-            assert r.status in ("PASS", "FAIL") and r.worst is not None, name
-    assert (BUILD / "rrio_amp" / "check_ci.json").is_file()
+        assert r.status in ("PASS", "FAIL") and r.worst is not None, name
+    assert status["area_mm2"].corner == "layout"            # the bounding box of the built layout
+    suffix = "" if ci_check.view == "schematic" else "_layout"
+    assert (BUILD / "rrio_amp" / f"check_ci{suffix}.json").is_file()
 
 
 def test_ci_check_values_are_physical(ci_check):
     r = {x.name: x for x in ci_check.rows}
+    assert 0.001 < r["area_mm2"].worst < 1
     assert 40 < r["dc_gain_db"].worst < 160
     assert 1 < r["ugb_mhz"].worst < 100
     assert 50 < r["iq_ua"].worst < 300

@@ -15,6 +15,7 @@ from pathlib import Path
 
 from . import BLOCKS, spec
 from .bench import Outcome, run_benches
+from .errors import UrvikError
 from .milestone import check_frozen, milestone_path
 from .report import write_atomic
 
@@ -43,6 +44,7 @@ class CheckResult:
     wall_s: float
     sim_s: float
     date: str
+    view: str = "schematic"
 
     @property
     def passed(self) -> bool:
@@ -50,11 +52,14 @@ class CheckResult:
 
 
 # rows measured by a later stage than the benches (the layout); the note says where
-LATER = {"area_mm2": "measured from the layout's bounding box (layout not signed off yet)"}
+LATER = {"area_mm2": "measured from the layout's bounding box (no layout script for this block)"}
+VIEWS = ("schematic", "layout")
 
 
-def evaluate(s: spec.Spec, outcome: Outcome, which: str) -> CheckResult:
-    per_row: dict[str, dict[str, float]] = {}
+def evaluate(s: spec.Spec, outcome: Outcome, which: str,
+             measured: dict[str, dict[str, float]] | None = None) -> CheckResult:
+    """`measured`: rows measured outside the benches (the layout's area), {row: {where: value}}."""
+    per_row: dict[str, dict[str, float]] = {k: dict(v) for k, v in (measured or {}).items()}
     extra: dict[str, dict[str, float]] = {}
     row_names = {r.name for r in s.rows}
     for run in outcome.runs:
@@ -77,16 +82,52 @@ def evaluate(s: spec.Spec, outcome: Outcome, which: str) -> CheckResult:
                        dt.datetime.now(dt.timezone.utc).isoformat(timespec="seconds"))
 
 
+def layout_view(block: str, need_dut: bool) -> tuple[dict[str, dict[str, float]], object]:
+    """Build the block's layout from its script; its area (a spec row of every view) and, for the
+    post-layout view, the R+C extracted netlist as the DUT. The extracted netlist is only simulated
+    when LVS matches: benches on a layout that is not the schematic would measure another circuit."""
+    from . import signoff
+    if not (BLOCKS / block / "mag" / f"{block}.tcl").is_file():
+        if need_dut:
+            raise UrvikError(f"{block}: no layout script blocks/{block}/mag/{block}.tcl for the post-layout view")
+        return {}, None
+    signoff.build(block, copy_back=False)
+    box = signoff.drc_magic(block)["bbox_um"]
+    measured = {"area_mm2": {"layout": (box[2] - box[0]) * (box[3] - box[1]) * 1e-6}}
+    if not need_dut:
+        return measured, None
+    lv = signoff.lvs(block)
+    if not lv["passed"]:
+        raise UrvikError(f"{block}: LVS does not pass ({lv.get('reason') or lv.get('final')}); "
+                         "post-layout benches need a layout that matches the schematic")
+    signoff.pex(block)
+    return measured, signoff.pex_dut(block)
+
+
+def check_json(build: Path, block: str, which: str, view: str = "schematic") -> Path:
+    suffix = "" if view == "schematic" else f"_{view}"
+    return build / block / f"check_{which.replace(',', '+')}{suffix}.json"
+
+
 def run_check(block: str, which: str, build: Path, n_jobs: int | None = None, progress: bool = True,
-              dut=None, outcome_out: list | None = None) -> CheckResult:
+              dut=None, outcome_out: list | None = None, view: str = "schematic") -> CheckResult:
+    """Every bench over the corner set on the schematic netlist (view 'schematic') or on the R+C
+    extracted layout (view 'layout'), plus the layout's area, against the frozen table."""
+    if view not in VIEWS:
+        raise UrvikError(f"unknown view {view!r}: one of {', '.join(VIEWS)}")
     s = spec.load(BLOCKS / block / "spec.yaml")
     if milestone_path(block).exists():
         check_frozen(s)
-    outcome = run_benches(block, which, build / block, n_jobs=n_jobs, progress=progress, dut=dut)
-    res = evaluate(s, outcome, which)
+    measured, pex_dut = layout_view(block, need_dut=(view == "layout" and dut is None))
+    runs_dir = build / block if view == "schematic" else build / block / view
+    # the extracted netlist (thousands of R and C) runs several times slower than the schematic
+    outcome = run_benches(block, which, runs_dir, n_jobs=n_jobs, progress=progress, dut=dut or pex_dut,
+                          timeout_s=900.0 if view == "schematic" else 3600.0)
+    res = evaluate(s, outcome, which, measured)
+    res.view = view
     if outcome_out is not None:
         outcome_out.append(outcome)
-    write_atomic(build / block / f"check_{which.replace(',', '+')}.json", json.dumps(asdict(res), indent=1))
+    write_atomic(check_json(build, block, which, view), json.dumps(asdict(res), indent=1))
     return res
 
 
@@ -100,7 +141,7 @@ def fmt(v: float | None) -> str:
 
 def print_check(res: CheckResult) -> None:
     head = f"{'row':22} {'brief':9} {'limit':9} {'worst':>10} {'unit':8} {'corner':16} {'margin':>9}  result"
-    print(f"{res.block}: spec check over '{res.corners}' corners")
+    print(f"{res.block}: spec check ({res.view}) over '{res.corners}' corners")
     print(head)
     print("-" * len(head))
     for r in res.rows:

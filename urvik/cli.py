@@ -61,7 +61,7 @@ def cmd_datasheet(args) -> int:
 
 def cmd_check(args) -> int:
     from .check import print_check, run_check
-    res = run_check(args.block, args.corners, BUILD, n_jobs=args.jobs, progress=not args.quiet)
+    res = run_check(args.block, args.corners, BUILD, n_jobs=args.jobs, progress=not args.quiet, view=args.view)
     print_check(res)
     return 0 if res.passed else 1
 
@@ -70,7 +70,8 @@ def cmd_benchmark(args) -> int:
     from .check import run_check
     from .datasheet import benchmark_line
     box: list = []
-    res = run_check(args.block, args.corners, BUILD, n_jobs=args.jobs, progress=not args.quiet, outcome_out=box)
+    res = run_check(args.block, args.corners, BUILD, n_jobs=args.jobs, progress=not args.quiet, outcome_out=box,
+                    view=args.view)
     print(f"benchmark {args.block} over '{args.corners}': {benchmark_line(args.block, args.corners, res, box[0])}")
     return 0
 
@@ -145,6 +146,9 @@ def build_parser() -> argparse.ArgumentParser:
         sp = sub.add_parser(name, help=helptext)
         sp.add_argument("block")
         sp.add_argument("--corners", default=default, help=f"ci, full, or names like tt_27C_3v3 (default {default})")
+        if name != "datasheet":        # the datasheet shows both views side by side
+            sp.add_argument("--view", choices=("schematic", "layout"), default="schematic",
+                            help="schematic netlist, or the R+C extracted layout (LVS must match)")
         sp.set_defaults(func=func)
     sp = sub.add_parser("run", help="run one ngspice deck over corners and print its URVIK result lines")
     sp.add_argument("deck")

@@ -421,19 +421,6 @@ def run_steps(block: str, which: str, echo=None) -> dict:
     return res
 
 
-def signoff(block: str, area_limit_mm2: float | None = None) -> dict:
-    """Build, both DRC decks, LVS, PEX and area; one JSON summary."""
-    steps = {}
-    steps["build"] = build(block)
-    steps["drc_magic"] = drc_magic(block)
-    steps["drc_klayout"] = drc_klayout(block)
-    steps["lvs"] = lvs(block)
-    steps["pex"] = pex(block)
-    steps["area"] = area(block, area_limit_mm2)
-    res = {"passed": all(s["passed"] for s in steps.values()), "steps": steps}
-    return _save(block, "signoff", res)
-
-
 def summary_line(name: str, res: dict) -> str:
     status = "PASS" if res.get("passed") else "FAIL"
     if name.startswith("drc"):

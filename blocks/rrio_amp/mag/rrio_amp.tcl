@@ -19,6 +19,10 @@ proc urv_p {layer x1 y1 x2 y2} {
     box values ${x1}i ${y1}i ${x2}i ${y2}i
     paint $layer
 }
+proc urv_label {name x1 y1 x2 y2} {
+    box values ${x1}i ${y1}i ${x2}i ${y2}i
+    label $name FreeSans 0.4 0 0 0 c metal3
+}
 proc urv_port {name idx x1 y1 x2 y2} {
     box values ${x1}i ${y1}i ${x2}i ${y2}i
     label $name FreeSans 0.4 0 0 0 c metal3
@@ -2566,6 +2570,29 @@ urv_port INN 4 8840 -14860 8920 -14780
 urv_port OUT 5 1919 -6984 1999 -6904
 urv_port EN 6 2044 -13996 2124 -13916
 urv_port IBIAS 7 2171 -27972 2251 -27892
+urv_label CGR 25688 -13708 25768 -13628
+urv_label CX 29763 -13852 29843 -13772
+urv_label ENB 2123 -14140 2203 -14060
+urv_label FNL 9069 -14284 9149 -14204
+urv_label FNR 11479 -14428 11559 -14348
+urv_label FPL 6345 -6408 6425 -6328
+urv_label FPR 13039 -6552 13119 -6472
+urv_label GN 6939 -14572 7019 -14492
+urv_label GP 1840 -6696 1920 -6616
+urv_label L1 20260 -6840 20340 -6760
+urv_label L2 7775 -15292 7855 -15212
+urv_label NAB1 21629 -28692 21709 -28612
+urv_label PAB1 189 -7128 269 -7048
+urv_label TN 7921 -28980 8001 -28900
+urv_label TP 8611 -15436 8691 -15356
+urv_label VABN 21718 -20286 21798 -20206
+urv_label VABP 318 -7272 398 -7192
+urv_label VBN 2013 -29268 2093 -29188
+urv_label VBP 4816 -7416 4896 -7336
+urv_label VCGN 23946 -20574 24026 -20494
+urv_label VCGP 28532 -15868 28612 -15788
+urv_label VCN 16158 -20718 16238 -20638
+urv_label VCP 30192 -7560 30272 -7480
 load rrio_amp
 select top cell
 writeall force
