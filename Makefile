@@ -10,7 +10,7 @@ JOBS    ?=
 BLOCKS  := rrio_amp
 J       := $(if $(JOBS),-j $(JOBS),)
 
-.PHONY: help setup env spec hand check datasheet benchmark test test-fast clean drc lvs pex signoff layout-tcl
+.PHONY: help setup env spec hand check datasheet benchmark test test-fast clean drc lvs pex signoff layout-tcl faults
 
 help:  ## list the targets
 	@grep -hE '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 14
@@ -52,6 +52,9 @@ pex: env  ## R+C extracted netlist of every block's layout (build/<b>/signoff/<b
 
 signoff: env  ## layout sign-off of every block: build, DRC (both decks), LVS, PEX, area
 	@for b in $(BLOCKS); do $(URVIK) signoff $$b || exit $$?; done
+
+faults: env  ## plant schematic and layout faults on copies; fails unless every one is caught
+	@for b in $(BLOCKS); do $(URVIK) $(J) faults $$b || exit $$?; done
 
 layout-tcl: setup  ## regenerate blocks/*/mag/<b>.tcl from the schematics (needs xschem and magic)
 	@for b in $(BLOCKS); do $(VENV)/bin/python blocks/$$b/mag/gen_layout.py || exit $$?; done

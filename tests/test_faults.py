@@ -1,17 +1,12 @@
-"""Tool tier: the planted phase-margin fault - M25/M26 shrunk on a copy under build/ - is caught by
-the check, and where it first fails is compared with the hand-analysis prediction."""
-
-import json
+"""Tool tier: every planted fault kind is caught (urvik faults); the netlist resizer touches only copies."""
 
 import pytest
 
 from urvik import BLOCKS, BUILD
-from urvik.corners import parse
 from urvik.errors import UrvikError
-from urvik.faults import scale_devices, shrink_until_fail
+from urvik.faults import run_all, scale_devices
 
 pytestmark = pytest.mark.tools
-STEPS = [1.0, 0.7, 0.5, 0.35, 0.25]
 
 
 def test_scale_devices_touches_only_the_copy(tmp_path, cases):
@@ -26,19 +21,17 @@ def test_scale_devices_touches_only_the_copy(tmp_path, cases):
         scale_devices(src, {"M99": 0.5}, tmp_path / "d.spice")
 
 
-def test_cg_shrink_is_caught_by_the_check(rrio_hand, tmp_path):
-    steps, first_fail = shrink_until_fail("rrio_amp", ["M25", "M26"], STEPS, "pm_deg", "loopgain",
-                                          parse("tt_27C_3v3"), BUILD, n_jobs=None)
-    pms = [st.value for st in steps]
-    assert first_fail is not None, "shrinking the common-gate devices to a quarter must fail the PM row"
-    assert not steps[-1].passes and steps[-1].value < steps[0].value
-    # the comparison with the prediction is reported (written beside the other fault results)
-    hand = rrio_hand.analyse(n_jobs=None, build=tmp_path, progress=False)
-    pred = hand.extra["cg_shrink"]["cross"]
-    report = {"steps": [(st.k, st.value, st.passes) for st in steps], "first_fail_k": first_fail,
-              "predicted_k": pred["k"] if pred else None}
-    (BUILD / "rrio_amp").mkdir(parents=True, exist_ok=True)
-    (BUILD / "rrio_amp" / "fault_cg_shrink.json").write_text(json.dumps(report, indent=1))
-    print(report)
-    # never planted on the source netlist
-    assert "faults" not in str(BLOCKS)
+def test_every_planted_fault_is_caught_and_the_clean_block_passes():
+    """`make faults`: schematic (CG shrink, input and output device mis-sized) and layout (short,
+    open, spacing, resize) faults at places picked by a fixed seed, each on a copy under build/."""
+    rep = run_all("rrio_amp", BUILD, per_kind=3, echo=print)
+    kinds = {f["kind"] for f in rep["faults"]}
+    assert kinds == {"input mis-sized", "output mis-sized", "CG shrink", "short", "open", "spacing", "resize"}
+    assert sum(f["kind"] == k for f in rep["faults"] for k in ("short", "open", "spacing", "resize")) == 12
+    missed = [f for f in rep["faults"] if not f["caught"]]
+    assert not missed, missed
+    assert all(rep["clean"].values()), rep["clean"]
+    shrink = rep["cg_shrink"]
+    assert shrink["first_fail_k"] is not None and shrink["predicted_k"] is not None
+    assert (BUILD / "rrio_amp" / "faults" / "report.json").is_file()
+    assert "faults" not in str(BLOCKS)          # planted on copies under build/, never on sources

@@ -110,7 +110,22 @@ def cmd_signoff(args) -> int:
     return 0 if res["passed"] else 1
 
 
+def cmd_faults(args) -> int:
+    from .faults import run_all
+    print(f"{'fault':14s} {'where':58s} {'check':14s} {'result':7s} detail")
+    rep = run_all(args.block, BUILD, n_jobs=args.jobs)
+    n = len(rep["faults"])
+    caught = sum(f["caught"] for f in rep["faults"])
+    print(f"faults {args.block}: {caught} of {n} planted faults caught; unfaulted block "
+          f"{'passes' if all(rep['clean'].values()) else 'FAILS'} -> {'PASS' if rep['passed'] else 'FAIL'} "
+          f"(build/{args.block}/faults/report.json)")
+    return 0 if rep["passed"] else 1
+
+
 def add_signoff_commands(sub) -> None:
+    sp = sub.add_parser("faults", help="plant schematic and layout faults on copies; every one must be caught")
+    sp.add_argument("block")
+    sp.set_defaults(func=cmd_faults)
     for name, helptext in (("drc", "build the layout; Magic drc(full) and KLayout DRC; area"),
                            ("lvs", "build the layout; extract and compare with the schematic (netgen)"),
                            ("pex", "build the layout; R+C extracted netlist usable as the benches' DUT"),

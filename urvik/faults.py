@@ -1,4 +1,4 @@
-"""Planted faults, always on copies under build/, never on sources.
+"""Planted faults, always on copies under build/, never on sources (layout kinds: layout_faults.py).
 
 `scale_devices` writes a copy of a netlist with chosen devices' widths scaled (the schematic
 fault: a device mis-sized). `shrink_until_fail` shrinks devices step by step, runs the benches that
@@ -6,6 +6,8 @@ measure one spec row at one corner on each copy, and reports where the check fir
 
 from __future__ import annotations
 
+import json
+import random
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -61,3 +63,115 @@ def shrink_until_fail(block: str, devices: list[str], steps: list[float], row: s
         results.append(ShrinkStep(k, value, limit.passes(value)))
     first_fail = next((st.k for st in results if not st.passes), None)
     return results, first_fail
+
+
+# ------------------------------------------------------------------------------------------ all kinds
+
+@dataclass
+class Outcome:
+    kind: str
+    where: str
+    check: str
+    caught: bool
+    detail: str
+
+
+SCHEMATIC_SEED = 20261216
+# input and output devices the seed chooses from, the factor they are drawn at, and the row that
+# must fail: a tenth of the input pair's area triples its VT mismatch (Pelgrom); a quarter-width
+# output device loses the gm that holds the output pole above the UGB
+INPUT_PAIRS = (("M1", "M2"), ("M3", "M4"))
+OUTPUT_DEVICES = ("M23", "M24")
+MISSIZE = {"input": (0.1, "offset_3sigma_mv", "offset_mc"), "output": (0.25, "pm_deg", "loopgain")}
+CG_STEPS = [1.0, 0.85, 0.7, 0.55, 0.4, 0.25]
+
+
+def _row_run(block: str, devices: dict[str, float], bench: str, row: str, which: str, tag: str,
+             build: Path, n_jobs: int | None) -> float:
+    """The row's value from one bench over the corner set `which` (one corner: the CI Monte Carlo
+    corner for the offset, tt otherwise) on a copy of the netlist with `devices` scaled."""
+    base = dut_of(block, build / block)
+    net = base.netlist if not devices else scale_devices(
+        base.netlist, devices, build / block / "faults" / tag / base.netlist.name)
+    dut = type(base)(net, base.subckt, base.pins, base.pinmap)
+    out = run_benches(block, which, build / block / "faults" / tag, n_jobs=n_jobs, only=[bench], dut=dut,
+                      progress=False)
+    if out.failures:
+        raise UrvikError(f"fault run {tag} did not complete: {out.failures[0]}")
+    if len(out.runs) != 1:
+        raise UrvikError(f"fault run {tag}: expected one run of {bench}, got {len(out.runs)}")
+    return out.runs[0].values[row]
+
+
+def run_all(block: str, build: Path, n_jobs: int | None = None, per_kind: int = 3, echo=print) -> dict:
+    """Plant every fault kind (schematic: CG shrink, input and output device mis-sized; layout:
+    short, open, spacing, resize) and check that each is caught and the unfaulted block passes."""
+    from . import layout_faults, signoff
+    from .corners import parse
+    s = spec.load(BLOCKS / block / "spec.yaml")
+    rng = random.Random(SCHEMATIC_SEED)
+    results: list[Outcome] = []
+    clean: dict[str, bool] = {}
+
+    def record(o: Outcome):
+        results.append(o)
+        echo(f"{o.kind:14s} {o.where:58s} {o.check:14s} {'caught' if o.caught else 'MISSED':7s} {o.detail}")
+
+    # unfaulted layout: built from its script, both DRC decks clean, LVS match
+    signoff.build(block, copy_back=False)
+    for name, fn in (("drc_magic", signoff.drc_magic), ("drc_klayout", signoff.drc_klayout), ("lvs", signoff.lvs)):
+        r = fn(block)
+        clean[name] = r["passed"]
+        echo(f"{'unfaulted':14s} {'layout':58s} {name:14s} {'PASS' if r['passed'] else 'FAIL':7s} {r.get('reason', '')}")
+    # schematic faults at tt (mismatch at tt_mm): the clean value of each row first
+    tt = parse("tt_27C_3v3")
+    for kind, (k, row, bench) in MISSIZE.items():
+        limit = s.row(row).limit
+        which = "ci" if bench == "offset_mc" else tt.name      # offset: the CI Monte Carlo (tt_mm, 20 samples)
+        corner = "tt_mm_27C_3v3 (CI MC)" if bench == "offset_mc" else tt.name
+        key = f"clean_{row}"
+        if key not in clean:
+            v0 = _row_run(block, {}, bench, row, which, "clean_" + bench, build, n_jobs)
+            clean[key] = limit.passes(v0)
+            echo(f"{'unfaulted':14s} {'schematic @ ' + corner:58s} {row:14s} "
+                 f"{'PASS' if clean[key] else 'FAIL':7s} {v0:.3g} (limit {limit})")
+        devs = rng.choice(INPUT_PAIRS) if kind == "input" else (rng.choice(OUTPUT_DEVICES),)
+        v = _row_run(block, {d: k for d in devs}, bench, row, which, f"{kind}_{'_'.join(devs)}", build, n_jobs)
+        record(Outcome(f"{kind} mis-sized", f"{'/'.join(devs)} W x{k:g} (schematic copy)", row,
+                       not limit.passes(v), f"{row} = {v:.3g} (limit {limit}) @ {corner}"))
+    steps, first = shrink_until_fail(block, ["M25", "M26"], CG_STEPS, "pm_deg", "loopgain", tt, build, n_jobs)
+    hand_k = _hand_cg_prediction(block, build, n_jobs)
+    record(Outcome("CG shrink", "M25/M26 W x" + "/".join(f"{st.k:g}" for st in steps), "pm_deg",
+                   bool(steps) and steps[0].passes and first is not None,
+                   f"PM {' '.join(f'{st.value:.0f}' for st in steps)} deg; first fails at k={first}"
+                   + (f"; hand analysis predicts k={hand_k:.2f}" if hand_k else "")))
+    # layout faults, places picked by the seed from the unfaulted layout
+    for i, f in enumerate(layout_faults.pick(block, per_kind)):
+        od = layout_faults.plant(block, f, f"{f.kind}_{i}")
+        if f.check == "DRC":
+            a, b = signoff.drc_magic(block, od), signoff.drc_klayout(block, od)
+            caught = not a["passed"] and not b["passed"]
+            detail = f"magic {a['errors']}, klayout {b['errors']} errors: " + ", ".join(
+                list(a["rules"])[:1] + list(b["rules"])[:1])
+        else:
+            r = signoff.lvs(block, od)
+            reason = r.get("reason") or "LVS matched"
+            caught = (not r["passed"]) and (f.kind != "resize" or "property errors" in reason)
+            detail = reason
+        record(Outcome(f.kind, f.where, f.check, caught, detail))
+    passed = all(clean.values()) and all(o.caught for o in results)
+    report = {"block": block, "passed": passed, "clean": clean,
+              "cg_shrink": {"steps": [(st.k, st.value, st.passes) for st in steps], "first_fail_k": first,
+                            "predicted_k": hand_k},
+              "faults": [o.__dict__ for o in results]}
+    write_atomic(build / block / "faults" / "report.json", json.dumps(report, indent=1))
+    return report
+
+
+def _hand_cg_prediction(block: str, build: Path, n_jobs: int | None = None) -> float | None:
+    """k (width factor of M25/M26) below which the hand analysis predicts PM < 60 deg."""
+    from .hand import load_block_module
+    res = load_block_module(block, "hand").analyse(n_jobs=n_jobs, build=build / block / "faults" / "hand",
+                                                   progress=False)
+    cross = (res.extra.get("cg_shrink") or {}).get("cross")
+    return cross.get("k") if cross else None

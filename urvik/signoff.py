@@ -87,8 +87,22 @@ def _magic(script: str, cwd: Path, what: str, timeout: float = 1200) -> subproce
     return proc
 
 
-def _save(block: str, name: str, res: dict) -> dict:
-    write_atomic(outdir(block) / f"{name}.json", json.dumps(res, indent=2) + "\n")
+def magic(script: str, cwd: Path, what: str) -> subprocess.CompletedProcess:
+    """Run a Magic Tcl script in batch in `cwd` (fails unless it reaches its end)."""
+    return _magic(script, cwd, what)
+
+
+def block_script(block: str) -> Path:
+    return _block_dir(block) / "mag" / f"{block}.tcl"
+
+
+def run_magic_script(script: Path, cwd: Path, what: str) -> subprocess.CompletedProcess:
+    """Run a layout script file (like blocks/<b>/mag/<b>.tcl) in batch in `cwd`."""
+    return _run(["magic", "-dnull", "-noconsole", "-rcfile", str(tools.pdk_root() / MAGICRC), str(script)], cwd, what)
+
+
+def _save(block: str, name: str, res: dict, od: Path | None = None) -> dict:
+    write_atomic((od or outdir(block)) / f"{name}.json", json.dumps(res, indent=2) + "\n")
     return res
 
 
@@ -158,9 +172,12 @@ def build(block: str, copy_back: bool = True) -> dict:
     return _save(block, "build", res)
 
 
-def _need_layout(block: str) -> Path:
-    top = outdir(block) / f"{block}.mag"
+def _need_layout(block: str, od: Path | None = None) -> Path:
+    """The built top cell; built here if missing (in `od`, a planted-fault copy, it must exist)."""
+    top = (od or outdir(block)) / f"{block}.mag"
     if not top.is_file():
+        if od is not None:
+            raise UrvikError(f"{top}: no layout in {od}")
         build(block)
     return top
 
@@ -176,9 +193,10 @@ def parse_magic_drc(stdout: str) -> dict[str, int]:
     return rules
 
 
-def drc_magic(block: str) -> dict:
-    _need_layout(block)
-    od = outdir(block)
+def drc_magic(block: str, od: Path | None = None) -> dict:
+    """`od`: another folder holding a built layout (a planted-fault copy); default build/<b>/signoff."""
+    _need_layout(block, od)
+    od = od or outdir(block)
     t0 = time.monotonic()
     proc = _magic("\n".join([
         "crashbackups stop", "drc euclidean on", "drc style drc(full)", "drc on", "snap internal",
@@ -196,7 +214,7 @@ def drc_magic(block: str) -> dict:
     if m:
         x1, y1, x2, y2 = map(int, m.groups())
         res["bbox_um"] = [round(v * UNIT_UM, 3) for v in (x1, y1, x2, y2)]
-    return _save(block, "drc_magic", res)
+    return _save(block, "drc_magic", res, od)
 
 
 def parse_lyrdb(path: Path) -> dict[str, int]:
@@ -217,9 +235,9 @@ def parse_lyrdb(path: Path) -> dict[str, int]:
     return counts
 
 
-def drc_klayout(block: str) -> dict:
-    top = _need_layout(block)
-    od = outdir(block)
+def drc_klayout(block: str, od: Path | None = None) -> dict:
+    top = _need_layout(block, od)
+    od = od or outdir(block)
     deck = tools.pdk_root() / "sky130A/libs.tech/klayout/drc/sky130A_mr.drc"
     if not deck.is_file():
         raise UrvikError(f"KLayout DRC deck not found: {deck}")
@@ -238,7 +256,7 @@ def drc_klayout(block: str) -> dict:
            "rules": rules, "report": str(rdb), "seconds": round(time.monotonic() - t0, 2)}
     if total:
         res["reason"] = f"{total} KLayout DRC items: " + "; ".join(f"{k} ({v})" for k, v in rules.items())
-    return _save(block, "drc_klayout", res)
+    return _save(block, "drc_klayout", res, od)
 
 
 # ------------------------------------------------------------------------------------------ LVS
@@ -279,11 +297,11 @@ def _subckt_ports(path: Path, name: str) -> list[str]:
     return [p for p in m[1].split() if "=" not in p]
 
 
-def lvs(block: str) -> dict:
-    _need_layout(block)
-    od = outdir(block)
+def lvs(block: str, od: Path | None = None) -> dict:
+    _need_layout(block, od)
+    od = od or outdir(block)
     t0 = time.monotonic()
-    sch = lvs_netlist(block)
+    sch = lvs_netlist(block, od / "sch")
     (od / "ext").mkdir(exist_ok=True)
     lay = od / f"{block}_lvs.spice"
     if lay.exists():
@@ -310,7 +328,7 @@ def lvs(block: str) -> dict:
         res["reason"] = "; ".join(filter(None, [res.get("reason"), f"layout pins {sorted(lay_pins)} != "
                                                 f"schematic pins {sorted(sch_pins)}"]))
     res.update(report=str(report), seconds=round(time.monotonic() - t0, 2))
-    return _save(block, "lvs", res)
+    return _save(block, "lvs", res, od)
 
 
 # ------------------------------------------------------------------------------------------ PEX
