@@ -6,7 +6,14 @@ and routes with one simple, robust scheme:
 * devices stand in rows, bottom-aligned; gate contacts at the bottom of each device (botc);
 * every terminal (each source/drain strip, each gate finger, the guard ring = body, resistor
   ends, MIM plates) drops a vertical metal2 line into the channel *below* its row;
-* the channel holds one horizontal metal3 track per net (via2 where a line meets its track);
+* a row marked `up` is drawn mirrored (gate contacts on top, devices top-aligned) and rises into
+  the channel *above* it instead, so two rows (typically pfets over nfets) share one channel and
+  nets between them need no trunk. Tracks in a shared channel are ordered by where their
+  landings come from (above first, below last; `Plan.track_top/track_bottom` pin sensitive
+  nets to an edge); where a landing from below would meet one from above at the same x on
+  metal2, the lower device is moved right in small steps until no track order clashes;
+* the channel holds one horizontal metal3 track per net (via2 where a line meets its track),
+  as long as the net's landings (no full-width tracks);
 * a net present in several channels gets one vertical metal4 trunk (via3 on each of its tracks);
 * pfets with body on VDD share one nwell per row; pfets with another body stand >= 2.5 um away.
 
@@ -17,6 +24,7 @@ Coordinates are Magic internal units (0.005 um, magscale 1 2).
 
 from __future__ import annotations
 
+import dataclasses
 import re
 import subprocess
 import tempfile
@@ -43,6 +51,7 @@ class Device:
     model: str
     nets: list[str]
     params: dict[str, float]
+    up: bool = False          # routed into the channel above its row (gate contacts on top)
 
     @property
     def kind(self) -> str:
@@ -109,8 +118,9 @@ def gen_params(d: Device) -> list[tuple[str, str]]:
         wf = p["w"] / nf
         if abs(round(wf * UM) - wf * UM) > 1e-6:
             raise UrvikError(f"device {d.name}: W/nf = {wf} um is off the 0.005 um grid")
+        top, bot = ("1", "0") if d.up else ("0", "1")
         return [("w", f"{wf:g}"), ("l", f"{p['l']:g}"), ("m", "1"), ("nf", str(nf)),
-                ("guard", "1"), ("topc", "0"), ("botc", "1")]
+                ("guard", "1"), ("topc", top), ("botc", bot)]
     if d.kind == "cap":
         return [("w", f"{p['w']:g}"), ("l", f"{p['l']:g}")]
     if d.kind == "res":
@@ -120,7 +130,7 @@ def gen_params(d: Device) -> list[tuple[str, str]]:
 
 
 def gen_key(d: Device) -> tuple:
-    return (d.model, tuple(gen_params(d)))
+    return (d.model, tuple(gen_params(d)), d.up and d.kind == "cap")
 
 
 def parse_mag(text: str) -> tuple[dict[str, list[tuple[int, int, int, int]]], tuple[int, int, int, int]]:
@@ -176,7 +186,7 @@ def probe(keys: list[tuple]) -> dict[tuple, tuple[dict, tuple]]:
     with tempfile.TemporaryDirectory(prefix="urvik_probe_") as tmp:
         tmp = Path(tmp)
         lines = ["load probe -force", "snap internal", "units internal"]
-        for i, (model, params) in enumerate(keys):
+        for i, (model, params, _) in enumerate(keys):
             lines += ["box values 0 0 0 0",
                       f"magic::gencell sky130::{model} P{i} " + " ".join(f"{k} {v}" for k, v in params),
                       "select clear"]
@@ -231,7 +241,7 @@ class Shape:
     nwell: tuple | None = None
 
 
-def shape_of(kind: str, layers: dict, fixed: tuple) -> Shape:
+def shape_of(kind: str, layers: dict, fixed: tuple, up: bool = False) -> Shape:
     allr = [r for rs in layers.values() for r in rs]
     bbox = (min(r[0] for r in allr), min(r[1] for r in allr), max(r[2] for r in allr), max(r[3] for r in allr))
     verts: list[Vert] = []
@@ -240,22 +250,29 @@ def shape_of(kind: str, layers: dict, fixed: tuple) -> Shape:
         m1 = components(layers["metal1"])
         strips = [r for r in m1 if (r[3] - r[1]) > (r[2] - r[0]) or (r[3] - r[1]) > 60]
         sy1 = min(r[1] for r in strips) if strips else 0
-        gates = [r for r in m1 if r not in strips and r[3] <= sy1]
+        sy2 = max(r[3] for r in strips) if strips else 0
+        if up:
+            gates = [r for r in m1 if r not in strips and r[1] >= sy2]
+        else:
+            gates = [r for r in m1 if r not in strips and r[3] <= sy1]
         # source/drain strips alternate s d s d ... (netgen permutes s and d)
         if len(strips) < 2 or not gates:
             raise UrvikError(f"probe: unexpected {kind} geometry ({len(strips)} strips, {len(gates)} gate pads)")
         strips.sort()
         for i, r in enumerate(strips):
             cx = (r[0] + r[2]) // 2
-            verts.append(Vert("s" if i % 2 == 0 else "d", cx, r[1] + 32, via1_stack(cx, r[1] + 32)))
+            cy = r[3] - 32 if up else r[1] + 32
+            verts.append(Vert("s" if i % 2 == 0 else "d", cx, cy, via1_stack(cx, cy)))
         for r in sorted(gates):
             cx, cy = (r[0] + r[2]) // 2, (r[1] + r[3]) // 2
             verts.append(Vert("g", cx, cy, via1_stack(cx, cy)))
         ring = max(components(layers["locali"]), key=lambda r: (r[2] - r[0]) * (r[3] - r[1]))
         half = 17
-        cx, cy = ring[0] + half, ring[1] + half
+        cx, cy = ring[0] + half, (ring[3] - half if up else ring[1] + half)
         verts.append(Vert("b", cx, cy, via1_stack(cx, cy, mcon=True)))
     elif kind == "res":
+        if up:
+            raise UrvikError("resistors cannot stand in a row routed up")
         m1 = sorted(components(layers["metal1"]), key=lambda r: r[1])
         bot, top = m1[0], m1[-1]
         cxb, cyb = (bot[0] + bot[2]) // 2, bot[1] + 32
@@ -273,8 +290,14 @@ def shape_of(kind: str, layers: dict, fixed: tuple) -> Shape:
         bstrip = [r for r in m4 if r != plate and r[0] > plate[2]]
         bstrip = max(bstrip, key=lambda r: r[3] - r[1])
         ypad = m3[1] - 300 - 50          # via3/via2 stack centre: m3 pad 1.5 um below the bottom plate
+        if up:
+            ypad = m3[3] + 300 + 50
         for term, x in (("c0", plate[0] + 100), ("c1", (bstrip[0] + bstrip[2]) // 2)):
-            paint = [("metal4", (x - 40, ypad - 40, x + 40, plate[1] + 10 if term == "c0" else bstrip[1] + 10)),
+            if up:
+                m4 = (x - 40, (plate[3] if term == "c0" else bstrip[3]) - 10, x + 40, ypad + 40)
+            else:
+                m4 = (x - 40, ypad - 40, x + 40, plate[1] + 10 if term == "c0" else bstrip[1] + 10)
+            paint = [("metal4", m4),
                      ("metal3", _box(x, ypad, 50, 50)), ("via3", _box(x, ypad, 32, 32)),
                      ("metal2", _box(x, ypad, 28, 37)), ("via2", _box(x, ypad, 28, 28))]
             verts.append(Vert(term, x, ypad, paint))
@@ -295,6 +318,8 @@ class Row:
     devices: list[str]
     gap: float = 0.6                       # um between footprints
     gaps: dict[str, float] = field(default_factory=dict)   # um before a given device
+    up: bool = False                       # route into the channel above (shared with the row above)
+    align: str = "center"                  # center | left | right in the block's width
 
 
 @dataclass
@@ -303,6 +328,10 @@ class Plan:
     nf: dict[str, int] = field(default_factory=dict)          # layout finger count overrides
     split: dict[str, int] = field(default_factory=dict)       # device -> k parallel parts <name>_a, _b ...
     power: tuple[str, ...] = ("VDD", "VSS")
+    # sensitive nets whose tracks go to the edge of every channel they use (short metal2 drops):
+    # track_top next to the row above (inside the power track), track_bottom next to the row below
+    track_top: tuple[str, ...] = ()
+    track_bottom: tuple[str, ...] = ()
     nwell_net: str = "VDD"
 
 
@@ -330,7 +359,7 @@ def build_plan(devs: list[Device], plan: Plan, shapes: dict[str, Shape]):
     unknown = [n for n in listed if n not in names]
     if unknown:
         raise UrvikError(f"row plan names devices not in the netlist: {' '.join(unknown)}")
-    rows = [Row(list(r.devices), r.gap, dict(r.gaps)) for r in plan.rows]
+    rows = [Row(list(r.devices), r.gap, dict(r.gaps), r.up, r.align) for r in plan.rows]
     missing = [d for d in devs if d.name not in listed]
     if missing:                # new devices: a row of their own at the bottom (nfets, then pfets)
         def rank(d):
@@ -356,10 +385,10 @@ def build_plan(devs: list[Device], plan: Plan, shapes: dict[str, Shape]):
             x += s.bbox[2] - s.bbox[0]
         row_x.append(xs)
     width = max(xs[-1][1] + shapes[xs[-1][0]].bbox[2] for xs in row_x)
-    # centre each row
-    for xs in row_x:
+    # centre each row (or align it left / right)
+    for r, xs in zip(rows, row_x):
         w = xs[-1][1] + shapes[xs[-1][0]].bbox[2]
-        off = (width - w) // 2
+        off = {"left": 0, "right": width - w}.get(r.align, (width - w) // 2)
         xs[:] = [(n, x + off) for n, x in xs]
     # channel content per row: nets and their verticals
     chan_nets: list[list[str]] = []
@@ -371,7 +400,7 @@ def build_plan(devs: list[Device], plan: Plan, shapes: dict[str, Shape]):
                 if net not in nets:
                     nets.append(net)
         chan_nets.append(nets)
-    return row_x, chan_nets, width
+    return row_x, chan_nets, width, rows
 
 
 def expand(devs: list[Device], plan: Plan) -> list[Device]:
@@ -398,41 +427,124 @@ def expand(devs: list[Device], plan: Plan) -> list[Device]:
 def emit(block: str, netlist: Path, plan: Plan, pin_order: list[str]) -> str:
     pins, devs = read_netlist(netlist, block)
     devs = expand(devs, plan)
+    for r in plan.rows:
+        if r.up:
+            for d in devs:
+                if d.name in r.devices:
+                    d.up = True
     names = {d.name: d for d in devs}
     keys = {d.name: gen_key(d) for d in devs}
     probed = probe(sorted(set(keys.values())))
-    shapes = {n: shape_of(names[n].kind, *probed[k]) for n, k in keys.items()}
-    row_x, chan_nets, width = build_plan(devs, plan, shapes)
+    shapes = {n: shape_of(names[n].kind, *probed[k], up=names[n].up) for n, k in keys.items()}
+    if plan.rows and plan.rows[0].up:
+        raise UrvikError("the first row cannot be routed up")
 
-    power = set(plan.power)
+    # landings from the row above and the row below one channel must not meet at one x on metal2:
+    # a clash that no track order avoids moves the lower device right (0.25 um steps) and retries
+    extra: dict[str, float] = {}
+    for _attempt in range(200):
+        xrows = []
+        for r in plan.rows:
+            gaps = dict(r.gaps)
+            for n, e in extra.items():
+                if n in r.devices:
+                    gaps[n] = r.gaps.get(n, r.gap) + e
+            xrows.append(Row(r.devices, r.gap, gaps, r.up, r.align))
+        xplan = dataclasses.replace(plan, rows=xrows)
+        row_x, chan_nets, width, rows = build_plan(devs, xplan, shapes)
+        # channel c lies below row c; a row routed up uses the channel of the row above
+        chan_of_row = [ri - 1 if r.up else ri for ri, r in enumerate(rows)]
+        power = set(plan.power)
 
-    def tw(net):
-        return PTW if net in power else TW
+        def tw(net):
+            return PTW if net in power else TW
 
-    # track order: power nets at the edges of each channel (VDD top, VSS bottom), others between
-    def order(nets):
-        sig = sorted(n for n in nets if n not in power)
-        top = [n for n in plan.power[:1] if n in nets]
-        bot = [n for n in plan.power[1:] if n in nets]
-        return top + sig + bot
+        # landings per channel: net -> [(x, from_above)]
+        land: dict[int, dict[str, list[tuple[int, bool]]]] = {}
+        for ri, xs in enumerate(row_x):
+            c = chan_of_row[ri]
+            for n, x in xs:
+                for v in shapes[n].verts:
+                    land.setdefault(c, {}).setdefault(names[n].net(v.term), []).append((x + v.x, not rows[ri].up, n))
+
+        def order_c(c):
+            """Tracks top to bottom: nets landing from above first, from below last (power at its side),
+            and a net landing from above never below one landing from below at the same x (m2 clash)."""
+            nets = land.get(c, {})
+            key = {}
+            for net, ls in nets.items():
+                f = sum(1 for _, a, _d in ls if not a) / len(ls)          # share of landings from below
+                if net in power:             # old default: first power net on top, second at the bottom
+                    if not any(not a for ls2 in nets.values() for _, a, _d in ls2):
+                        f = -1.0 if net == plan.power[0] else 2.0
+                    else:
+                        f = -1.0 if f < 0.5 else 2.0
+                if net in plan.track_top:
+                    f = -0.5
+                elif net in plan.track_bottom:
+                    f = 1.5
+                key[net] = (f, net)
+            after: dict[str, set] = {n: set() for n in nets}         # net -> nets that must lie below it
+            for na, la in nets.items():
+                for nb, lb in nets.items():
+                    if na == nb:
+                        continue
+                    if any(a and not b and abs(xa - xb) < 86 for xa, a, _da in la for xb, b, _db in lb):
+                        after[na].add(nb)
+            indeg = {n: 0 for n in nets}
+            for n in nets:
+                for m in after[n]:
+                    indeg[m] += 1
+            out_, ready = [], [n for n in nets if indeg[n] == 0]
+            while ready:
+                ready.sort(key=lambda n: key[n])
+                n = ready.pop(0)
+                out_.append(n)
+                for m in after[n]:
+                    indeg[m] -= 1
+                    if indeg[m] == 0:
+                        ready.append(m)
+            if len(out_) != len(nets):            # cyclic: plain key order, must then be clash-free
+                out_ = sorted(nets, key=lambda n: key[n])
+            pos = {n: i for i, n in enumerate(out_)}
+            bad = sorted({db for na, la in nets.items() for nb, lb in nets.items()
+                          if na != nb and pos[na] > pos[nb]
+                          for xa, a, _da in la if a for xb, b, db in lb if not b and abs(xa - xb) < 86})
+            return out_, bad
+
+        orders = {}
+        clash = []
+        for c in sorted(land):
+            orders[c], bad = order_c(c)
+            clash += bad
+        if not clash:
+            break
+        extra[clash[0]] = extra.get(clash[0], 0.0) + 0.25
+    else:
+        raise UrvikError(f"metal2 landings clash in a shared channel near {' '.join(clash)}: move it in the row plan")
 
     # y: rows stacked downward from 0
     y = 0
     placed: list[Placed] = []
     tracks: dict[tuple[int, str], int] = {}     # (channel, net) -> y centre
+
+    def lay_channel(c, top, min_bottom):
+        t = top - CH_MARGIN
+        for net in orders.get(c, []):
+            t -= tw(net) // 2
+            tracks[(c, net)] = t
+            t -= tw(net) // 2 + (PITCH - TW)
+        return min(t + (PITCH - TW) - CH_MARGIN, min_bottom)
+
     for ri, xs in enumerate(row_x):
         h = max(shapes[n].bbox[3] - shapes[n].bbox[1] for n, _ in xs)
         bottom = y - h
         for n, x in xs:
-            placed.append(Placed(names[n], shapes[n], x, bottom - shapes[n].bbox[1], ri))
-        nets = order(chan_nets[ri])
-        t = bottom - CH_MARGIN
-        for net in nets:
-            t -= tw(net) // 2
-            tracks[(ri, net)] = t
-            t -= tw(net) // 2 + (PITCH - TW)
-        ch_bottom = min(t + (PITCH - TW) - CH_MARGIN, bottom - MIN_CH)
-        y = ch_bottom
+            if rows[ri].up:       # top-aligned: gate pads and landings in one line under the channel
+                placed.append(Placed(names[n], shapes[n], x, y - shapes[n].bbox[3], ri))
+            else:
+                placed.append(Placed(names[n], shapes[n], x, bottom - shapes[n].bbox[1], ri))
+        y = lay_channel(ri, bottom, bottom - MIN_CH)
     layout_bottom = y
 
     out: list[str] = []
@@ -474,10 +586,12 @@ def emit(block: str, netlist: Path, plan: Plan, pin_order: list[str]) -> str:
             for layer, r in v.paint:
                 paint(layer, (r[0] + pd.ox, r[1] + pd.oy, r[2] + pd.ox, r[3] + pd.oy))
             x = v.x + pd.ox
-            ty = tracks[(pd.row, net)]
-            paint("metal2", (x - 15, ty, x + 15, v.y_top + pd.oy))
-            via2_at.setdefault((pd.row, net), []).append(x)
-            span.setdefault((pd.row, net), []).append(x)
+            c = chan_of_row[pd.row]
+            ty = tracks[(c, net)]
+            yt = v.y_top + pd.oy
+            paint("metal2", (x - 15, min(ty, yt), x + 15, max(ty, yt)))
+            via2_at.setdefault((c, net), []).append(x)
+            span.setdefault((c, net), []).append(x)
     # trunks: nets on several channels
     chans_of: dict[str, list[int]] = {}
     for (ri, net) in tracks:

@@ -24,26 +24,35 @@ from urvik.layoutgen import Plan, Row  # noqa: E402
 BLOCK = "rrio_amp"
 PINS = ["VDD", "VSS", "INP", "INN", "OUT", "EN", "IBIAS"]   # the symbol's pin order (port indices)
 
+# Rows come in pairs around one routing channel: a row routed down (gate contacts at the bottom)
+# and, below the channel, a row routed up (gate contacts on top), so nets between the two rows
+# need no metal4 trunk. The high-impedance nodes of the output stage (GP, GN), the folding nodes of
+# the nfet input pair (FPL/FPR), the Miller node CX and OUT each stay in a single channel.
 PLAN = Plan(
     rows=[
-        # pfets, body VDD (one nwell per row): output stage, folding current sources, cascodes
-        Row(["M17", "M18", "M23", "M5_a", "M6_a", "M6_b", "M5_b", "M7", "M8"]),
-        # pfets: enables, input pair M3/M4 with its tail M28; MG3 and M25 (own body) in own nwells
-        Row(["MEP", "MPD2", "MPD3", "MPD7", "MPD9", "MCP", "M15", "M13", "M3_a", "M4_a", "M4_b", "M3_b", "M28", "MG3", "M25"],
-            gaps={"MG3": 2.6, "M25": 2.6}),
-        # pfet bias mirrors (L = 15 um)
-        Row(["MBP", "MCN1", "M21", "MG1"]),
-        # nfets: input pair M1/M2, folded cascode M9-M12, class-AB and CG devices, Cc, RG, enables
-        Row(["MSIB", "MEN", "MPD1", "MPD4", "MPD5", "MPD6", "MPD8", "MCN", "M1_a", "M2_a", "M2_b", "M1_b", "M9", "M10", "M11", "M12",
-             "M14", "M16", "M19", "M20", "MG2", "M26", "M24", "RG", "CC"],
-            gaps={"CC": 1.5, "RG": 1.0}),
-        # nfet bias mirrors (L = 20 um)
-        Row(["MBN", "MBN2", "MCP1", "M22", "M27"]),
+        # pfets, body VDD: output pfet, GP pull-up, floating source M15, cascodes M7/M8, folding sources M5/M6
+        Row(["M23", "MPD3", "M15", "M8", "M7", "M5_a", "M6_a", "M6_b", "M5_b", "M5_c", "M6_c", "M6_d", "M5_d"], gap=0.4),
+        # nfets under them (routed up into the same channel): output nfet, GN pull-down, floating
+        # source M16, CG device M26, cascodes M12/M11, class-AB M14; M25 (own nwell) and Cc; nfet input pair
+        Row(["M25", "M24", "MPD4", "M16", "M26", "M12", "M11", "M14", "M9", "M10", "CC", "M27", "M1_a", "M2_a", "M2_b", "M1_b"],
+            gaps={"M24": 2.6, "M26": 1.5, "CC": 0.6, "M27": 0.6}, up=True, align="left"),
+        # pfets routed up into a channel of their own right under row 1 (short FNL/FNR/L2 trunks):
+        # input pair M3/M4 with its tail M28, M13, class-AB bias, enables; MG3 in its own nwell
+        Row(["M28", "M3_a", "M4_a", "M4_b", "M3_b", "M13", "M17", "M18", "MCP", "MEP", "MPD2", "MPD7", "MPD9",
+             "MDCP", "MG3"], gaps={"MG3": 2.6}, up=True),
+        # nfet bias mirrors and enables, RG
+        Row(["M19", "M20", "MG2", "MCN", "MSIB", "MEN", "MPD1", "MPD5", "MPD6", "MPD8",
+             "MBN", "MBN2", "MCP1", "M22", "MDCN", "RG"], gaps={"RG": 1.0}),
+        # pfet bias mirrors (L = 15 um), routed up into the channel of the nfet mirrors
+        Row(["MBP", "MCN1", "M21", "MG1"], up=True),
     ],
-    # fewer, taller fingers for the long-channel pfet mirrors (LVS compares total W; nf is free)
-    nf={"MBP": 4, "MCN1": 2, "M21": 2, "MG1": 2},
+    # fewer, taller fingers for the long-channel mirrors (LVS compares total W; nf is free)
+    nf={"M5": 4, "M6": 4, "M23": 4, "MBP": 4, "MCN1": 1, "M21": 1, "MG1": 2, "MBN": 1, "MBN2": 1,
+        "M25": 8, "M26": 4, "MG3": 4, "MG2": 2, "MDCP": 2},
     # input pairs and the first-stage pfet loads in two halves each, interleaved A B B A in their row
-    split={"M1": 2, "M2": 2, "M3": 2, "M4": 2, "M5": 2, "M6": 2},
+    # the output stage's gate nodes next to their devices in the shared channel
+    track_top=("GP",), track_bottom=("GN",),
+    split={"M1": 2, "M2": 2, "M3": 2, "M4": 2, "M5": 4, "M6": 4},
 )
 
 

@@ -338,7 +338,7 @@ N 540 230 580 230 {lab=VDD}
 C {lab_pin.sym} 580 230 2 0 {name=l60 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 230 0 0 {name=MCN1
 L=15
-W=31.25
+W=15.62
 nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -359,8 +359,8 @@ C {lab_pin.sym} 730 230 0 0 {name=l63 sig_type=std_logic lab=VBP}
 N 800 230 840 230 {lab=VDD}
 C {lab_pin.sym} 840 230 2 0 {name=l64 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 230 0 0 {name=MCN
-L=3
-W=1.5
+L=4.5
+W=0.75
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -382,7 +382,7 @@ N 1060 230 1100 230 {lab=VSS}
 C {lab_pin.sym} 1100 230 2 0 {name=l68 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 230 0 0 {name=MCP1
 L=20
-W=10
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -403,8 +403,8 @@ C {lab_pin.sym} 1250 230 0 0 {name=l71 sig_type=std_logic lab=VBN}
 N 1320 230 1360 230 {lab=VSS}
 C {lab_pin.sym} 1360 230 2 0 {name=l72 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 230 0 0 {name=MCP
-L=2
-W=1.5
+L=2.5
+W=0.75
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -427,7 +427,7 @@ C {lab_pin.sym} 1620 230 2 0 {name=l76 sig_type=std_logic lab=VDD}
 T {class-AB bias M17-M22: translinear loops set the output quiescent current} -40 370 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 460 0 0 {name=M21
 L=15
-W=31.25
+W=15.62
 nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -449,7 +449,7 @@ N 20 460 60 460 {lab=VDD}
 C {lab_pin.sym} 60 460 2 0 {name=l80 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 460 0 0 {name=M19
 L=1
-W=13
+W=6.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -471,7 +471,7 @@ N 280 460 320 460 {lab=VSS}
 C {lab_pin.sym} 320 460 2 0 {name=l84 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 460 0 0 {name=M20
 L=0.5
-W=5
+W=1.28
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -493,7 +493,7 @@ N 540 460 580 460 {lab=VSS}
 C {lab_pin.sym} 580 460 2 0 {name=l88 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 460 0 0 {name=M22
 L=20
-W=10
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -515,7 +515,7 @@ N 800 460 840 460 {lab=VSS}
 C {lab_pin.sym} 840 460 2 0 {name=l92 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 460 0 0 {name=M17
 L=1
-W=27
+W=13.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -537,7 +537,7 @@ N 1060 460 1100 460 {lab=VDD}
 C {lab_pin.sym} 1100 460 2 0 {name=l96 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 460 0 0 {name=M18
 L=0.5
-W=15
+W=3.85
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -582,7 +582,7 @@ N 20 690 60 690 {lab=VDD}
 C {lab_pin.sym} 60 690 2 0 {name=l104 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 690 0 0 {name=MG2
 L=1
-W=14
+W=28
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -604,7 +604,7 @@ N 280 690 320 690 {lab=VSS}
 C {lab_pin.sym} 320 690 2 0 {name=l108 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 690 0 0 {name=MG3
 L=1
-W=28
+W=56
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -627,7 +627,7 @@ C {lab_pin.sym} 580 690 2 0 {name=l112 sig_type=std_logic lab=CGR}
 T {complementary input pairs M1/M2 (tail M27) and M3/M4 (tail M28)} -40 830 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 920 0 0 {name=M27
 L=20
-W=12
+W=18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -693,7 +693,7 @@ N 540 920 580 920 {lab=VSS}
 C {lab_pin.sym} 580 920 2 0 {name=l124 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 920 0 0 {name=M28
 L=15
-W=37.5
+W=56.25
 nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -759,8 +759,8 @@ N 1320 920 1360 920 {lab=VDD}
 C {lab_pin.sym} 1360 920 2 0 {name=l136 sig_type=std_logic lab=VDD}
 T {summing stage: folded cascode M5-M12, floating current source M13/M14} -40 1060 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1150 0 0 {name=M5
-L=15
-W=100
+L=12
+W=94
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -781,8 +781,8 @@ C {lab_pin.sym} -50 1150 0 0 {name=l139 sig_type=std_logic lab=VBP}
 N 20 1150 60 1150 {lab=VDD}
 C {lab_pin.sym} 60 1150 2 0 {name=l140 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 260 1150 0 0 {name=M6
-L=15
-W=100
+L=12
+W=94
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -847,7 +847,7 @@ C {lab_pin.sym} 730 1150 0 0 {name=l151 sig_type=std_logic lab=VCP}
 N 800 1150 840 1150 {lab=VDD}
 C {lab_pin.sym} 840 1150 2 0 {name=l152 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 1150 0 0 {name=M9
-L=8
+L=9
 W=20
 nf=1
 mult=1
@@ -869,7 +869,7 @@ C {lab_pin.sym} 990 1150 0 0 {name=l155 sig_type=std_logic lab=L2}
 N 1060 1150 1100 1150 {lab=VSS}
 C {lab_pin.sym} 1100 1150 2 0 {name=l156 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 1150 0 0 {name=M10
-L=8
+L=9
 W=20
 nf=1
 mult=1
@@ -1025,7 +1025,7 @@ N 280 1380 320 1380 {lab=VSS}
 C {lab_pin.sym} 320 1380 2 0 {name=l184 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 1380 0 0 {name=M26
 L=1
-W=28
+W=56
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1047,7 +1047,7 @@ N 540 1380 580 1380 {lab=VSS}
 C {lab_pin.sym} 580 1380 2 0 {name=l188 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 1380 0 0 {name=M25
 L=1
-W=56
+W=112
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1111,18 +1111,62 @@ N 1280 1380 1250 1380 {lab=GN}
 C {lab_pin.sym} 1250 1380 0 0 {name=l199 sig_type=std_logic lab=GN}
 N 1320 1380 1360 1380 {lab=VSS}
 C {lab_pin.sym} 1360 1380 2 0 {name=l200 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 1380 0 0 {name=CC model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 1380 0 0 {name=CC model=cap_mim_m3_1 W=28.25 L=28.25 MF=1 spiceprefix=X}
 N 1900 1350 1900 1330 {lab=OUT}
 C {lab_pin.sym} 1900 1330 3 0 {name=l201 sig_type=std_logic lab=OUT}
 N 1900 1410 1900 1430 {lab=CX}
 C {lab_pin.sym} 1900 1430 1 0 {name=l202 sig_type=std_logic lab=CX}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1900 690 0 0 {name=RG L=7 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1900 690 0 0 {name=RG L=6 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 1900 660 1900 640 {lab=VCGP}
 C {lab_pin.sym} 1900 640 3 0 {name=l203 sig_type=std_logic lab=VCGP}
 N 1900 720 1900 740 {lab=VSS}
 C {lab_pin.sym} 1900 740 1 0 {name=l204 sig_type=std_logic lab=VSS}
 N 1880 690 1850 690 {lab=VSS}
 C {lab_pin.sym} 1850 690 0 0 {name=l205 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1660 0 0 {name=MDCN
+L=10
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 20 1630 20 1610 {lab=VSS}
+C {lab_pin.sym} 20 1610 3 0 {name=l206 sig_type=std_logic lab=VSS}
+N 20 1690 20 1710 {lab=VSS}
+C {lab_pin.sym} 20 1710 1 0 {name=l207 sig_type=std_logic lab=VSS}
+N -20 1660 -50 1660 {lab=VCGN}
+C {lab_pin.sym} -50 1660 0 0 {name=l208 sig_type=std_logic lab=VCGN}
+N 20 1660 60 1660 {lab=VSS}
+C {lab_pin.sym} 60 1660 2 0 {name=l209 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 260 1660 0 0 {name=MDCP
+L=10
+W=40
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+N 280 1630 280 1610 {lab=VDD}
+C {lab_pin.sym} 280 1610 3 0 {name=l210 sig_type=std_logic lab=VDD}
+N 280 1690 280 1710 {lab=VDD}
+C {lab_pin.sym} 280 1710 1 0 {name=l211 sig_type=std_logic lab=VDD}
+N 240 1660 210 1660 {lab=VCGP}
+C {lab_pin.sym} 210 1660 0 0 {name=l212 sig_type=std_logic lab=VCGP}
+N 280 1660 320 1660 {lab=VDD}
+C {lab_pin.sym} 320 1660 2 0 {name=l213 sig_type=std_logic lab=VDD}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=VDD sim_pinnumber=1}
 N -400 0 -360 0 {lab=VDD}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=VSS sim_pinnumber=2}

@@ -105,7 +105,8 @@ set wr_singlescale
 set wr_vecnames
 linearize v(out)
 fft v(out)
-let mag_db = db(mag(v(out)))
+* a bin that is exactly zero would stop db(): floor the spectrum at 1e-15 V (-300 dB)
+let mag_db = db(mag(v(out)) + 1e-15)
 let freq = real(frequency)
 wrdata thd_spectrum.txt freq mag_db
 echo URVIK_DONE

@@ -18,15 +18,19 @@ the hand analysis now and by the schematic later); the figures quoted here come 
   mirror); the right branch carries the gate nodes GP (M23) and GN (M24).
 - **Class-AB control.** M15 (pMOS, GP -> GN) and M16 (nMOS, GP -> GN), gates VABP/VABN from the
   diode stacks M17/M18 and M19/M20 (replicas of M15/M23 and M16/M24, fed by M22 and M21): two
-  translinear loops set the output devices' quiescent current (~36 uA typical).
+  translinear loops set the output devices' quiescent current (~55 uA typical; replica ratios in the
+  sizing table).
 - **Common-gate compensation.** M26 (nMOS, drain GP, source CX) and M25 (pMOS, source CX, drain
-  GN) in series across GP-GN, gates on VCGN/VCGP; the ONE Cc (MIM 22 x 22 um) runs from OUT to CX.
+  GN) in series across GP-GN, gates on VCGN/VCGP; the ONE Cc (MIM 28.25 x 28.25 um,
+  ~1.6 pF) runs from OUT to CX.
   The series branch carries the same current in both devices (reference: I_D25 = I_D26), fed by
   the summing branch and taken from M15/M16. A Cc current into CX splits between M26 (into GP) and
   M25 (into GN); both reach the output devices in phase, so eqs. (4)-(7)'s g_m26 is gm25 + gm26.
 - **CG bias.** MG1 (5 uA) -> MG2 (replica of M26, half width) -> MG3 (replica of M25) -> RG
-  (res_xhigh_po_0p35, L = 7 um, ~0.26 V) to VSS: VCGN - VCGP = VGS(M26) + VSG(M25) at 5 uA, so
-  M25/M26 carry 10 uA whatever the supply. The resistor, not a diode, sits at the bottom because
+  (res_xhigh_po_0p35, L = 6 um) to VSS: VCGN - VCGP = VGS(M26) + VSG(M25) at 5 uA, so
+  M25/M26 carry about twice MG1's current whatever the supply. MOS capacitors MDCN (nfet 10/10,
+  VCGN to VSS) and MDCP (pfet 40/10, VCGP to VDD) hold both gate lines at AC ground near 40 MHz,
+  where the gain margin is decided. The resistor, not a diode, sits at the bottom because
   the HV devices' body effect (Vth 0.8 -> 1.2 V at 1.3 V source) left no headroom at 3.0 V for a
   third VGS. M25 and MG3 have their n-wells tied to their sources (own wells) for the same reason.
 - **Power-down.** EN low: MSIB opens the IBIAS path, MPD1 pulls VBN to VSS, MPD2 VBP to VDD,
@@ -58,14 +62,15 @@ already below 60 deg, so the fault test cannot yet confirm the predicted size.
 |---|---|---|---|---|
 | in_n | M1, M2 | 100/2 | 3 uA | weak inversion for gm/I; W*L = 200 um2 for 0.58 mV sigma(VT) each |
 | in_p | M3, M4 | 200/2 | 3 uA | pfet A_VT is 12 mV*um (vs 8.2): twice the area for the same sigma |
-| tail_n, tail_p | M27, M28 | 12/20, 37.5/15 | 6 uA | same L as the bias diodes they mirror; 6 uA / Cc sets SR |
-| src_p | M5, M6 | 100/15 | 16 uA | fold (3 uA) + branch (13 uA); long L lowers gm (their mismatch is referred by gm_src/gm_in) |
-| snk_n | M9, M10 | 20/8 | 16 uA | the mirror: L = 8 keeps its gate-node pole (L2) near 10 MHz; L = 20 (first sizing) put a pole-zero doublet at 2.5 MHz and halved the UGB to 8.7 MHz. W = 20 (not 13): VDSAT 0.46 V at sf/125 C left no room under GN for the cascode |
-| cas_p, cas_n | M7, M8 / M11, M12 | 60/1, 24/1 | 13 uA | cascodes, wide for low VDSAT: at sf/125 C/3.0 V the 26/1 and 10/1 first sizing ran in triode (DC gain 65 dB, swing 43 %); MCP 1.5/2 and MCN 1.5/3 place their gates |
-| ab_p, ab_n | M15 / M16 | 8/1, 4/1 | ~1.5 uA | class-AB control; the rest of the branch goes to the CG devices |
-| cg_p, cg_n | M25 / M26 | 56/1, 28/1 | 10 uA | damping of the non-dominant poles; less (7 uA) or much more current measured worse |
-| out_p, out_n | M23 / M24 | 90/0.5, 30/0.5 | ~36 uA | L = 0.5 (not 1): C1 at GP/GN halves; measured PM 37 -> 55 deg at tt |
-| Cc | MIM | 22 x 22 | - | 0.98 pF: UGB 16.5 MHz at tt, mid-range |
+| tail_n, tail_p | M27, M28 | 18/20, 56.25/15 | 9 uA | same L as the bias diodes they mirror; 9 uA (not 6) with the larger Cc keeps the UGB at the range ends >= 6 MHz (6.08 worst) and lowers the offset |
+| src_p | M5, M6 | 94/12 (nf 4) | 18.4 uA | fold (4.5 uA) + branch (~14 uA); 118/15 measured the same loop but 29.5 um fingers failed latch-up spacing (LU.3) and the layout outgrew 0.03 mm2; L = 12 also cuts the VBP line's charge: enable-to-settled 1.85 -> 1.62 us worst |
+| snk_n | M9, M10 | 20/9 | 18.4 uA | the mirror: its gate-node pole (L2) must sit near the UGB: L = 8 -> 9 gained ~1.5 dB GM for ~1 deg PM and cut the offset (4.65 -> 4.40 mV); L = 20 (first sizing) halved the UGB, L = 12 cost 2 MHz of UGB |
+| cas_p, cas_n | M7, M8 / M11, M12 | 60/1, 24/1 | 14 uA | cascodes, wide for low VDSAT. Gate bias MCN 0.75/4.5 (VCN up): the sinks ran in triode at ss/-40 C/3.0 V (vds 0.24 < vdsat 0.26); MCP 0.75/2.5 (L = 3 put M7/M8 in triode at fs/125 C). MCN1/MCP1 halved to 2.5 uA (MCN1 15.62/15, MCP1 5/20) to free Iq |
+| ab_p, ab_n | M15 / M16 | 8/1, 4/1 | 1.5-3 uA | class-AB control; class-AB bias M21/M22 at 2.5 uA (15.62/15, 5/20) with replicas M17 13.5/1, M19 6.5/1, M18 3.85/0.5, M20 1.28/0.5: output devices 55 uA at tt |
+| cg_p, cg_n | M25 / M26 | 112/1, 56/1 | 9.5 uA | twice the width at the same current (replicas MG3 56/1, MG2 28/1 doubled with them): more gm_cg per uA. More current (MG1 x1.4) starved M15/M16 (PM 17 deg); x2.5 width worse. RG L = 6 (L = 3 put M25 in triode at fs/125 C) |
+| out_p, out_n | M23 / M24 | 90/0.5, 30/0.5 | 55 uA | L = 0.5: C1 at GP/GN small. The output-side pole gm_out/C1 sets the PM: halving the current measured PM 54 -> 29 deg, x1.5 -> 60 deg; W 36-40 for M24 cost DC gain at sf/125 C (< 80 dB) |
+| Cc | MIM | 28.25 x 28.25 | - | ~1.6 pF: UGB 11.2-18 MHz over PVT, 6.08 MHz at the range ends (limit 6) |
+| dec_cg | MDCN, MDCP | 10/10 nfet, 40/10 pfet | - | MOS caps VCGN->VSS and VCGP->VDD: the CG gate lines must be AC grounds at 40 MHz; they moved the GM from 4.8 to 9.6-10.3 dB. 20/10 or 40/10 on VCGN (charged by MG1's 5 uA) slowed the enable to 1.95-2.27 us (not drawn in sizing.yaml: no hand-analysis role) |
 
 IBIAS = 10 uA: the gate lines of the long mirrored devices (several pF) must charge well inside
 the 2 us enable-to-settled budget (measured 1.47 us at tt).
@@ -87,23 +92,33 @@ Measured with the benches (tt, 27 C, 3.3 V unless said):
 - The hand model's PM (> 100 deg) is therefore not a prediction of the drawn circuit; its offset
   (5.1-5.4 mV 3 sigma) is: Monte Carlo gives 5.4 mV (200 samples).
 
-## Status against the frozen table (schematic, full PVT + Monte Carlo: datasheet.md)
+- **Gain margin is set by the CG gate lines, not by Cc** (2nd iteration). The plateau above
+  gm_cg/Cc ends in a lightly damped resonance near 40-50 MHz (phase -147 -> -202 deg within a
+  factor 1.4 in frequency). MOS decoupling of VCGN/VCGP (nfet 10/10, pfet 40/10) raised the GM from
+  4.8 to 10.3 dB worst; doubling the CG devices' width at the same current helped less, more CG
+  current starved the class-AB devices, a slow mirror (sinks 50/20) gave GM 10-11 dB but PM 33-40.
+- **Phase margin is set by the output-side pole gm_out/C1.** Output current x0.5: PM 29 deg;
+  x1.5: 60; x2: 62.5 (ss/-40 C). The Iq for it came from halving the cascode-bias and class-AB bias
+  branches (5 -> 2.5 uA each, replicas scaled with them). Iq is now the binding constraint
+  (148.7 uA worst, fs/-40 C/3.6 V); every further PM gain measured so far costs Iq.
+- **Headroom at 3.0 V.** The worst PM corners are ss/sf at -40 C/3.0 V: M22 (class-AB bias),
+  MG1 and M28 sit at the triode edge there and the output current drops. Raising VCN (MCN L 4.5)
+  saturated the sinks (+1.7 MHz UGB, +10 dB DC gain cold, offset 5.16 -> 4.66 mV).
 
-16 of 20 rows pass over all 45 PVT corners (and Monte Carlo for the offset): DC gain (83 dB worst,
-sf/125 C/3.0 V), UGB (11.4 MHz), UGB at the range ends (6.6 MHz), Iq (135 uA), enable-to-settled
-(1.56 us), output swing (91.3 %), disabled current (0.17 nA at 27 C), slew (8.5 V/us), THD
-(-69.6 dB), noise, PSRR, CMRR and the rail-to-rail input range.
-Fails: phase margin (38.7 deg worst, ss/-40 C/3.0 V; 51 deg at tt), gain margin (6.3 dB), and the
-3 sigma offset (5.8 mV at ff/-40 C/3.6 V, 200/60-sample Monte Carlo). Area waits for the layout.
+## Status against the frozen table (schematic, full PVT 45 corners + Monte Carlo offset)
 
-Next iterations, in the order the measurements point to: (0) the worst PM is at ss/-40 C/3.0 V,
-where the weak-inversion input pairs' gm (I/(n*UT)) is highest and the UGB reaches 18.6 MHz while
-the non-dominant poles do not follow: a bias current rising with temperature (constant-gm or PTAT,
-e.g. from the ramp block's pnp_05v5 reference) would hold the UGB, and the PM with it; (1) lower the sinks' mismatch without
-slowing L2 (less sink current: feed the CG branch from separate sources into the cascodes, tried
-once: GM 17-20 dB but PM 34-38 deg with the slower mirror - needs the mirror pole moved at the same
-time); (2) raise the output-side pole (gm_out/C1) within the current budget (20 uA left);
-(3) hot-corner gain and swing: output devices' gds at 125 C.
+Second iteration (sizes above), measured over all 45 PVT corners: DC gain 81.3 dB (sf/125 C/3.0 V),
+UGB 11.2 MHz (fs/125 C/3.0 V), UGB at the range ends 6.08 MHz (sf/125 C/3.0 V), gain margin
+10.2 dB (ss/125 C/3.6 V), offset 4.34 mV 3 sigma (ff_mm/-40 C/3.6 V, 60 samples), Iq 148.7 uA
+(fs/-40 C/3.6 V), enable-to-settled 1.62 us (sf/-40 C/3.0 V), slew 8.0 V/us, THD -68.3 dB,
+noise 34.9 nV/rtHz and 82.6 uVrms, PSRR 82.8/61.2 dB, CMRR 87.5/76.9 dB, ICMR 100 %, disabled
+current 0.17 nA. Layout: DRC 0, LVS match, 0.0285 mm2.
+
+Still failing: **phase margin 59.2 deg** (sf/-40 C/3.0 V; 65.3 at tt; was 38.7) and **output swing
+89.4 %** (sf/125 C/3.0 V; was 91.3 %: the open-loop gain near the low rail crosses 60 dB at 0.24 V
+there). A tried variant with 2.2x output current (M18 3.41, M20 1.14) and the VBP branch halved gave PM 60.4,
+swing 90.7 % but Iq 152.9 uA and enable 2.27 us at the critical corners: PM and swing need Iq that
+is not left, unless a bias branch can be removed without slowing the enable.
 
 ## Known weak spots to watch in simulation
 
