@@ -54,7 +54,8 @@ def cmd_milestone(args) -> int:
 
 def cmd_datasheet(args) -> int:
     from .datasheet import write_datasheet
-    path, res = write_datasheet(args.block, args.jobs, progress=not args.quiet, which=args.corners)
+    path, res = write_datasheet(args.block, args.jobs, progress=not args.quiet, which=args.corners,
+                                layout_which=args.layout_corners)
     print(f"datasheet: {path}")
     return 1 if res.failures else 0
 
@@ -164,6 +165,9 @@ def build_parser() -> argparse.ArgumentParser:
         if name != "datasheet":        # the datasheet shows both views side by side
             sp.add_argument("--view", choices=("schematic", "layout"), default="schematic",
                             help="schematic netlist, or the R+C extracted layout (LVS must match)")
+        else:
+            sp.add_argument("--layout-corners", default=None,
+                            help="corner set of the post-layout view (default: the same as --corners)")
         sp.set_defaults(func=func)
     sp = sub.add_parser("run", help="run one ngspice deck over corners and print its URVIK result lines")
     sp.add_argument("deck")

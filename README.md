@@ -12,22 +12,28 @@ make test        # the test suite (fast tier + tool-backed tier); CI runs this
 Both set themselves up on a fresh machine: a project-local `.venv` (Python 3.11; numpy,
 matplotlib, PyYAML, rich, pytest) and a check that ngspice, xschem, magic, netgen, klayout and
 `$PDK_ROOT/sky130A` are there, failing with one line that names what is missing. `make help`
-lists the other targets (`spec`, `hand`, `check`, `benchmark`, `test-fast`, `clean`);
-`JOBS=N` limits parallel runs, `CORNERS=ci|full|<names>` picks the corner set.
+lists the other targets (`spec`, `hand`, `check`, `benchmark`, `drc`, `lvs`, `pex`, `signoff`,
+`faults`, `layout-tcl`, `test-fast`, `clean`); `JOBS=N` limits parallel runs,
+`CORNERS=ci|full|<names>` picks the corner set, `VIEW=layout` runs `make check` on the R+C
+extracted layout instead of the schematic.
 
-`make datasheet` runs the hand analysis, every bench over full PVT (tt ss ff sf fs x -40/27/125 C
-x 3.0/3.3/3.6 V) plus Monte Carlo, holds each row of the frozen table against its limit and
-writes the datasheet. `make test` runs the fast tier, then the benches at the CI corners
-(tt_27C_3v3, ss_125C_3v0, ff_m40C_3v6 and a 20-sample fixed-seed Monte Carlo), the spec check,
-the benches against an ideal amplifier with known answers, and the planted phase-margin fault.
-The spec check reports failing rows; `make test` does not yet require every row to pass,
-because the amplifier does not meet its table yet (see the datasheet's status line).
+`make datasheet` runs the hand analysis, then every bench over full PVT (tt ss ff sf fs x
+-40/27/125 C x 3.0/3.3/3.6 V) plus Monte Carlo twice, on the schematic netlist and on the R+C
+extracted layout (built from its Magic script, LVS-matched first), holds each row of the frozen
+table against its limit and writes the datasheet with both columns side by side. `make test`
+runs the fast tier, then: the layout built from its script with zero errors on both DRC decks,
+a unique LVS match and an extracted netlist; the benches and the spec check at the CI corners
+(tt_27C_3v3, ss_125C_3v0, ff_m40C_3v6 and a 20-sample fixed-seed Monte Carlo) on the schematic
+and on the extracted layout; the benches against an ideal amplifier with known answers; and
+every planted fault (`make faults`). The spec check reports failing rows; `make test` does not
+yet require every row to pass, because the amplifier does not meet its table yet (see the
+datasheet's status line).
 
 ## Blocks
 
 | block | what | status | datasheet |
 |---|---|---|---|
-| rrio_amp | rail-to-rail I/O class-AB amplifier, common-gate compensation (one MIM Cc) | spec frozen (milestone 1); schematic and benches done, design iterating (fails PM, GM, offset and hot-corner gain/swing); layout not started | [datasheet](blocks/rrio_amp/datasheet.md), [design](blocks/rrio_amp/design.md), [hand analysis](blocks/rrio_amp/hand_report.md), [milestone 1](blocks/rrio_amp/milestone1.md) |
+| rrio_amp | rail-to-rail I/O class-AB amplifier, common-gate compensation (one MIM Cc) | spec frozen (milestone 1); schematic, benches, layout (DRC 0 on both decks, LVS match, 0.028 mm2) and planted faults done; design iterating: phase margin and output swing fail by < 1 deg / < 1 % at schematic level and the phase margin more after extraction (see the datasheet) | [datasheet](blocks/rrio_amp/datasheet.md), [design](blocks/rrio_amp/design.md), [hand analysis](blocks/rrio_amp/hand_report.md), [milestone 1](blocks/rrio_amp/milestone1.md) |
 
 ## Speed
 
@@ -48,12 +54,15 @@ Makefile                 the user's interface (make help)
 pyproject.toml           the urvik package and its few dependencies
 .ci/run                  CI: make test
 urvik/                   shared by every block
-  cli.py                 `urvik env|spec|hand|milestone|check|datasheet|benchmark|run`
+  cli.py                 `urvik env|spec|hand|milestone|check|datasheet|benchmark|run|drc|lvs|pex|signoff|faults`
   ngspice.py             batch runs, one folder each under build/, parallel, timeouts, error reading
   bench.py               xschem batch netlisting of benches, (bench x corner) jobs, per-bench reducers
   dut.py                 the device under test: netlist + subcircuit + pin map -> urvik_dut wrapper
   check.py               worst value per row over corners, margin, PASS/FAIL, JSON under build/
-  faults.py              planted faults on copies under build/ (device resizing)
+  faults.py              planted faults on copies under build/: schematic kinds, and the whole suite
+  layout_faults.py       layout faults (short, open, spacing, resize) at seeded places of a built layout
+  signoff.py             layout build, Magic and KLayout DRC, netgen LVS (read from its report), R+C PEX, area
+  layoutgen.py           netlist-driven layout: kit device generators in rows, channel routing -> Magic Tcl
   corners.py             (process, temperature, supply)[, mismatch]: tt_27C_3v3 ...; ci and full sets
   spec.py                spec.yaml loading and validation, limits and margins
   milestone.py           milestone1.md: written once, then holds spec.yaml frozen
@@ -69,11 +78,14 @@ blocks/rrio_amp/
                          xschemrc (the kit's set-up plus this folder)
   benches.py             which bench measures which rows, at which corners, with which parameters
   plots.py               the datasheet's plots, from the benches' wrdata files
+  mag/                   rrio_amp.tcl (Magic script that draws the layout; generated from the schematic
+                         by gen_layout.py, which holds the row plan), rrio_amp.mag (its top cell)
   datasheet/             the datasheet's PNG plots (generated)
   hand_report.md         generated hand analysis, per corner, with the planted-fault prediction
   design.md              design reasoning
   datasheet.md           generated
-tests/                   test_*.py; cases/ holds inputs the project wrote (decks, malformed specs)
+tests/                   test_*.py; cases/ holds inputs the project wrote (decks, malformed specs,
+                         netgen/KLayout report samples, a small .mag)
 build/                   everything generated (git-ignored)
 ```
 
