@@ -15,6 +15,11 @@ from .check import CheckResult, fmt, print_check, run_check
 from .report import write_atomic
 
 
+def _cores() -> int:
+    """Cores this process may run on (taskset), which is what the parallel runs used."""
+    return len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 1)
+
+
 def benchmark_line(block: str, which: str, res: CheckResult, outcome) -> str:
     """Wall time and the share of ngspice time spent in analyses (not in loading the library);
     written to build/<block>/benchmark_<set>.json."""
@@ -25,8 +30,8 @@ def benchmark_line(block: str, which: str, res: CheckResult, outcome) -> str:
     share = max(0.0, 1 - n_starts * t_load / res.sim_s) if res.sim_s else 0.0
     write_atomic(BUILD / block / f"benchmark_{which}.json", json.dumps(
         {"corners": which, "wall_s": res.wall_s, "ngspice_s": res.sim_s, "starts": n_starts, "load_s": t_load,
-         "analysis_share": share, "cores": os.cpu_count()}, indent=1))
-    return (f"wall {res.wall_s:.0f} s on {os.cpu_count()} cores; {n_starts} ngspice starts at {t_load:.1f} s of "
+         "analysis_share": share, "cores": _cores()}, indent=1))
+    return (f"wall {res.wall_s:.0f} s on {_cores()} cores; {n_starts} ngspice starts at {t_load:.1f} s of "
             f"library load each, so {share:.0%} of the {res.sim_s:.0f} s of ngspice time went into analyses")
 
 
@@ -120,7 +125,7 @@ def write_datasheet(block: str, n_jobs: int | None, progress: bool = True, which
               f"- date: {now.isoformat(timespec='seconds')}"]
     for v in views:
         lines.append(f"- {v}: corner set {results[v].corners}; {len(outcomes[v].runs)} bench runs; wall {results[v].wall_s:.0f} s, "
-                     f"ngspice time {results[v].sim_s:.0f} s, on {os.cpu_count()} cores")
+                     f"ngspice time {results[v].sim_s:.0f} s, on {_cores()} cores")
     lines += [f"- speed (schematic): {bench_line}",
               f"- host: {platform.node() or 'unknown'}, Python {platform.python_version()}"]
     lines += [f"- {v}" for v in versions]

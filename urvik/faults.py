@@ -78,11 +78,12 @@ class Outcome:
 
 SCHEMATIC_SEED = 20261216
 # input and output devices the seed chooses from, the factor they are drawn at, and the row that
-# must fail: a tenth of the input pair's area triples its VT mismatch (Pelgrom); a quarter-width
-# output device loses the gm that holds the output pole above the UGB
+# must fail: a tenth of the input pair's area triples its VT mismatch (Pelgrom); a tenth-width
+# output device loses the gm that holds the output pole above the UGB (measured at tt: PM 65 -> 49
+# deg for M24, -> 56 deg for M23; at a quarter width M23 still gave 62 deg, so a quarter is no fault)
 INPUT_PAIRS = (("M1", "M2"), ("M3", "M4"))
 OUTPUT_DEVICES = ("M23", "M24")
-MISSIZE = {"input": (0.1, "offset_3sigma_mv", "offset_mc"), "output": (0.25, "pm_deg", "loopgain")}
+MISSIZE = {"input": (0.1, "offset_3sigma_mv", "offset_mc"), "output": (0.1, "pm_deg", "loopgain")}
 CG_STEPS = [1.0, 0.85, 0.7, 0.55, 0.4, 0.25]
 
 
@@ -144,7 +145,8 @@ def run_all(block: str, build: Path, n_jobs: int | None = None, per_kind: int = 
     record(Outcome("CG shrink", "M25/M26 W x" + "/".join(f"{st.k:g}" for st in steps), "pm_deg",
                    bool(steps) and steps[0].passes and first is not None,
                    f"PM {' '.join(f'{st.value:.0f}' for st in steps)} deg; first fails at k={first}"
-                   + (f"; hand analysis predicts k={hand_k:.2f}" if hand_k else "")))
+                   + (f"; hand analysis predicts k={hand_k:.2f}" if hand_k else
+                      "; hand analysis: no prediction (its model is below 60 deg already at k=1)")))
     # layout faults, places picked by the seed from the unfaulted layout
     for i, f in enumerate(layout_faults.pick(block, per_kind)):
         od = layout_faults.plant(block, f, f"{f.kind}_{i}")

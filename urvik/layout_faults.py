@@ -5,7 +5,7 @@ Kinds (each planted at several places picked by a fixed seed, so the suite is no
     short    a metal3 bridge between the tracks of two signal nets that run side by side -> LVS fails
     open     a metal3 track cut between two of its connections                         -> LVS fails
     spacing  a metal3 strip drawn closer to a track than metal3 spacing allows         -> DRC fails (both decks)
-    resize   one transistor drawn 3 % wider in the layout only                        -> LVS property error
+    resize   one transistor drawn 3 % narrower in the layout only                     -> LVS property error
 
 The places come from the built top cell (.mag): every net carries a label on its metal3 track, the
 track is the band of metal3 under that label, and its connections are the via2/via3 cuts in the band.
@@ -26,7 +26,7 @@ UNIT_UM = 0.005
 M3_SPACE_UM = 0.3           # sky130 m3.2
 SUPPLIES = ("VDD", "VSS")
 SEED = 20261216
-RESIZE = 1.03               # 3x netgen's 1 % W tolerance; small enough that the wiring still lands
+RESIZE = 0.97               # 3x netgen's 1 % W tolerance; narrower, so the device stays inside its old outline
 
 
 @dataclass
@@ -140,7 +140,7 @@ def candidates(mag_path: Path) -> dict[str, list[Fault]]:
 def resize_candidates(script: Path) -> list[Fault]:
     out = []
     for m in re.finditer(r"^urv_dev (\S+) (X\w+) -?\d+ -?\d+ \{w ([\d.]+) ", script.read_text(), re.M):
-        if "fet" not in m[1] or m[2].endswith(("_a", "_b")):   # transistors; split halves merge in LVS
+        if "fet" not in m[1] or re.search(r"_[a-z]$", m[2]):   # transistors; split parts merge in LVS
             continue
         out.append(Fault("resize", f"{m[2][1:]} W x{RESIZE} in the layout only", "LVS property", [], (m[2], RESIZE)))
     return out
@@ -182,14 +182,16 @@ def plant(block: str, fault: Fault, name: str) -> Path:
         inst, k = fault.resize
         text = signoff.block_script(block).read_text()
 
-        def grow(m):
-            # the generator centres a device on its (x, y): move the centre up by half the growth so
-            # the gate contacts and the strips' bottom ends (where the wiring lands) stay in place
+        def redraw(m):
+            # the kit's generator draws a device up from its (x, y): the height changes at the top.
+            # Keep the edge with the gate contacts, where the wiring lands, in place: nothing to do
+            # for rows routed down (botc 1); rows routed up (topc 1 botc 0) move down by the change
             w0 = float(m[4])
-            w = max(round(w0 * k / UNIT_UM), round(w0 / UNIT_UM) + 1) * UNIT_UM     # on grid, never unchanged
-            dy = round((w - w0) / UNIT_UM / 2)
-            return f"{m[1]}{int(m[2]) + dy}{m[3]}" + f"{w:.3f}".rstrip("0").rstrip(".") + " "
-        new, n = re.subn(rf"^(urv_dev \S+ {inst} -?\d+ )(-?\d+)( \{{w )([\d.]+) ", grow, text, count=1,
+            w = min(round(w0 * k / UNIT_UM), round(w0 / UNIT_UM) - 1) * UNIT_UM     # on grid, never unchanged
+            up = re.search(r"\btopc 1\b", m[5]) and re.search(r"\bbotc 0\b", m[5])
+            dy = -round((w - w0) / UNIT_UM) if up else 0
+            return f"{m[1]}{int(m[2]) + dy}{m[3]}" + f"{w:.3f}".rstrip("0").rstrip(".") + m[5]
+        new, n = re.subn(rf"^(urv_dev \S+ {inst} -?\d+ )(-?\d+)( \{{w )([\d.]+)( [^}}]*\}})", redraw, text, count=1,
                          flags=re.M)
         if not n:
             raise UrvikError(f"{inst}: not in the layout script")

@@ -352,6 +352,10 @@ def report_sections(res: HandResult) -> list[str]:
     if c:
         out += ["", f"**Prediction:** PM falls below 60 deg at k = {c['k']:.2f}: W(M26) = {c['w_cg_n_um']:.1f} um, "
                 f"W(M25) = {c['w_cg_p_um']:.1f} um (L unchanged), gm_cg = {c['gm_cg_us']:.0f} uS."]
+    elif sh["table"] and sh["table"][0][2] < 60:
+        out += ["", f"**Prediction:** none - this model puts PM below 60 deg already at the drawn width "
+                f"({sh['table'][0][2]:.1f} deg at k = 1), so it cannot say where the shrink starts to fail; "
+                "the simulated loop (datasheet) is the reference."]
     else:
         out += ["", "**Prediction:** PM stays above 60 deg down to the smallest width simulated."]
     return out
