@@ -39,13 +39,28 @@ datasheet's status line).
 
 Every bench batches its analyses in one ngspice start (the loop-gain bench runs 3 common modes x
 (op + 2 AC), the CM sweep 23, the swing bench 31 levels, Monte Carlo all its samples), and runs
-go in parallel over the cores with a progress bar. `make benchmark` times a corner set; the last
-full run (45 PVT corners x 8 benches + Monte Carlo, 363 ngspice starts) took **1277 s wall on 8
-cores**; a start costs 3.8 s of library load, so **86 % of the 9691 s of ngspice time went into
-analyses**. The CI corner set takes about 1 minute on 8 cores; `make test` as a whole 2.5 minutes
-on 8 cores, 3.0 minutes on 2 cores (`taskset -c 0,1`, fresh clone, set-up included). ngspice is run single-threaded with a passive OpenMP wait policy: its OpenMP threads
-otherwise spin against each other when several runs share few cores (two runs on two cores went
-from 10 s to 6 minutes each).
+go in parallel over the cores with a progress bar. ngspice is run single-threaded with a passive
+OpenMP wait policy: its OpenMP threads otherwise spin against each other when several runs share
+few cores (two runs on two cores went from 10 s to 6 minutes each). `make benchmark` times a
+corner set. The datasheet's last run (second design iteration): **schematic, full PVT + Monte
+Carlo, 363 ngspice starts: 618 s wall on 6 cores**; a start costs 3.4 s of library load, so 62 %
+of the 3257 s of ngspice time went into analyses. The R+C extracted layout (about 2000 R and 1300
+C) simulates 3-5x slower than the schematic: its CI-corner run took 357 s wall on 6 cores, and a
+full post-layout PVT + Monte Carlo run is estimated at about an hour on 6 cores (not yet run: the
+committed datasheet's post-layout column is at the CI corners).
+
+CI (`.ci/run` = `make test`, fresh clone, `CI=true`, `taskset -c 0,1`, measured 2026-12-16;
+`make test` prints the time per test module):
+
+| phase | 2 cores |
+|---|---|
+| set-up (`.venv`, install, tool check) | 24 s |
+| fast tier and hand analysis, ngspice runner, CLI tests | about 60 s |
+| schematic: benches at the CI corners + spec check | about 115 s |
+| layout: build, DRC both decks, LVS, R+C extraction, then every bench at the CI corners on the extracted netlist + spec check | about 1130 s |
+| sign-off tests (DRC, LVS, PEX, report parsers) | 17 s |
+| planted faults (15: 3 schematic kinds, 4 layout kinds x 3 seeded places) | 138 s |
+| **total** | **1480 s (24.7 min)** |
 
 ## Tree
 
