@@ -49,18 +49,19 @@ C) simulates 3-5x slower than the schematic: its CI-corner run took 357 s wall o
 full post-layout PVT + Monte Carlo run is estimated at about an hour on 6 cores (not yet run: the
 committed datasheet's post-layout column is at the CI corners).
 
-CI (`.ci/run` = `make test`, fresh clone, `CI=true`, `taskset -c 0,1`, measured 2026-12-16;
-`make test` prints the time per test module):
+CI (`.ci/run` = `make test`, fresh clone, `CI=true`, `taskset -c 0,1`, measured 2026-12-16 on the
+commit before this README change, 102 tests passed; the other six cores were busy with other runs,
+an earlier run of nearly the same code on quieter cores took 1480 s; `make test` prints the time
+per test module):
 
 | phase | 2 cores |
 |---|---|
-| set-up (`.venv`, install, tool check) | 24 s |
-| fast tier and hand analysis, ngspice runner, CLI tests | about 60 s |
-| schematic: benches at the CI corners + spec check | about 115 s |
-| layout: build, DRC both decks, LVS, R+C extraction, then every bench at the CI corners on the extracted netlist + spec check | about 1130 s |
-| sign-off tests (DRC, LVS, PEX, report parsers) | 17 s |
-| planted faults (15: 3 schematic kinds, 4 layout kinds x 3 seeded places) | 138 s |
-| **total** | **1480 s (24.7 min)** |
+| set-up (`.venv`, install, tool check) | 22 s |
+| schematic: benches at the CI corners + spec check (after the first bench tests) | about 110 s |
+| layout: build, DRC both decks, LVS, R+C extraction, then every bench at the CI corners on the extracted netlist + spec check | about 1350 s |
+| planted faults (15: 3 schematic kinds, 4 layout kinds x 3 seeded places) | 264 s |
+| hand analysis, ngspice runner, sign-off and CLI tests, fast tier | about 110 s |
+| **total** | **1858 s (31 min)**, within the 60-minute budget |
 
 ## Tree
 
