@@ -46,8 +46,8 @@ def test_netgen_empty_report_fails():
 
 
 def test_lyrdb_counts():
-    assert signoff.parse_lyrdb(S / "drc_errors.lyrdb") == {"poly.1a": 1, "m2.6": 2}
-    assert signoff.parse_lyrdb(S / "drc_clean.lyrdb") == {}
+    assert signoff.parse_lyrdb(S / "drc_errors_report.xml") == {"poly.1a": 1, "m2.6": 2}
+    assert signoff.parse_lyrdb(S / "drc_clean_report.xml") == {}
 
 
 def test_lyrdb_unreadable(tmp_path):

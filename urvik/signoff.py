@@ -79,8 +79,7 @@ def _magic(script: str, cwd: Path, what: str, timeout: float = 1200) -> subproce
     cwd.mkdir(parents=True, exist_ok=True)
     path = cwd / f"{what.replace(' ', '_')}.tcl"
     path.write_text(script + "\nputs URVIK_DONE\nquit -noprompt\n")
-    proc = _run(["magic", "-dnull", "-noconsole", "-rcfile", str(tools.pdk_root() / MAGICRC), path.name],
-                cwd, what, timeout)
+    proc = run_magic_script(Path(path.name), cwd, what, timeout)
     if "URVIK_DONE" not in proc.stdout:
         raise UrvikError(f"{what}: magic stopped before the end of its script: "
                          f"{(proc.stderr or proc.stdout).strip()[-300:]}")
@@ -96,9 +95,10 @@ def block_script(block: str) -> Path:
     return _block_dir(block) / "mag" / f"{block}.tcl"
 
 
-def run_magic_script(script: Path, cwd: Path, what: str) -> subprocess.CompletedProcess:
-    """Run a layout script file (like blocks/<b>/mag/<b>.tcl) in batch in `cwd`."""
-    return _run(["magic", "-dnull", "-noconsole", "-rcfile", str(tools.pdk_root() / MAGICRC), str(script)], cwd, what)
+def run_magic_script(script: Path, cwd: Path, what: str, timeout: float = 1200) -> subprocess.CompletedProcess:
+    """Run a Magic Tcl script file (like blocks/<b>/mag/<b>.tcl) in batch in `cwd`."""
+    return _run(["magic", "-dnull", "-noconsole", "-rcfile", str(tools.pdk_root() / MAGICRC), str(script)],
+                cwd, what, timeout)
 
 
 def _save(block: str, name: str, res: dict, od: Path | None = None) -> dict:
@@ -153,8 +153,7 @@ def build(block: str, copy_back: bool = True) -> dict:
         if f.exists():
             f.unlink()
     t0 = time.monotonic()
-    proc = _run(["magic", "-dnull", "-noconsole", "-rcfile", str(tools.pdk_root() / MAGICRC), str(script)],
-                od, "magic build")
+    proc = run_magic_script(script, od, "magic build")
     top, gds = od / f"{block}.mag", od / f"{block}.gds"
     if not top.is_file() or not gds.is_file():
         raise UrvikError(f"{script}: magic wrote no {top.name}/{gds.name}: {(proc.stderr or proc.stdout).strip()[-300:]}")
