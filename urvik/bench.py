@@ -7,11 +7,15 @@ A block declares its benches in `blocks/<name>/benches.py`:
 
 `run_benches` netlists each schematic once (xschem, the block's xschemrc), runs every
 (bench, corner) job in parallel and hands each bench's results to its `reduce`, which returns
-{row: value} for that corner. Runs that fail are kept as failures, never dropped.
+{row: value} for that corner (`reduce(corner, records)`, or `reduce(corner, records, workdir)`
+when it also reads files the run wrote, such as a wrdata waveform). A block may define
+`across_corners({corner: values}) -> {corner: {row: value}}` in benches.py for rows that compare
+corners (a spread against the nominal corner). Runs that fail are kept as failures, never dropped.
 """
 
 from __future__ import annotations
 
+import inspect
 import subprocess
 import time
 from dataclasses import dataclass, field
@@ -121,10 +125,24 @@ def run_benches(block: str, which: str, build: Path, n_jobs: int | None = None, 
         b = owner[id(res.job)]
         out.sim_s += res.elapsed_s
         try:
-            values = b.reduce(res.job.corner, res.records)
-        except (KeyError, ValueError, ZeroDivisionError) as exc:
+            if len(inspect.signature(b.reduce).parameters) >= 3:
+                values = b.reduce(res.job.corner, res.records, res.workdir)
+            else:
+                values = b.reduce(res.job.corner, res.records)
+        except (KeyError, ValueError, ZeroDivisionError, OSError) as exc:
             out.failures.append(f"{b.name} @ {res.job.corner.name}: results could not be read ({exc!r})")
             continue
         out.runs.append(BenchRun(b, res.job.corner, values, res.records, res.workdir, res.elapsed_s))
     out.failures += [str(f) for f in failures]
+    if hasattr(mod, "across_corners") and out.runs:
+        by_corner: dict[str, dict[str, float]] = {}
+        first: dict[str, BenchRun] = {}
+        for run in out.runs:
+            by_corner.setdefault(run.corner.name, {}).update(run.values)
+            first.setdefault(run.corner.name, run)
+        try:
+            for corner, values in mod.across_corners(by_corner).items():
+                first[corner].values.update(values)
+        except (KeyError, ValueError, ZeroDivisionError) as exc:
+            out.failures.append(f"{block}: rows across corners could not be computed ({exc!r})")
     return out

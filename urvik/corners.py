@@ -2,6 +2,9 @@
 
 Names read like `tt_27C_3v3`, `ss_125C_3v0`, `ff_m40C_3v6`; a mismatch corner adds `_mm`
 after the process (`tt_mm_27C_3v3`) and takes the kit's `<process>_mm` library section.
+The kit's passive corners `ll hh hl lh` (MOS typical; resistors low/high, capacitors low/high,
+in that order) are known too, for blocks whose figures hang on R and C; the `full` set stays the
+five MOS corners.
 """
 
 from __future__ import annotations
@@ -13,6 +16,7 @@ from dataclasses import dataclass
 from .errors import CornerError
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+RC_PROCESSES = ("ll", "hh", "hl", "lh")       # MOS tt; (resistor, capacitor) low/high
 TEMPS_C = (-40, 27, 125)
 VDDS_V = (3.0, 3.3, 3.6)
 
@@ -27,8 +31,8 @@ class Corner:
     mismatch: bool = False
 
     def __post_init__(self):
-        if self.process not in PROCESSES:
-            raise CornerError(f"unknown process corner '{self.process}' (known: {', '.join(PROCESSES)})")
+        if self.process not in PROCESSES + RC_PROCESSES:
+            raise CornerError(f"unknown process corner '{self.process}' (known: {', '.join(PROCESSES + RC_PROCESSES)})")
         if not -55 <= self.temp_c <= 175:
             raise CornerError(f"temperature {self.temp_c} C is outside the models' range (-55..175 C)")
         if not 0.5 <= self.vdd_v <= 5.5:

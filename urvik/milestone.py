@@ -44,14 +44,23 @@ def write_milestone(block: str, n_jobs: int | None, force: bool = False) -> Path
             reason = f"hand analysis {ok} the brief's figure: margin {r.limit.margin(f.worst):+.3g} {r.unit}"
         lines.append(f"| {r.name} | {r.brief or '-'} | {h} | {r.limit} | {r.unit} | {r.decision} | {reason} |")
     lines += ["", "## Figures behind the decisions", ""]
-    for name in ("vsup_min_v", "icmr_overlap_v", "pm_eq_deg", "cmrr_range_db", "ugb_eq_mhz"):
+    mod = hand.load_block_module(block, "hand")
+    for name in decision_figures(mod, res, s):
         f = res.figure(name)
         lines.append(f"- `{name}` = {hand.fmt(f.worst)} {f.unit} worst ({f.corner}): {f.desc}.")
-    mod = hand.load_block_module(block, "hand")
     if hasattr(mod, "milestone_notes"):
         lines += ["", *mod.milestone_notes(res)]
     write_atomic(path, "\n".join(lines) + "\n")
     return path
+
+
+def decision_figures(mod, res: hand.HandResult, s: spec.Spec) -> list[str]:
+    """The hand figures listed behind the decisions: the block's own choice (`milestone_figures()`
+    in its hand module), else every figure that no row of the table names."""
+    if hasattr(mod, "milestone_figures"):
+        return list(mod.milestone_figures())
+    named = {r.hand for r in s.rows if r.hand}
+    return [f.name for f in res.figures if f.name not in named]
 
 
 def read_milestone(path: Path) -> dict[str, tuple[str, str]]:

@@ -51,37 +51,58 @@ def cm_points(c: Corner, n: int = 23) -> list[float]:
     return [round(c.vdd_v * i / (n - 1), 4) for i in range(n)]
 
 
-def contiguous_fraction(xs, ok, span, centre):
-    """Width of the run of passing points that contains the point nearest `centre`, over `span`."""
-    pts = sorted(zip(xs, ok))
+def contiguous_fraction(xs, values, bound, span, centre):
+    """Width of the range around `centre` where `values` >= `bound`, over `span`: the run of passing
+    points that contains the point nearest `centre`, each end moved to the bound's crossing found by
+    linear interpolation towards the first failing point beyond it (so the result does not step with
+    the sweep's grid)."""
+    pts = sorted(zip(xs, values))
+    ok = [v >= bound for _, v in pts]
     i0 = min(range(len(pts)), key=lambda i: abs(pts[i][0] - centre))
-    if not pts[i0][1]:
+    if not ok[i0]:
         return 0.0
     lo = hi = i0
-    while lo > 0 and pts[lo - 1][1]:
+    while lo > 0 and ok[lo - 1]:
         lo -= 1
-    while hi < len(pts) - 1 and pts[hi + 1][1]:
+    while hi < len(pts) - 1 and ok[hi + 1]:
         hi += 1
-    return 100.0 * (pts[hi][0] - pts[lo][0]) / span
+
+    def crossing(i_in, i_out):
+        (x1, v1), (x2, v2) = pts[i_in], pts[i_out]
+        return x1 + (x2 - x1) * (v1 - bound) / (v1 - v2)
+
+    x_lo = crossing(lo, lo - 1) if lo > 0 else pts[lo][0]
+    x_hi = crossing(hi, hi + 1) if hi < len(pts) - 1 else pts[hi][0]
+    return 100.0 * (x_hi - x_lo) / span
 
 
 def reduce_cmsweep(c: Corner, recs):
     xs = [r["vcm"] for r in recs]
-    ok = [r["dc_gain_db"] >= GAIN_BOUND_DB for r in recs]
     vos = [r["vos_mv"] for r in recs]
-    return {"icmr_pct_vdd": contiguous_fraction(xs, ok, c.vdd_v, c.vdd_v / 2),
+    return {"icmr_pct_vdd": contiguous_fraction(xs, [r["dc_gain_db"] for r in recs], GAIN_BOUND_DB, c.vdd_v, c.vdd_v / 2),
             "vos_span_over_cm_mv": max(vos) - min(vos)}
 
 
+SWING_STEP_V = 0.02      # near the rails, where the 60 dB bound is crossed (90 % of VDD = 0.15 V a side)
+SWING_EDGE_V = 0.5       # width of the fine grid at each rail
+SWING_MID_STEP_V = 0.1   # through the middle, where the gain is far above the bound
+
+
 def swing_points(c: Corner) -> list[float]:
-    edge = [0.02 * i for i in range(1, 16)]
-    return sorted(set([round(v, 4) for v in edge] + [round(c.vdd_v - v, 4) for v in edge] + [round(c.vdd_v / 2, 4)]))
+    """Fine, gap-free grids within SWING_EDGE_V of each rail joined by a coarser one through the
+    middle (and mid-supply): a gap at the edge of the fine grid would let the pass/fail boundary
+    fall between points far apart (each point costs one op and two 1-frequency ACs)."""
+    n_edge = int(round(SWING_EDGE_V / SWING_STEP_V))
+    edge = [SWING_STEP_V * i for i in range(1, n_edge + 1)]
+    n_mid = int(round((c.vdd_v - 2 * SWING_EDGE_V) / SWING_MID_STEP_V))
+    mid = [SWING_EDGE_V + (c.vdd_v - 2 * SWING_EDGE_V) * i / n_mid for i in range(1, n_mid)]
+    pts = edge + [c.vdd_v - v for v in edge] + mid + [c.vdd_v / 2]
+    return sorted(set(round(v, 4) for v in pts))
 
 
 def reduce_swing(c: Corner, recs):
     xs = [r["vout"] for r in recs]
-    ok = [r["gain_db"] >= GAIN_BOUND_DB for r in recs]
-    return {"swing_pct_vdd": contiguous_fraction(xs, ok, c.vdd_v, c.vdd_v / 2)}
+    return {"swing_pct_vdd": contiguous_fraction(xs, [r["gain_db"] for r in recs], GAIN_BOUND_DB, c.vdd_v, c.vdd_v / 2)}
 
 
 def reduce_slew(c: Corner, recs):
