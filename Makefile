@@ -7,7 +7,9 @@ VENV    := .venv
 URVIK   := $(VENV)/bin/urvik
 PYTEST  := $(VENV)/bin/pytest
 JOBS    ?=
-BLOCKS  := rrio_amp
+BLOCKS  := rrio_amp ramp_gen
+# blocks with a layout (a Magic script): sign-off, post-layout views and planted faults
+LAYOUT_BLOCKS := $(foreach b,$(BLOCKS),$(if $(wildcard blocks/$(b)/mag/$(b).tcl),$(b)))
 J       := $(if $(JOBS),-j $(JOBS),)
 
 .PHONY: help setup env spec hand check datasheet benchmark test test-fast clean drc lvs pex signoff layout-tcl faults
@@ -42,22 +44,22 @@ datasheet: env  ## the main job: characterise every block and write its datashee
 	@for b in $(BLOCKS); do $(URVIK) $(J) datasheet $$b || exit $$?; done
 
 drc: env  ## build every block's layout; DRC with Magic drc(full) and the KLayout deck; area
-	@for b in $(BLOCKS); do $(URVIK) drc $$b || exit $$?; done
+	@for b in $(LAYOUT_BLOCKS); do $(URVIK) drc $$b || exit $$?; done
 
 lvs: env  ## build every block's layout and compare it with the schematic (netgen)
-	@for b in $(BLOCKS); do $(URVIK) lvs $$b || exit $$?; done
+	@for b in $(LAYOUT_BLOCKS); do $(URVIK) lvs $$b || exit $$?; done
 
 pex: env  ## R+C extracted netlist of every block's layout (build/<b>/signoff/<b>_pex.spice)
-	@for b in $(BLOCKS); do $(URVIK) pex $$b || exit $$?; done
+	@for b in $(LAYOUT_BLOCKS); do $(URVIK) pex $$b || exit $$?; done
 
 signoff: env  ## layout sign-off of every block: build, DRC (both decks), LVS, PEX, area
-	@for b in $(BLOCKS); do $(URVIK) signoff $$b || exit $$?; done
+	@for b in $(LAYOUT_BLOCKS); do $(URVIK) signoff $$b || exit $$?; done
 
 faults: env  ## plant schematic and layout faults on copies; fails unless every one is caught
-	@for b in $(BLOCKS); do $(URVIK) $(J) faults $$b || exit $$?; done
+	@for b in $(LAYOUT_BLOCKS); do $(URVIK) $(J) faults $$b || exit $$?; done
 
 layout-tcl: setup  ## regenerate blocks/*/mag/<b>.tcl from the schematics (needs xschem and magic)
-	@for b in $(BLOCKS); do $(VENV)/bin/python blocks/$$b/mag/gen_layout.py || exit $$?; done
+	@for b in $(LAYOUT_BLOCKS); do $(VENV)/bin/python blocks/$$b/mag/gen_layout.py || exit $$?; done
 
 test: env  ## the whole test suite (fast tier and tool-backed tier)
 	@$(PYTEST) -q
