@@ -160,3 +160,26 @@ quit
     m = re.search(r"^v\(out\) = (\S+)", proc.stdout, re.M)
     assert m, proc.stdout[-500:] + proc.stderr[-500:]
     assert abs(float(m[1]) - 1.65) < 0.05
+
+
+def _caps(lines):
+    out = {}
+    for l in lines:
+        t = l.split()
+        if t and t[0].startswith("C"):
+            out[t[0]] = signoff._spice_value(t[3]) * 1e15
+    return out
+
+
+def test_pex_coupling_is_not_counted_twice():
+    """extresist adds each coupling C to both nets' ground C (magic #550): the fix scales each
+    networked net's ground caps back to its substrate C from the .ext, keeping the coupling C."""
+    lines = (S / "pex_double_count.spice").read_text().splitlines()
+    fixed, info = signoff.fix_coupling_double_count(lines, (S / "pex_double_count_ext.txt").read_text())
+    c = _caps(fixed)
+    assert c["C0"] == pytest.approx(4.0)                       # the coupling C stays
+    assert c["C1"] + c["C2"] == pytest.approx(3.0)             # A: its substrate C alone
+    assert c["C1"] / c["C2"] == pytest.approx(2 / 5)           # spread over the network as before
+    assert c["C3"] == pytest.approx(5.0)                       # B
+    assert c["C4"] == pytest.approx(2.0)                       # C has no network: untouched
+    assert info == {"removed_ff": 8.0, "nets": 2}

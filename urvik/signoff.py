@@ -364,6 +364,10 @@ def pex(block: str, pins: list[str] | None = None) -> dict:
     missing = [p for p in pins if p not in nodes]
     if missing:
         raise UrvikError(f"PEX netlist lacks pins {' '.join(missing)} (labels missing from the layout?)")
+    ext = od / f"{flat}.ext"
+    if not ext.is_file():
+        raise UrvikError(f"PEX extraction wrote no {ext.name} (see {od / 'extract_pex.log'})")
+    body, fix = fix_coupling_double_count(body, ext.read_text())
     text = "\n".join([f".subckt {block} " + " ".join(pins)] + body + [f".ends {block}", ""])
     out = od / f"{block}_pex.spice"
     write_atomic(out, f"* {block}: R+C extracted by Magic from a flattened copy (urvik signoff pex)\n" + text)
@@ -371,10 +375,70 @@ def pex(block: str, pins: list[str] | None = None) -> dict:
     n_r = len(re.findall(r"^R", text, re.M))
     n_c = len(re.findall(r"^C", text, re.M))
     res = {"passed": n_dev > 0, "netlist": str(out), "subckt": block, "pins": pins, "devices": n_dev,
-           "resistors": n_r, "capacitors": n_c, "seconds": round(time.monotonic() - t0, 2)}
+           "resistors": n_r, "capacitors": n_c, "double_counted_coupling_removed_ff": fix["removed_ff"],
+           "nets_corrected": fix["nets"], "seconds": round(time.monotonic() - t0, 2)}
     if not n_dev:
         res["reason"] = "PEX netlist holds no devices"
     return _save(block, "pex", res)
+
+
+_SI = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def _spice_value(tok: str) -> float:
+    m = re.fullmatch(r"(-?[\d.]+(?:[eE][-+]?\d+)?)([afpnum]?)f?", tok, re.I)
+    if not m:
+        raise UrvikError(f"PEX netlist: cannot read the value '{tok}'")
+    return float(m[1]) * _SI[m[2].lower()]
+
+
+def fix_coupling_double_count(lines: list[str], ext_text: str, ground: str = "VSS") -> tuple[list[str], dict]:
+    """Undo Magic's double count of coupling capacitance in an `extresist` netlist.
+
+    `extresist` adds every coupling capacitor of a net to that net's capacitance to substrate
+    (resis/ResReadExt.c; magic issue #550) and spreads the sum over the net's resistor-network
+    nodes, while ext2spice still writes the coupling capacitor itself: a coupling C is then counted
+    once between the two nets and again from each of them to ground. Measured here on rrio_amp:
+    for every net with an R network the capacitance to ground equals the .ext file's substrate
+    capacitance plus all its coupling (GP: 3.7 + 39.5 fF). This scales each such net's capacitors to
+    ground (`ground`, the substrate node) so that they sum to the substrate capacitance the .ext file
+    gives for the net, keeping their distribution over the R network and every coupling capacitor."""
+    cscale = 1.0
+    sub: dict[str, float] = {}
+    for l in ext_text.splitlines():
+        t = l.split()
+        if t[:1] == ["scale"] and len(t) >= 3:
+            cscale = float(t[2])
+        elif t[:1] == ["node"] and len(t) >= 4:
+            sub[t[1].strip('"')] = float(t[3]) * cscale * 1e-18       # attofarads in the .ext
+    to_ground: dict[str, list[int]] = {}
+    has_network: set[str] = set()
+    for i, l in enumerate(lines):
+        t = l.split()
+        if len(t) >= 4 and t[0][:1].upper() == "C" and ground in (t[1], t[2]):
+            node = t[2] if t[1] == ground else t[1]
+            base = node.split(".")[0]
+            to_ground.setdefault(base, []).append(i)
+            if "." in node:
+                has_network.add(base)
+    out = list(lines)
+    removed, nets = 0.0, []
+    for base in sorted(has_network):
+        if base == ground or base not in sub:
+            continue
+        idx = to_ground[base]
+        vals = [_spice_value(lines[i].split()[3]) for i in idx]
+        total = sum(vals)
+        if total <= sub[base] or total <= 0:
+            continue
+        k = sub[base] / total
+        for i, v in zip(idx, vals):
+            t = lines[i].split(maxsplit=4)
+            t[3] = f"{v * k * 1e15:.9g}f"
+            out[i] = " ".join(t)
+        removed += total - sub[base]
+        nets.append(base)
+    return out, {"removed_ff": round(removed * 1e15, 1), "nets": len(nets)}
 
 
 def pex_dut(block: str):
