@@ -236,3 +236,16 @@ def test_ci_corners_of_the_block(benches):
     assert ci[:3] == ["tt_27C_3v3", "ss_125C_3v0", "ff_m40C_3v6"] and {"ll_m40C_3v0", "hh_125C_3v0"} <= set(ci)
     full = benches.corners("full")
     assert len(full) == 45 + 36 and {c.process for c in full} == {"tt", "ss", "ff", "sf", "fs", "ll", "hh", "hl", "lh"}
+
+
+def test_datasheet_splits_a_wide_bench_into_the_blocks_tables(benches):
+    from urvik.bench import Bench, BenchRun, Outcome
+    from urvik.datasheet import _per_corner
+    b = Bench("ramp", "x.sch", (), lambda w: [])
+    runs = [BenchRun(b, parse(c), {"ramp_start_v": 0.68, "v_code0": 0.68, "startup_us": 1.1, "adc_lsb_mv": 3.9},
+                     [], RG, 0) for c in ("tt_27C_3v3", "ss_125C_3v0")]
+    text = "\n".join(_per_corner(Outcome(runs=runs), "schematic", benches.DATASHEET_TABLES))
+    assert "### ramp: range, slope and linearity (schematic)" in text and "### ramp: other values" in text
+    assert text.count("| ss_125C_3v0 |") == 4 and "adc_lsb_mv" in text
+    plain = "\n".join(_per_corner(Outcome(runs=runs), "schematic"))
+    assert plain.count("### ") == 1 and plain.count("| tt_27C_3v3 |") == 1

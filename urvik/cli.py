@@ -73,7 +73,7 @@ def cmd_benchmark(args) -> int:
     box: list = []
     res = run_check(args.block, args.corners, BUILD, n_jobs=args.jobs, progress=not args.quiet, outcome_out=box,
                     view=args.view)
-    print(f"benchmark {args.block} over '{args.corners}': {benchmark_line(args.block, args.corners, res, box[0])}")
+    print(f"benchmark {args.block} over '{args.corners}': {benchmark_line(args.block, args.corners, res, box[0], args.jobs)}")
     return 0
 
 

@@ -11,16 +11,18 @@ import platform
 from pathlib import Path
 
 from . import BLOCKS, BUILD, hand, spec, tools
+from .bench import load_block
 from .check import CheckResult, fmt, print_check, run_check
 from .report import write_atomic
 
 
-def _cores() -> int:
-    """Cores this process may run on (taskset), which is what the parallel runs used."""
-    return len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 1)
+def _cores(n_jobs: int | None = None) -> int:
+    """Cores the parallel runs used: those this process may run on (taskset), or fewer if -j said so."""
+    n = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 1)
+    return min(n, n_jobs) if n_jobs else n
 
 
-def benchmark_line(block: str, which: str, res: CheckResult, outcome) -> str:
+def benchmark_line(block: str, which: str, res: CheckResult, outcome, n_jobs: int | None = None) -> str:
     """Wall time and the share of ngspice time spent in analyses (not in loading the library);
     written to build/<block>/benchmark_<set>.json."""
     from .corners import parse
@@ -30,8 +32,8 @@ def benchmark_line(block: str, which: str, res: CheckResult, outcome) -> str:
     share = max(0.0, 1 - n_starts * t_load / res.sim_s) if res.sim_s else 0.0
     write_atomic(BUILD / block / f"benchmark_{which}.json", json.dumps(
         {"corners": which, "wall_s": res.wall_s, "ngspice_s": res.sim_s, "starts": n_starts, "load_s": t_load,
-         "analysis_share": share, "cores": _cores()}, indent=1))
-    return (f"wall {res.wall_s:.0f} s on {_cores()} cores; {n_starts} ngspice starts at {t_load:.1f} s of "
+         "analysis_share": share, "cores": _cores(n_jobs)}, indent=1))
+    return (f"wall {res.wall_s:.0f} s on {_cores(n_jobs)} cores; {n_starts} ngspice starts at {t_load:.1f} s of "
             f"library load each, so {share:.0%} of the {res.sim_s:.0f} s of ngspice time went into analyses")
 
 
@@ -42,7 +44,9 @@ def _row_cells(r) -> str:
     return f"{fmt(r.worst)} | {r.corner or '-'} | {fmt(r.margin)} | {result}"
 
 
-def _per_corner(outcome, view: str) -> list[str]:
+def _per_corner(outcome, view: str, groups: dict[str, list[str]] | None = None) -> list[str]:
+    """A table per bench (every value it reported), or, where the block's benches.py names
+    `DATASHEET_TABLES = {title: [value, ...]}`, a table per such group (a wide bench split up)."""
     lines = []
     benches = []
     for run in outcome.runs:
@@ -50,11 +54,18 @@ def _per_corner(outcome, view: str) -> list[str]:
             benches.append(run.bench.name)
     for b in benches:
         runs = sorted((r for r in outcome.runs if r.bench.name == b), key=lambda r: r.corner.name)
-        keys = list(runs[0].values)
-        lines += [f"### {b} ({view})", "", "| corner | " + " | ".join(keys) + " |", "|---" * (len(keys) + 1) + "|"]
-        for r in runs:
-            lines.append(f"| {r.corner.name} | " + " | ".join(fmt(r.values.get(k)) for k in keys) + " |")
-        lines.append("")
+        tables = {b: list(runs[0].values)}
+        if groups:
+            tables = {f"{b}: {title}": [k for k in keys if k in runs[0].values] for title, keys in groups.items()}
+            named = {k for keys in groups.values() for k in keys}
+            tables[f"{b}: other values"] = [k for k in runs[0].values if k not in named]
+            tables = {title: keys for title, keys in tables.items() if keys}
+        for title, keys in tables.items():
+            lines += [f"### {title} ({view})", "", "| corner | " + " | ".join(keys) + " |",
+                      "|---" * (len(keys) + 1) + "|"]
+            for r in runs:
+                lines.append(f"| {r.corner.name} | " + " | ".join(fmt(r.values.get(k)) for k in keys) + " |")
+            lines.append("")
     return lines
 
 
@@ -84,7 +95,7 @@ def write_datasheet(block: str, n_jobs: int | None, progress: bool = True, which
     if mod_path.is_file():
         mod = hand.load_block_module(block, "plots")
         made = mod.make(outcomes[plot_view], s, plots_dir)
-    bench_line = benchmark_line(block, which, res, outcome)
+    bench_line = benchmark_line(block, which, res, outcome, n_jobs)
     now = dt.datetime.now(dt.timezone.utc)
     status = "; ".join(f"{sum(r.status == 'PASS' for r in results[v].rows)} of {len(results[v].rows)} rows pass "
                        f"{'at schematic level' if v == 'schematic' else 'after extraction (post-layout)'}"
@@ -95,22 +106,27 @@ def write_datasheet(block: str, n_jobs: int | None, progress: bool = True, which
              + ". Do not edit: every figure below comes from that run.", "", f"**Status: {status}.**", "",
              "## Conditions", ""]
     lines += [f"- {k}: {v}" for k, v in s.conditions.items()]
+    post = "layout" in results
     lines += ["", "## Specification", "",
               "Hand: the hand-analysis prediction (worst over its corners, `hand_report.md`). Schematic: the "
               "worst measured value over the corner set (Monte Carlo corners for the offset), where it occurred, "
               "its margin and result. Post-layout: the same benches on the R+C extracted layout (LVS-matched). "
-              "The area is the layout's bounding box in both views.", "",
+              "The area is the layout's bounding box in both views." if post else
+              "Hand: the hand-analysis prediction (worst over its corners, `hand_report.md`). Schematic: the "
+              "worst measured value over the corner set, where it occurred, its margin and result. The block has "
+              "no layout yet: no post-layout view, and the area is not measured.", "",
               "| row | brief | limit | unit | hand | schematic (worst) | corner | margin | result "
-              f"| post-layout (worst, {results[views[-1]].corners} corners) | corner | margin | result |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    lay = {r.name: r for r in results["layout"].rows} if "layout" in results else {}
+              + (f"| post-layout (worst, {results[views[-1]].corners} corners) | corner | margin | result |" if post
+                 else "|"),
+              "|---" * (13 if post else 9) + "|"]
+    lay = {r.name: r for r in results["layout"].rows} if post else {}
     for r, row in zip(res.rows, s.rows):
         h = "-"
         if row.hand:
             f = hres.figure(row.hand)
             h = hand.fmt(f.worst) + ("" if f.unit == row.unit else f" ({f.unit})")
         lines.append(f"| {r.name} | {r.brief} | {r.limit} | {r.unit} | {h} | {_row_cells(r)} | "
-                     f"{_row_cells(lay.get(r.name))} |")
+                     + (f"{_row_cells(lay.get(r.name))} |" if post else ""))
     for v in views:
         if results[v].failures:
             lines += ["", f"Runs that did not complete ({v}):", ""] + [f"- {f}" for f in results[v].failures]
@@ -120,12 +136,12 @@ def write_datasheet(block: str, n_jobs: int | None, progress: bool = True, which
             lines += [f"### {title}", "", f"![{title}]({path.relative_to(BLOCKS / block)})", ""]
     lines += ["## Per corner", ""]
     for v in views:
-        lines += _per_corner(outcomes[v], v)
+        lines += _per_corner(outcomes[v], v, getattr(load_block(block), "DATASHEET_TABLES", None))
     lines += ["## Run", "",
               f"- date: {now.isoformat(timespec='seconds')}"]
     for v in views:
         lines.append(f"- {v}: corner set {results[v].corners}; {len(outcomes[v].runs)} bench runs; wall {results[v].wall_s:.0f} s, "
-                     f"ngspice time {results[v].sim_s:.0f} s, on {_cores()} cores")
+                     f"ngspice time {results[v].sim_s:.0f} s, on {_cores(n_jobs)} cores")
     lines += [f"- speed (schematic): {bench_line}",
               f"- host: {platform.node() or 'unknown'}, Python {platform.python_version()}"]
     lines += [f"- {v}" for v in versions]

@@ -82,6 +82,7 @@ def reduce_ramp(c: Corner, recs, workdir: Path):
     v = recs[0]
     out = {
         "ramp_start_v": v["vstart"], "ramp_end_v": v["vend"], "slope_v_per_us": v["slope_v_per_us"],
+        "slope_mv_per_us": 1e3 * v["slope_v_per_us"],
         "slope_vs_design_pct": 100 * (v["slope_v_per_us"] / SLOPE_DESIGN - 1),
         "ramp_inl_lsb": v["ramp_inl_lsb"], "dnl_major_lsb": v["dnl_major_lsb"], "lsb_mv": v["lsb_mv"],
         "reset_time_us": v["reset_us"], "startup_us": v["startup_us"],
@@ -121,3 +122,16 @@ BENCHES = [
            "missing_codes"),
           corners, params, variables, reduce_ramp),
 ]
+
+#: The datasheet's per-corner tables (the bench reports too many values for one table).
+DATASHEET_TABLES = {
+    "range, slope and linearity": ["ramp_start_v", "ramp_end_v", "slope_mv_per_us", "slope_vs_design_pct",
+                                   "slope_spread_pct", "lsb_mv", "ramp_inl_lsb", "dnl_lsb", "inl_lsb",
+                                   "missing_codes"],
+    "ramp at the major codes (V)": ["v_code0", "v_code1", "v_code63", "v_code64", "v_code127", "v_code128",
+                                    "v_code191", "v_code192", "v_code255"],
+    "code widths (LSB) and crossing times (clocks late) at the major codes": [
+        "dnl_major_lsb", "w_code1_lsb", "w_code63_lsb", "w_code127_lsb", "w_code191_lsb", "w_code254_lsb",
+        "t_err64_clk", "t_err128_clk", "t_err192_clk"],
+    "timing and supply": ["startup_us", "reset_time_us", "idd_gen_ua", "idd_buf_ua", "idd_total_ua", "idis_na"],
+}

@@ -75,8 +75,10 @@ let te0 = t0 + 2.5n
 let tr = te0 + n*tclk
 let tend = $urvik_tend
 meas tran vstart find v(ramp) at=$&t0
-meas tran idd_gen find vddm#branch at=$&t0
-meas tran idd_buf find vddam#branch at=$&t0
+* supply currents: averages over the conversion (the buffer's moves with the ramp's level; a single
+* time point also catches the trapezoidal rule's point-to-point ringing of branch currents)
+meas tran idd_gen avg vddm#branch from=$&te0 to=$&tr
+meas tran idd_buf avg vddam#branch from=$&te0 to=$&tr
 let vk = vector(n+1)
 let k = 0
 while k <= n

@@ -27,13 +27,19 @@ a unique LVS match and an extracted netlist; the benches and the spec check at t
 and on the extracted layout; the benches against an ideal amplifier with known answers; and
 every planted fault (`make faults`). The spec check reports failing rows; `make test` does not
 yet require every row to pass, because the amplifier does not meet its table yet (see the
-datasheet's status line).
+datasheet's status line). For ramp_gen (no layout yet) the datasheet is schematic-only, over the
+full set plus the kit's passive corners ll/hh/hl/lh (R and C low/high, which alone move its
+slope), and `make test` runs its check at its CI corners (the three above plus ll_m40C_3v0 and
+hh_125C_3v0) and requires every row to pass except the area, which stays NOT MEASURED until it
+has a layout (so `make check` reports it as failing). The sign-off, post-layout and fault targets
+run on the blocks that have a layout.
 
 ## Blocks
 
 | block | what | status | datasheet |
 |---|---|---|---|
 | rrio_amp | rail-to-rail I/O class-AB amplifier, common-gate compensation (one MIM Cc) | spec frozen (milestone 1); schematic, benches, layout (DRC 0 on both decks, LVS match, 0.028 mm2) and planted faults done; design iterating: phase margin and output swing fail by < 1 deg / < 1 % at schematic level and the phase margin more after extraction (see the datasheet) | [datasheet](blocks/rrio_amp/datasheet.md), [design](blocks/rrio_amp/design.md), [hand analysis](blocks/rrio_amp/hand_report.md), [milestone 1](blocks/rrio_amp/milestone1.md) |
+| ramp_gen | ramp of an 8-bit single-slope ADC: VBE/R bias (pnp_05v5, res_xhigh_po) charging a MIM capacitor, reset/start, buffered by rrio_amp; DNL/INL of every code from a behavioural converter driven by the simulated ramp | spec frozen (milestone 1); schematic, ramp bench and behavioural converter done; full PVT (81 corners): every row passes except the area (no layout yet: not measured) | [datasheet](blocks/ramp_gen/datasheet.md), [design](blocks/ramp_gen/design.md), [hand analysis](blocks/ramp_gen/hand_report.md), [milestone 1](blocks/ramp_gen/milestone1.md) |
 
 ## Speed
 
@@ -62,6 +68,10 @@ per test module):
 | planted faults (15: 3 schematic kinds, 4 layout kinds x 3 seeded places) | 264 s |
 | hand analysis, ngspice runner, sign-off and CLI tests, fast tier | about 110 s |
 | **total** | **1858 s (31 min)**, within the 60-minute budget |
+
+ramp_gen's tests came after that run: its tool tier (the spec check at its five CI corners, its hand
+analysis over 21 corners, a bad-corner CLI call) took 74 s on the same two cores alone (`taskset -c 0,1`),
+its fast tier under a second, so the suite stays near 33 minutes.
 
 ## Tree
 
@@ -100,6 +110,11 @@ blocks/rrio_amp/
   hand_report.md         generated hand analysis, per corner, with the planted-fault prediction
   design.md              design reasoning
   datasheet.md           generated
+blocks/ramp_gen/         the same layout of files (no mag/ yet), plus:
+  behavioural.py         8-bit single-slope converter (comparator, counter, clock) driven by a ramp waveform:
+                         DNL/INL of every code, missing codes
+  xschem/tb_ramp.sch     one conversion per corner (ramp at every clock edge, major codes, reset, start-up,
+                         currents); ramp.txt, the waveform the behavioural converter reads
 tests/                   test_*.py; cases/ holds inputs the project wrote (decks, malformed specs,
                          netgen/KLayout report samples, a small .mag)
 build/                   everything generated (git-ignored)

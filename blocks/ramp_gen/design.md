@@ -1,0 +1,122 @@
+# ramp_gen: design reasoning
+
+The ramp of an 8-bit single-slope ADC (issue 6): a counter clocked at 10 MHz starts when RST
+falls and stops when a comparator sees RAMP cross the input, so a conversion is 256 clocks
+(25.6 us) and code k begins where the ramp stands at clock edge k. What matters is therefore the
+ramp's value at the 255 clock edges: evenly spaced (DNL, INL, missing codes), inside the range
+the buffer and the comparator can use (start and end voltage), and a slope that does not wander
+too far (the ADC's gain error, calibrated by the system). Sizes: `sizing.yaml`; equations and
+per-corner figures: `hand.py` / `hand_report.md`; the frozen table: `spec.yaml` / `milestone1.md`;
+measurements: `datasheet.md`.
+
+## Circuit (xschem/ramp_gen.sch: 26 kit devices and the buffer)
+
+- **Bias core, IU = VEB(Q1)/R1.** Q1 (pnp_05v5_W3p40L3p40, diode-connected to VSS) carries IU
+  from MP1; M1 (diode, source on Q1's emitter) and M2 (gate shared, source on R1) run at the same
+  current with the same size and the same source-to-body situation, so VGS(M1) = VGS(M2) and R1
+  sees VEB. M2's drain is the pMOS mirror's diode (VBP), which closes the loop. The loop gain is
+  about 0.1 ((1/gm1 + r_e(Q1)), about 120 kOhm at 0.5 uA, against M2's 1/gm2 + R1 = 1.4 MOhm), so the loop
+  is stable without compensation; the zero-current state is left by the start-up circuit.
+- **R1**: one res_xhigh_po_0p35 strip, L = 179 um: 1.32 MOhm in the models (2582 Ohm per drawn
+  square: the model's width reduction on 0.35 um), IU = 0.50 uA at tt 27 C. xhigh_po because
+  1.3 MOhm in rpoly would be ten times the area.
+- **Mirror**: self-cascode pMOS units, an upper W/L = 2/8 device (sets the current; long for
+  output resistance and matching) under a lower 20/1 device on the same gate (cascodes it with
+  about 0.1-0.2 V of extra headroom, no cascode bias needed). Every branch is a copy of the unit;
+  the ramp source is two units (mult = 2), the buffer's IBIAS twenty upper devices (MPB,
+  10.7 uA at tt: rrio_amp's limits hold at 10 uA). Copies rather than wider devices: one W = 4
+  against two W = 2 gave 8 % less current in the kit's models (another size bin).
+- **Ramp**: 2 IU (1.0 uA) into C1 = 25.6 pF (12 MIM units of 32.5 x 32.5 um, cap_mim_m3_1):
+  39 mV/us, a 1.0 V span over 256 clocks, LSB 3.9 mV at tt. C1's bottom plate sits on Q2's
+  emitter (a second pnp diode carrying the ramp current), which lifts the ramp's start to VEB
+  (0.47-0.81 V over temperature): the buffer's and the comparator's inputs never have to work at
+  VSS, and the start tracks the same VEB that sets the current. MRST (nfet 1/0.5, gate RST) shorts
+  C1; MRD, the same device with source and drain on E2 and gate RSTB, takes back the channel charge
+  MRST dumps on E2 when it opens.
+- **Buffer**: rrio_amp as a unity-gain follower of C1's top plate (VC) onto RAMP, on its own supply
+  pin VDDA (its current is measured apart); its EN is the block's EN, its IBIAS comes from MPB.
+- **Enable and start-up**: EN low pulls VBP to VDD (MDP) and G to VSS (MDN): every branch off, the
+  buffer disabled (0.1 nA at 27 C measured). While G is low after enabling, a weak pull-up
+  (MS3/MS3B, 0.42/20 twice in series) lifts X and MS1 pulls VBP down; once current flows, MS2
+  (gate G) holds X low. MS4 holds X low while disabled.
+
+## Why these numbers
+
+- **IU and C1 from the clock and the range.** With 10 MHz and 256 codes the span is slope x 25.6 us.
+  The range must stay between 0.3 V and VDD - 0.3 V at 3.0 V (the buffer's swing with margin), and
+  the slope moves with VEB/R1 (VEB -2 mV/K, R1 and C1 by their passive corners): at ll -40 C the
+  slope is 1.59x the typical one. A 1.0 V typical span from 0.68 V puts the highest end at 2.37 V
+  (ll, -40 C) against a 2.40 V compliance of the ramp source at 3.0 V. IU = 0.5 uA keeps C1 at
+  25.6 pF (0.016 mm2 of MIM); halving IU would halve C1 but puts the ramp current near the
+  leakage and the buffer's IBIAS would need a 40:1 mirror.
+- **Slope spread** (59 % simulated, frozen limit 65 %): a VBE/R current is CTAT, and in ngspice the
+  xhigh_po body resistor does not move with temperature (the model writes it as an expression of
+  its terminal voltages, which ngspice turns into a behavioural resistor without the card's
+  tc1 = -2.5e-3/K). On silicon the resistor's TC nearly cancels VEB's, and the hand analysis
+  estimates a 35 % spread with the card's TC applied. The spread is a gain error; DNL/INL are
+  taken against the converter's own end-point LSB.
+- **Linearity** comes from the ramp source's output resistance (self-cascode) and from the buffer's
+  input capacitance, which adds to C1 and changes as its input pairs hand over: the hand analysis
+  (source only) gives 0.22 LSB INL worst, the transistor-level ramp 0.44 LSB (ll, -40 C, 3.0 V,
+  where the ramp ends nearest the source's compliance; 0.05 LSB at tt). The slope is 1.8 % below
+  the design value at tt: the buffer's input capacitance, mostly bootstrapped in a follower.
+- **The start of the ramp**: when RST falls MRST's channel charge and the emitter's recovery
+  through Q2 (r_e = n Vt / 1 uA = 26 kOhm) widen or narrow code 1: code 1 is 0.915 LSB wide at
+  hh 125 C (the worst DNL of the block, 0.085-0.096 LSB), where the ramp current is smallest.
+- **Reset**: MRST (R_on about 3.8 kOhm hot) discharges C1 with R_on C1 = 0.1 us; RAMP is back
+  within half an LSB in 0.96 us worst (hh 125 C, the buffer slewing down at its lowest bias).
+
+## Verification
+
+- `urvik hand ramp_gen`: the kit's device data at tt/ss/ff and ll/hh/hl/lh x -40/27/125 C (3.0 V),
+  then the ramp by integration of the source's simulated I(V) at the clock edges.
+- `xschem/tb_ramp.sch`, one ngspice start per corner, one URVIK result line: the disabled current
+  (op, EN low), then one transient (EN rises with RST high, RST falls at 8.5 us, 256 clocks, RST
+  rises): the ramp at all 257 clock edges by `meas`, its INL against the end-point line, the code
+  widths at the major codes 0/1, 63/64, 127/128, 191/192, 254/255, the times the ramp crosses the
+  ideal levels of codes 64/128/192 (in clocks), start-up and reset to half an LSB, the currents.
+  The waveform goes to `ramp.txt`.
+- `behavioural.py`: the 8-bit converter (ideal comparator with optional offset and delay, a counter
+  of the clock's edges, saturation at 255) is driven by that simulated waveform: an input sweep of
+  64 steps per LSB gives every code transition, DNL and INL of every code (end-point LSB) and the
+  codes never given. Its INL agrees with ngspice's `meas`-based ramp INL within 0.01 LSB at every
+  corner (two computations of the same thing; the tool-tier test holds them within 0.05).
+- Corners: CI = the kit's tt_27C_3v3, ss_125C_3v0, ff_m40C_3v6 plus ll_m40C_3v0 (highest slope,
+  highest end) and hh_125C_3v0 (lowest slope, smallest LSB, lowest start); full = 45 MOS corners
+  plus the 4 passive corners x 3 temperatures x 3 supplies (81 runs, about 5 minutes on 3 cores).
+
+## Measured (schematic, full PVT: 81 corners, datasheet.md)
+
+| row | worst | corner | limit |
+|---|---|---|---|
+| ramp start | 0.471 V | sf 125 C 3.6 V | >= 0.3 |
+| ramp end | 2.379 V | ll -40 C 3.6 V | <= 2.7 |
+| slope vs design (tt 27 C 3.3 V) | 1.8 % | | <= 10 |
+| slope spread | 59.1 % | ll -40 C 3.6 V | <= 65 |
+| ramp INL (ngspice) / converter INL | 0.437 / 0.437 LSB | ll -40 C 3.0 V | <= 1 |
+| steps at the major codes / converter DNL | 0.085 / 0.096 LSB | hh 125 C | <= 0.5 |
+| missing codes | 0 | every corner | 0 |
+| reset / start-up | 0.96 / 2.41 us | hh / hl 125 C | <= 2 / <= 5 |
+| IDD generator / with the buffer (conversion average) | 19.4 / 206 uA | lh / ll -40 C 3.6 V | <= 25 / <= 250 |
+| disabled, 27 C | 0.23 nA | sf 3.6 V | <= 100 |
+
+The buffer's current follows the ramp's level (its class-AB output stage and the input pairs'
+hand-over): in one run at lh -40 C 3.3 V it went from 149 uA at the start to 186 uA at the
+end of the ramp, at an IBIAS near 15 uA. Supply currents are averaged over the conversion: a single time point also catches
+the trapezoidal rule's point-to-point ringing of branch currents while MRST shorts C1 (22.0 /
+16.3 uA alternating samples around a 19.1 uA mean in one run), which first made the VDD current
+look non-monotonic in the supply.
+
+## Status and what is left
+
+- Schematic level, full PVT (81 corners): every row of the frozen table passes except `area_mm2`,
+  which is NOT MEASURED: the block has no layout yet (not in the scope of this step). The hand
+  estimate is 0.051 mm2 against 0.06, of which 0.03 mm2 is the buffer's own limit and 0.016 mm2
+  C1's MIM.
+- Not modelled or not run: mismatch (Monte Carlo; the ramp's linearity is a single-device property,
+  the slope's mismatch is a gain error), supply ramp-up with EN already high, the comparator's own
+  input behaviour (its offset and delay are parameters of the behavioural converter, zero in the
+  check), post-layout parasitics on VC (they add to C1 and lower the slope).
+- The buffer is rrio_amp as it stands in the tree: its input pairs set part of the ramp's INL and
+  the slope's 1.8 % offset, and its IBIAS current sets the reset and start-up times. A resized
+  rrio_amp changes these numbers; re-run `urvik check ramp_gen`.
