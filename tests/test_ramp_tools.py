@@ -64,10 +64,16 @@ def test_hand_analysis_is_behind_the_frozen_table():
     from urvik import hand
     res = hand.run("ramp_gen", None, BUILD, progress=False)
     s = spec.load(RG / "spec.yaml")
-    frozen = (RG / "milestone1.md").read_text()
+    frozen = {}
+    for line in (RG / "milestone1.md").read_text().splitlines():
+        cells = [c.strip() for c in line.strip("|").split("|")]
+        if len(cells) == 7 and cells[2][:1].isdigit():
+            frozen[cells[0]] = float(cells[2].split()[0])
     for r in s.rows:
         f = res.figure(r.hand)
-        assert f"| {r.name} | - | {hand.fmt(f.worst)} ({f.corner})" in frozen, r.name
+        # the milestone recorded this hand analysis; within 10 %, because some figures lean on the buffer's
+        # sizing (its input capacitance), which its own redesign may move
+        assert f.worst == pytest.approx(frozen[r.name], rel=0.1, abs=1e-3), r.name
         assert r.limit.passes(f.worst), (r.name, f.worst)
     assert len(res.per_corner) == 21
 

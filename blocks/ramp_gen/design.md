@@ -79,7 +79,9 @@ measurements: `datasheet.md`.
 - `behavioural.py`: the 8-bit converter (ideal comparator with optional offset and delay, a counter
   of the clock's edges, saturation at 255) is driven by that simulated waveform: an input sweep of
   64 steps per LSB gives every code transition, DNL and INL of every code (end-point LSB) and the
-  codes never given. Its INL agrees with ngspice's `meas`-based ramp INL within 0.01 LSB at every
+  codes never given. It reads the waveform itself (time points at most 5 ns apart, linear in between: at
+  60 mV/us that is 0.3 mV, well under a tenth of an LSB, between points), not a model fitted to it, so
+  there is no fit error to state. Its INL agrees with ngspice's `meas`-based ramp INL within 0.01 LSB at every
   corner (two computations of the same thing; the tool-tier test holds them within 0.05).
 - Corners: CI = the kit's tt_27C_3v3, ss_125C_3v0, ff_m40C_3v6 plus ll_m40C_3v0 (highest slope,
   highest end) and hh_125C_3v0 (lowest slope, smallest LSB, lowest start); full = 45 MOS corners
