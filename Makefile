@@ -8,8 +8,10 @@ URVIK   := $(VENV)/bin/urvik
 PYTEST  := $(VENV)/bin/pytest
 JOBS    ?=
 BLOCKS  := rrio_amp ramp_gen
-# blocks with a layout (a Magic script): sign-off, post-layout views and planted faults
+# blocks with a layout (a Magic script): sign-off and post-layout views
 LAYOUT_BLOCKS := $(foreach b,$(BLOCKS),$(if $(wildcard blocks/$(b)/mag/$(b).tcl),$(b)))
+# blocks with planted faults (urvik/faults.py plants the amplifier's: its devices, its loop-gain rows)
+FAULT_BLOCKS  := rrio_amp
 J       := $(if $(JOBS),-j $(JOBS),)
 
 .PHONY: help setup env spec hand check datasheet benchmark test test-fast clean drc lvs pex signoff layout-tcl faults
@@ -56,7 +58,7 @@ signoff: env  ## layout sign-off of every block: build, DRC (both decks), LVS, P
 	@for b in $(LAYOUT_BLOCKS); do $(URVIK) signoff $$b || exit $$?; done
 
 faults: env  ## plant schematic and layout faults on copies; fails unless every one is caught
-	@for b in $(LAYOUT_BLOCKS); do $(URVIK) $(J) faults $$b || exit $$?; done
+	@for b in $(FAULT_BLOCKS); do $(URVIK) $(J) faults $$b || exit $$?; done
 
 layout-tcl: setup  ## regenerate blocks/*/mag/<b>.tcl from the schematics (needs xschem and magic)
 	@for b in $(LAYOUT_BLOCKS); do $(VENV)/bin/python blocks/$$b/mag/gen_layout.py || exit $$?; done

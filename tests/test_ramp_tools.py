@@ -30,10 +30,8 @@ def test_ci_check_meets_every_row_it_can_measure(ci_check):
     assert set(rows) == {r.name for r in s.rows}
     assert {r.corner for r in rows.values() if r.corner} <= {c for r in rows.values() for c in r.per_corner}
     for name, r in rows.items():
-        if name == "area_mm2":       # no layout for this block yet: said, never passed off
-            assert r.status == "NOT MEASURED" and "no layout script" in r.note
-            continue
         assert r.status == "PASS", (name, r.worst, r.limit, r.corner)
+    assert list(rows["area_mm2"].per_corner) == ["layout"]   # the layout's bounding box, built from its script
     assert len(rows["ramp_end_v"].per_corner) == 5           # the three kit CI corners and ll/hh
 
 

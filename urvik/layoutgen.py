@@ -35,6 +35,7 @@ from . import tools
 from .errors import UrvikError
 
 UM = 200          # internal units per um
+SNAKE_BEND_UM = 0.28   # extracted length a bend of a folded (snake) resistor adds, measured on res_xhigh_po_0p35
 
 
 def u(v_um: float) -> int:
@@ -52,10 +53,15 @@ class Device:
     nets: list[str]
     params: dict[str, float]
     up: bool = False          # routed into the channel above its row (gate contacts on top)
+    ports: list[str] | None = None   # a block's own layout cell placed as an instance: its pins
 
     @property
     def kind(self) -> str:
         m = self.model
+        if self.ports is not None:
+            return "cell"
+        if "pnp" in m:
+            return "pnp"
         if "nfet" in m:
             return "nmos"
         if "pfet" in m:
@@ -67,7 +73,10 @@ class Device:
         raise UrvikError(f"device {self.name}: model {m} has no layout generator here")
 
     def net(self, term: str) -> str:
-        order = {"nmos": "dgsb", "pmos": "dgsb", "cap": ["c0", "c1"], "res": ["r1", "r2", "b"]}[self.kind]
+        if self.kind == "cell":
+            return self.nets[self.ports.index(term)]
+        order = {"nmos": "dgsb", "pmos": "dgsb", "cap": ["c0", "c1"], "res": ["r1", "r2", "b"],
+                 "pnp": ["c", "b", "e"]}[self.kind]
         return self.nets[list(order).index(term)]
 
 
@@ -122,10 +131,19 @@ def gen_params(d: Device) -> list[tuple[str, str]]:
         return [("w", f"{wf:g}"), ("l", f"{p['l']:g}"), ("m", "1"), ("nf", str(nf)),
                 ("guard", "1"), ("topc", top), ("botc", bot)]
     if d.kind == "cap":
-        return [("w", f"{p['w']:g}"), ("l", f"{p['l']:g}")]
+        out = [("w", f"{p['w']:g}"), ("l", f"{p['l']:g}")]
+        if "nx" in p:                 # an array of equal units (the schematic's m), plates joined per column
+            out += [("nx", str(int(p["nx"]))), ("ny", str(int(p["ny"])))]
+        if max(p["w"], p["l"]) > 30:  # the generator clips a unit to 30 um unless told its limit
+            out += [("wmax", f"{p['w']:g}"), ("lmax", f"{p['l']:g}")]
+        return out
     if d.kind == "res":
         w = {"0p35": 0.35, "0p69": 0.69, "1p41": 1.41, "2p85": 2.85, "5p73": 5.73}[d.model.rsplit("_", 1)[1]]
+        if "nx" in p:                 # one folded strip (snake) of nx legs; l is per leg
+            return [("w", f"{w:g}"), ("l", f"{p['leg']:g}"), ("nx", str(int(p["nx"]))), ("snake", "1")]
         return [("w", f"{w:g}"), ("l", f"{p['l']:g}")]
+    if d.kind == "pnp":
+        return []
     raise AssertionError
 
 
@@ -174,6 +192,10 @@ def components(rects: list) -> list[tuple[int, int, int, int]]:
 
 
 MAGIC_RC = "sky130A/libs.tech/magic/sky130A.magicrc"
+# The kit's fixed devices (pnp) are its own cells, read from the kit: `writeall` would write them
+# back into the kit. Every cell read from the kit's libs.ref is made read-only first.
+PROTECT_KIT = ("foreach c [cellname list allcells] { if {![catch {cellname list filepath $c} fp] && "
+               "[string match *libs.ref* $fp]} { cellname writeable $c false } }")
 
 
 def magic_cmd(script: Path) -> list[str]:
@@ -190,20 +212,23 @@ def probe(keys: list[tuple]) -> dict[tuple, tuple[dict, tuple]]:
             lines += ["box values 0 0 0 0",
                       f"magic::gencell sky130::{model} P{i} " + " ".join(f"{k} {v}" for k, v in params),
                       "select clear"]
-        lines += ["writeall force", "quit -noprompt"]
+        lines += [PROTECT_KIT, "writeall force", "quit -noprompt"]
         (tmp / "probe.tcl").write_text("\n".join(lines) + "\n")
         proc = subprocess.run(magic_cmd(tmp / "probe.tcl"), cwd=tmp, capture_output=True, text=True,
                               timeout=300, stdin=subprocess.DEVNULL)
         top = tmp / "probe.mag"
         if not top.is_file():
             raise UrvikError(f"magic probe run failed: {(proc.stderr or proc.stdout)[-400:]}")
-        uses = dict((m[2], m[1]) for m in re.finditer(r"^use (\S+)\s+(\S+)", top.read_text(), re.M))
+        uses = {m[2]: (m[1], m[3]) for m in re.finditer(r"^use (\S+)\s+(\S+)[ \t]*(\S*)", top.read_text(), re.M)}
         out = {}
         for i, key in enumerate(keys):
-            cell = uses.get(f"P{i}")
-            if cell is None or not (tmp / f"{cell}.mag").is_file():
+            cell, where = uses.get(f"P{i}", (None, ""))
+            # a fixed device (pnp) is the kit's own cell, read where the kit keeps it
+            folder = Path(where.replace("$PDKPATH", str(tools.pdk_root() / "sky130A"))) if where else tmp
+            if cell is None or not (folder / f"{cell}.mag").is_file():
                 raise UrvikError(f"magic probe: device {key[0]} {key[1]} was not drawn")
-            out[key] = parse_mag((tmp / f"{cell}.mag").read_text())
+            layers, fixed = parse_mag((folder / f"{cell}.mag").read_text())
+            out[key] = (layers, fixed or (0, 0, 0, 0))
         return out
 
 
@@ -273,40 +298,169 @@ def shape_of(kind: str, layers: dict, fixed: tuple, up: bool = False) -> Shape:
     elif kind == "res":
         if up:
             raise UrvikError("resistors cannot stand in a row routed up")
-        m1 = sorted(components(layers["metal1"]), key=lambda r: r[1])
+        end_paint: list[list] = [[], []]
+        if "metal1" in layers:
+            m1 = sorted(components(layers["metal1"]), key=lambda r: r[1])
+        else:
+            # a folded strip (snake) ends in bare poly contacts: add the li-metal1 contact the
+            # straight strip has (viali and metal1 inside the end contact, the generator's offsets)
+            m1 = []
+            for i, (x1, y1, x2, y2) in enumerate(sorted(components(layers["xpolycontact"]), key=lambda r: r[1])):
+                m1.append((x1 + 10, y1 + 5, x2 - 10, y2 - 6))
+                end_paint[min(i, 1)] = [("viali", (x1 + 16, y1 + 17, x2 - 16, y2 - 18)), ("metal1", m1[-1])]
         bot, top = m1[0], m1[-1]
         cxb, cyb = (bot[0] + bot[2]) // 2, bot[1] + 32
         cxt, cyt = (top[0] + top[2]) // 2, top[3] - 32
-        verts.append(Vert("r2", cxb, cyb, via1_stack(cxb, cyb)))
+        verts.append(Vert("r2", cxb, cyb, end_paint[0] + via1_stack(cxb, cyb)))
         jog = cxt + 120
-        verts.append(Vert("r1", jog, cyt, via1_stack(cxt, cyt) + [("metal2", (cxt, cyt - 32, jog + 15, cyt + 32))]))
+        verts.append(Vert("r1", jog, cyt, end_paint[1] + via1_stack(cxt, cyt)
+                          + [("metal2", (cxt, cyt - 32, jog + 15, cyt + 32))]))
         ring = max(components(layers["locali"]), key=lambda r: (r[2] - r[0]) * (r[3] - r[1]))
         cx, cy = ring[0] + 17, ring[1] + 17
         verts.append(Vert("b", cx, cy, via1_stack(cx, cy, mcon=True)))
     elif kind == "cap":
-        m3 = components(layers["metal3"])[0]
+        m3s = components(layers["metal3"])
+        m3 = (min(r[0] for r in m3s), min(r[1] for r in m3s), max(r[2] for r in m3s), max(r[3] for r in m3s))
         m4 = components(layers["metal4"])
-        plate = max(m4, key=lambda r: (r[2] - r[0]) * (r[3] - r[1]))
-        bstrip = [r for r in m4 if r != plate and r[0] > plate[2]]
-        bstrip = max(bstrip, key=lambda r: r[3] - r[1])
+        # one top plate (metal4) per column of an array, each with its bottom-plate strip to its right
+        biggest = max(m4, key=lambda r: (r[2] - r[0]) * (r[3] - r[1]))
+        plates = sorted(r for r in m4 if r == biggest or (r[2] - r[0] > 400 and r[3] - r[1] > 400))
         ypad = m3[1] - 300 - 50          # via3/via2 stack centre: m3 pad 1.5 um below the bottom plate
         if up:
             ypad = m3[3] + 300 + 50
-        for term, x in (("c0", plate[0] + 100), ("c1", (bstrip[0] + bstrip[2]) // 2)):
-            if up:
-                m4 = (x - 40, (plate[3] if term == "c0" else bstrip[3]) - 10, x + 40, ypad + 40)
-            else:
-                m4 = (x - 40, ypad - 40, x + 40, plate[1] + 10 if term == "c0" else bstrip[1] + 10)
-            paint = [("metal4", m4),
-                     ("metal3", _box(x, ypad, 50, 50)), ("via3", _box(x, ypad, 32, 32)),
-                     ("metal2", _box(x, ypad, 28, 37)), ("via2", _box(x, ypad, 28, 28))]
-            verts.append(Vert(term, x, ypad, paint))
+        for i, plate in enumerate(plates):
+            nxt = plates[i + 1][0] if i + 1 < len(plates) else None
+            bstrip = [r for r in m4 if r not in plates and r[0] > plate[2] and (nxt is None or r[2] < nxt)]
+            bstrip = max(bstrip, key=lambda r: r[3] - r[1])
+            # the top plate reaches its edge (where the landing meets it) along its whole width, or
+            # (arrays) only at a tab: land on the tab then
+            edge = [r for r in layers["metal4"] if plate[0] <= r[0] and r[2] <= plate[2]
+                    and (r[3] >= plate[3] - 10 if up else r[1] <= plate[1] + 10)]
+            x0 = plate[0] + 100
+            if edge and not any(r[0] <= x0 - 40 and x0 + 40 <= r[2] for r in edge):
+                tab = max(edge, key=lambda r: r[2] - r[0])
+                x0 = (tab[0] + tab[2]) // 2
+            for term, x in (("c0", x0), ("c1", (bstrip[0] + bstrip[2]) // 2)):
+                if up:
+                    m4r = (x - 40, (plate[3] if term == "c0" else bstrip[3]) - 10, x + 40, ypad + 40)
+                else:
+                    m4r = (x - 40, ypad - 40, x + 40, plate[1] + 10 if term == "c0" else bstrip[1] + 10)
+                paint = [("metal4", m4r),
+                         ("metal3", _box(x, ypad, 50, 50)), ("via3", _box(x, ypad, 32, 32)),
+                         ("metal2", _box(x, ypad, 28, 37)), ("via2", _box(x, ypad, 28, 28))]
+                verts.append(Vert(term, x, ypad, paint))
+    elif kind == "pnp":
+        if up:
+            raise UrvikError("bipolar transistors cannot stand in a row routed up")
+        # the kit's fixed pnp: collector ring (psub tap, li), base ring (nwell tap, li), emitter
+        # (li + metal1 square) in the middle; collector and base taken at the lower-left corner of
+        # their rings, the emitter at its centre
+        li = sorted(components(layers["locali"]), key=lambda r: -(r[2] - r[0]) * (r[3] - r[1]))
+        col, base = li[0], li[1]
+        em = components(layers["metal1"])[0]
+        ccon = min(components(layers["psubdiffcont"]))
+        bcon = min(components(layers["nsubdiffcont"]))
+        cc = ((ccon[0] + ccon[2]) // 2, col[1] + (ccon[0] + ccon[2]) // 2 - col[0])
+        bc = ((bcon[0] + bcon[2]) // 2, base[1] + (bcon[0] + bcon[2]) // 2 - base[0])
+        ec = ((em[0] + em[2]) // 2, (em[1] + em[3]) // 2)
+        verts.append(Vert("c", cc[0], cc[1], via1_stack(*cc, mcon=True)))
+        verts.append(Vert("b", bc[0], bc[1], via1_stack(*bc, mcon=True)))
+        verts.append(Vert("e", ec[0], ec[1], via1_stack(*ec)))
     else:
         raise AssertionError(kind)
     allp = [r for v in verts for _, r in v.paint]
     bbox = (min(bbox[0], *(r[0] for r in allp)), min(bbox[1], *(r[1] for r in allp)),
             max(bbox[2], *(r[2] for r in allp)), max(bbox[3], *(r[3] for r in allp)))
     return Shape(kind, fixed, bbox, verts, nwell)
+
+
+# --------------------------------------------------------------------------------------------
+# a block's own layout cell placed as an instance (hierarchical: LVS compares it as its subcircuit)
+
+M4_PLANE = ("metal4", "via3", "via4", "metal5", "mimcap", "mimcapcontact", "mimcap2", "mimcap2contact")
+M3_PLANE = ("metal3", "via2", "via3", "mimcap", "mimcapcontact")
+
+
+def _cell_geometry(path: Path):
+    """Paint of a .mag with its children's paint (transformed, recursively), its uses' boxes and its port labels."""
+    text = path.read_text()
+    layers, _ = parse_mag(text)
+    boxes = [r for rs in layers.values() for r in rs]
+    for m in re.finditer(r"^use (\S+)\s+\S+.*\n(?:timestamp.*\n)?transform (.*)\nbox (.*)$", text, re.M):
+        a, b, c, d, e, f = map(int, m[2].split())
+        child = path.parent / f"{m[1]}.mag"
+        if child.is_file():
+            sub, _sb, _sp = _cell_geometry(child)
+        else:
+            sub = {}
+        x1, y1, x2, y2 = map(int, m[3].split())
+
+        def tr(r):
+            xs = (a * r[0] + b * r[1] + c, a * r[2] + b * r[3] + c)
+            ys = (d * r[0] + e * r[1] + f, d * r[2] + e * r[3] + f)
+            return (min(xs), min(ys), max(xs), max(ys))
+        boxes.append(tr((x1, y1, x2, y2)))
+        for lay, rs in sub.items():
+            layers.setdefault(lay, []).extend(tr(r) for r in rs)
+    ports = {}
+    for m in re.finditer(r"^[fr]label (\S+) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)\nport ", text, re.M):
+        ports[m[6]] = (m[1], tuple(map(int, m.group(2, 3, 4, 5))))
+    return layers, boxes, ports
+
+
+def shape_of_cell(path: Path, pins: list[str], up: bool) -> Shape:
+    """A built block cell (its ports labelled on metal3 tracks, as layoutgen draws them) as a row
+    element. Each pin leaves the cell on metal5, which the cell does not use: a via3/via4 stack on
+    the pin's track where no metal4 of the cell is near, a metal5 line straight up (routed up) or
+    down to 1.5 um outside the cell, and there a via4/via3/via2 stack onto the metal2 landing that
+    the channel routing continues. Pins are at least 3.5 um apart (metal5 width and spacing 1.6 um)."""
+    if not path.is_file():
+        raise UrvikError(f"{path}: layout cell not found (build its block first)")
+    layers, boxes, ports = _cell_geometry(path)
+    if any(layers.get(k) for k in ("metal5", "via4")):
+        raise UrvikError(f"{path.name}: the cell uses metal5; its pins cannot leave on metal5")
+    bbox = (min(r[0] for r in boxes), min(r[1] for r in boxes), max(r[2] for r in boxes), max(r[3] for r in boxes))
+    m4 = [r for k in M4_PLANE for r in layers.get(k, [])]
+    m3 = components([r for k in M3_PLANE for r in layers.get(k, [])])
+    verts: list[Vert] = []
+    used: list[int] = []
+    y_out = bbox[3] + 300 + 160 if up else bbox[1] - 300 - 160
+    for pin in pins:
+        if pin not in ports:
+            raise UrvikError(f"{path.name}: no port label {pin}")
+        _lay, lab = ports[pin]
+        cx, cy = (lab[0] + lab[2]) // 2, (lab[1] + lab[3]) // 2
+        track = [r for r in m3 if r[0] <= cx <= r[2] and r[1] <= cy <= r[3]]
+        if not track:
+            raise UrvikError(f"{path.name}: port {pin} is not on a metal3 track")
+        t = track[0]
+        # on the track first, else on the track lengthened (its y belongs to this net in its channel)
+        inside = list(range(t[0] + 40, t[2] - 39, 20))
+        outside = sorted(range(max(t[0] - 4000, bbox[0] + 200), min(t[2] + 4000, bbox[2] - 200), 20),
+                         key=lambda x: min(abs(x - t[0]), abs(x - t[2])))
+        for x in inside + [x for x in outside if not t[0] + 40 <= x <= t[2] - 40]:
+            pad = (x - 130 - 60, cy - 130 - 60, x + 130 + 60, cy + 130 + 60)
+            if any(r[0] < pad[2] and pad[0] < r[2] and r[1] < pad[3] and pad[1] < r[3] for r in m4):
+                continue
+            if any(abs(x - u) < 700 for u in used):
+                continue
+            break
+        else:
+            raise UrvikError(f"{path.name}: no room on the track of port {pin} for a via stack to metal5")
+        used.append(x)
+        line = (x - 160, min(cy, y_out), x + 160, max(cy, y_out))
+        paint = [("metal3", (min(x - 38, t[0]), t[1], max(x + 38, t[2]), t[3])),
+                 ("via3", _box(x, cy, 32, 32)), ("metal4", _box(x, cy, 130, 130)),
+                 ("via4", _box(x, cy, 118, 118)), ("metal5", _box(x, cy, 160, 160)), ("metal5", line),
+                 ("metal5", _box(x, y_out, 160, 160)), ("via4", _box(x, y_out, 118, 118)),
+                 ("metal4", _box(x, y_out, 130, 130)), ("via3", _box(x, y_out, 32, 32)),
+                 ("metal3", _box(x, y_out, 50, 50)), ("via2", _box(x, y_out, 28, 28)),
+                 ("metal2", _box(x, y_out, 28, 37))]
+        verts.append(Vert(pin, x, y_out, paint))
+    allp = [r for v in verts for _, r in v.paint]
+    bbox = (min(bbox[0], *(r[0] for r in allp)), min(bbox[1], *(r[1] for r in allp)),
+            max(bbox[2], *(r[2] for r in allp)), max(bbox[3], *(r[3] for r in allp)))
+    return Shape("cell", (0, 0, 0, 0), bbox, verts, None)
 
 
 # --------------------------------------------------------------------------------------------
@@ -333,6 +487,13 @@ class Plan:
     track_top: tuple[str, ...] = ()
     track_bottom: tuple[str, ...] = ()
     nwell_net: str = "VDD"
+    cap_array: dict[str, tuple[int, int]] = field(default_factory=dict)   # MIM with m units: nx columns x ny rows
+    snake: dict[str, int] = field(default_factory=dict)       # resistor -> odd number of legs of one folded strip
+    # blocks placed as instances of their own layout cell: subcircuit name -> its built .mag (ports labelled)
+    cells: dict[str, Path] = field(default_factory=dict)
+    # "x": no metal4 trunk within a MIM's x range (whole height); "crossing": only trunks that would
+    # cross the MIM's row are kept out of its x range
+    cap_keepout: str = "x"
 
 
 PITCH = 144          # signal track pitch (0.72 um): 0.4 um metal3 + 0.32 um space
@@ -409,11 +570,27 @@ def expand(devs: list[Device], plan: Plan) -> list[Device]:
     out = []
     for d in devs:
         p = dict(d.params)
+        m = int(p.get("m", 1))
+        if d.kind in ("nmos", "pmos") and m > 1:      # m parallel copies: m times the fingers (same finger W)
+            p.update(w=p["w"] * m, nf=int(p.get("nf", 1)) * m, m=1)
+        elif d.kind == "cap" and (m > 1 or d.name in plan.cap_array):
+            nx, ny = plan.cap_array.get(d.name, (m, 1))
+            if nx * ny != m:
+                raise UrvikError(f"device {d.name}: cap_array {nx} x {ny} is not its m={m}")
+            p.update(nx=nx, ny=ny, m=1)
+        elif d.kind in ("pnp", "res", "cell") and m > 1:
+            raise UrvikError(f"device {d.name}: m={m} is not supported for a {d.kind}")
+        if d.kind == "res" and d.name in plan.snake:
+            nx = plan.snake[d.name]
+            if nx % 2 == 0:
+                raise UrvikError(f"device {d.name}: a snake needs an odd number of legs (ends at top and bottom)")
+            # Magic extracts a folded strip as its legs plus about 0.28 um per bend
+            p.update(nx=nx, leg=round((p["l"] - SNAKE_BEND_UM * (nx - 1)) / nx / 0.005) * 0.005)
         if d.name in plan.nf:
             p["nf"] = plan.nf[d.name]
         k = plan.split.get(d.name, 1)
         if k == 1:
-            out.append(Device(d.name, d.model, d.nets, p))
+            out.append(Device(d.name, d.model, d.nets, p, ports=d.ports))
             continue
         nf = int(p.get("nf", 1))
         if d.kind not in ("nmos", "pmos") or nf % k:
@@ -426,6 +603,9 @@ def expand(devs: list[Device], plan: Plan) -> list[Device]:
 
 def emit(block: str, netlist: Path, plan: Plan, pin_order: list[str]) -> str:
     pins, devs = read_netlist(netlist, block)
+    for d in devs:
+        if d.model in plan.cells:
+            d.ports = read_netlist(netlist, d.model)[0]
     devs = expand(devs, plan)
     for r in plan.rows:
         if r.up:
@@ -433,9 +613,12 @@ def emit(block: str, netlist: Path, plan: Plan, pin_order: list[str]) -> str:
                 if d.name in r.devices:
                     d.up = True
     names = {d.name: d for d in devs}
-    keys = {d.name: gen_key(d) for d in devs}
-    probed = probe(sorted(set(keys.values())))
+    keys = {d.name: gen_key(d) for d in devs if d.kind != "cell"}
+    probed = probe(sorted(set(keys.values()))) if keys else {}
     shapes = {n: shape_of(names[n].kind, *probed[k], up=names[n].up) for n, k in keys.items()}
+    for d in devs:
+        if d.kind == "cell":
+            shapes[d.name] = shape_of_cell(plan.cells[d.model], d.ports, d.up)
     if plan.rows and plan.rows[0].up:
         raise UrvikError("the first row cannot be routed up")
 
@@ -555,6 +738,9 @@ def emit(block: str, netlist: Path, plan: Plan, pin_order: list[str]) -> str:
 
     # devices
     for pd in placed:
+        if pd.dev.kind == "cell":      # the block's own layout cell, its origin at (ox, oy)
+            P(f"urv_cell {pd.dev.model} X{pd.dev.name} {pd.ox} {pd.oy}")
+            continue
         fx, fy = pd.ox + pd.shape.fixed[0], pd.oy + pd.shape.fixed[1]
         params = " ".join(f"{k} {v}" for k, v in gen_params(pd.dev))
         P(f"urv_dev {pd.dev.model} X{pd.dev.name} {fx} {fy} {{{params}}}")
@@ -596,27 +782,32 @@ def emit(block: str, netlist: Path, plan: Plan, pin_order: list[str]) -> str:
     chans_of: dict[str, list[int]] = {}
     for (ri, net) in tracks:
         chans_of.setdefault(net, []).append(ri)
-    cap_x = [(pd.ox + pd.shape.bbox[0] - 100, pd.ox + pd.shape.bbox[2] + 100) for pd in placed if pd.shape.kind == "cap"]
+    cap_x = [(pd.ox + pd.shape.bbox[0] - 100, pd.ox + pd.shape.bbox[2] + 100,
+              pd.oy + pd.shape.bbox[1] - 100, pd.oy + pd.shape.bbox[3] + 100)
+             for pd in placed if pd.shape.kind == "cap"]
     trunks: list[tuple[int, int]] = []        # (x centre, half width)
     trunk_of: dict[str, list[int]] = {}
 
-    def free(x, hw):
+    def free(x, hw, ys=None):
         if x - hw < 0 or x + hw > width:
             return False
-        if any(a - hw - 60 < x < b + hw + 60 for a, b in cap_x):
-            return False
+        for a, b, c1, c2 in cap_x:
+            crosses = plan.cap_keepout == "x" or ys is None or (min(ys) - 40 < c2 and c1 < max(ys) + 40)
+            if crosses and a - hw - 60 < x < b + hw + 60:
+                return False
         return all(abs(x - tx) >= hw + thw + 70 for tx, thw in trunks)
 
     # power nets get two wide trunks (near each end); signals one, near the middle of their lines
     multi = sorted((n for n, cs in chans_of.items() if len(cs) > 1), key=lambda n: (n not in power, n))
     for net in multi:
         xs = sorted(x for (ri, n), lst in via2_at.items() if n == net for x in lst)
+        ys_net = [tracks[(ri, net)] for ri in chans_of[net]]
         hw = PHW if net in power else 40
         wants = [width * k // 8 for k in (1, 3, 5, 7)] if net in power else [xs[len(xs) // 2]]
         for want in wants:
             for k in range(0, 2 * width, 10):
                 cand = want + (k // 2 if k % 4 == 0 else -(k // 2))
-                if free(cand, hw):
+                if free(cand, hw, ys_net):
                     trunks.append((cand, hw))
                     trunk_of.setdefault(net, []).append(cand)
                     break
@@ -708,11 +899,46 @@ def emit(block: str, netlist: Path, plan: Plan, pin_order: list[str]) -> str:
         "}",
         f"load {block}",
     ]
+    cells = sorted({d.model for d in devs if d.kind == "cell"})
+    if cells:       # a block cell is read from the current folder, where its own script wrote it
+        header[6:6] = [f"# uses block: {c} (its layout cell {c}.mag, built first into the current folder by "
+                       f"blocks/{c}/mag/{c}.tcl)" for c in cells]
+        header[-1:-1] = [
+            "proc urv_cell {cell inst x y} {",
+            "    box values ${x}i ${y}i ${x}i ${y}i",
+            "    getcell $cell child 0 0",
+            "    identify $inst",
+            "    expand",
+            "    select clear",
+            "}",
+        ]
     footer = [
         f"load {block}",
         "select top cell",
+    ] + ([PROTECT_KIT] if any(d.kind == "pnp" for d in devs) else []) + [
         "writeall force",
         f"gds write {block}.gds",
         "quit -noprompt",
     ]
     return "\n".join(header + out + footer) + "\n"
+
+
+def script_main(block: str, generate, here: Path, doc: str, argv: list[str] | None = None) -> int:
+    """The command line of a block's mag/gen_layout.py: write <block>.tcl, or --check that it is current."""
+    import argparse
+    import sys
+    ap = argparse.ArgumentParser(description=doc.splitlines()[0])
+    ap.add_argument("--check", action="store_true", help=f"fail if {block}.tcl is not what the schematic gives")
+    args = ap.parse_args(argv)
+    text = generate()
+    path = here / f"{block}.tcl"
+    if args.check:
+        if not path.is_file() or path.read_text() != text:
+            print(f"{path}: out of date with the schematic; run python blocks/{block}/mag/gen_layout.py",
+                  file=sys.stderr)
+            return 1
+        print(f"{path.name}: up to date")
+        return 0
+    path.write_text(text)
+    print(f"written: {path}")
+    return 0

@@ -95,6 +95,28 @@ def block_script(block: str) -> Path:
     return _block_dir(block) / "mag" / f"{block}.tcl"
 
 
+def used_blocks(script: Path) -> list[str]:
+    """Blocks whose own layout cell a layout script places (its '# uses block: <b>' lines)."""
+    return re.findall(r"^# uses block: (\S+)", script.read_text(), re.M)
+
+
+def build_cells(blocks: list[str], od: Path) -> list[str]:
+    """Run each block's own layout script in `od` (its top cell and device cells, for a block
+    that places it as an instance); the cells written there, checked non-empty."""
+    od.mkdir(parents=True, exist_ok=True)
+    written = []
+    for b in blocks:
+        script = block_script(b)
+        if not script.is_file():
+            raise UrvikError(f"{script}: layout script not found (needed as a cell)")
+        proc = run_magic_script(script, od, f"magic build {b}")
+        top = od / f"{b}.mag"
+        if not top.is_file():
+            raise UrvikError(f"{script}: magic wrote no {top.name}: {(proc.stderr or proc.stdout).strip()[-300:]}")
+        written.append(b)
+    return written
+
+
 def run_magic_script(script: Path, cwd: Path, what: str, timeout: float = 1200) -> subprocess.CompletedProcess:
     """Run a Magic Tcl script file (like blocks/<b>/mag/<b>.tcl) in batch in `cwd`."""
     return _run(["magic", "-dnull", "-noconsole", "-rcfile", str(tools.pdk_root() / MAGICRC), str(script)],
@@ -153,12 +175,17 @@ def build(block: str, copy_back: bool = True) -> dict:
         if f.exists():
             f.unlink()
     t0 = time.monotonic()
+    build_cells(used_blocks(script), od)      # block cells the script places, from their own scripts
     proc = run_magic_script(script, od, "magic build")
     top, gds = od / f"{block}.mag", od / f"{block}.gds"
     if not top.is_file() or not gds.is_file():
         raise UrvikError(f"{script}: magic wrote no {top.name}/{gds.name}: {(proc.stderr or proc.stdout).strip()[-300:]}")
     uses = re.findall(r"^use (\S+)", top.read_text(), re.M)
-    empty = [u for u in set(uses) if not (od / f"{u}.mag").is_file() or "<< " not in (od / f"{u}.mag").read_text()]
+    # a kit fixed device (pnp) is used from the kit's folder ($PDKPATH), every other cell from here
+    where = {m[1]: Path(m[2].replace("$PDKPATH", str(tools.pdk_root() / "sky130A")))
+             for m in re.finditer(r"^use (\S+)\s+\S+[ \t]+(\S+)", top.read_text(), re.M)}
+    empty = [u for u in set(uses) if not (where.get(u, od) / f"{u}.mag").is_file()
+             or "<< " not in (where.get(u, od) / f"{u}.mag").read_text()]
     if empty:
         raise UrvikError(f"{script}: device cells missing or empty: {' '.join(sorted(empty))}")
     if copy_back:                 # the committed top cell follows the script (timestamps aside)

@@ -1,0 +1,60 @@
+"""Writes ramp_gen.tcl (the Magic script that builds the ramp generator's layout) from the schematic.
+
+    python blocks/ramp_gen/mag/gen_layout.py           # regenerate ramp_gen.tcl
+    python blocks/ramp_gen/mag/gen_layout.py --check   # exit 1 if the committed script is stale
+
+The schematic (xschem/ramp_gen.sch, netlisted for LVS) gives every device, its W/L/m and nets; this
+file gives only the row plan. The buffer XAMP is rrio_amp's own layout cell: its script
+(blocks/rrio_amp/mag/rrio_amp.tcl) is run first into build/ramp_gen/layoutgen/cells/ and the cell's
+bounding box and pin tracks are read from there, so a new amplifier layout needs this script
+regenerated (--check says so). Needs xschem and magic."""
+
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parents[2]))
+
+from urvik import BUILD, layoutgen, signoff  # noqa: E402
+from urvik.layoutgen import Plan, Row  # noqa: E402
+
+BLOCK = "ramp_gen"
+PINS = ["VDD", "VDDA", "VSS", "EN", "RST", "RAMP"]   # the symbol's pin order (port indices)
+AMP = "rrio_amp"
+
+# Top to bottom. C1 (12 MIM units, 4 x 3) with R1 (one folded strip) and the two pnps over the
+# first channel; the nfets rise into it. The pMOS mirror's 24 upper units (W/L = 2/8: MPB x 20,
+# MPRT x 2, MPDT, MP1T) stand in two rows as a 2-D common centroid: MPB in quarters at the ends,
+# the two ramp units crosswise, the diode MPDT and the core's MP1T in the middle one above the
+# other; its lower devices (20/1) in one row, ramp halves outside. M1/M2 interdigitated ABBA.
+# rrio_amp at the bottom, its pins rising on metal5 into the last channel.
+PLAN = Plan(
+    rows=[
+        Row(["C1", "R1", "Q1", "Q2"], gap=1.0),
+        Row(["MRST", "MRD", "M1_a", "M2_a", "M2_b", "M1_b", "MS1", "MS2", "MS4", "MEN", "MDN", "MRN"], up=True),
+        Row(["MEP", "MDP", "MRP", "MPRB_a", "MPDB", "MP1B", "MPRB_b", "MS3", "MS3B"]),
+        Row(["MPB_a", "MPRT_a", "MPDT", "MPB_b"], up=True),
+        Row(["MPB_c", "MP1T", "MPRT_b", "MPB_d"]),
+        Row(["AMP"], up=True),
+    ],
+    nf={"M1": 2, "M2": 2},
+    split={"MPB": 4, "MPRT": 2, "MPRB": 2, "M1": 2, "M2": 2},
+    cap_array={"C1": (4, 3)},
+    snake={"R1": 5},
+    power=("VDD", "VSS", "VDDA"),    # 1 um supply tracks (metal3), four 1.5 um metal4 trunks where a supply spans channels
+    cap_keepout="crossing",
+)
+
+
+def generate() -> str:
+    work = BUILD / BLOCK / "layoutgen"
+    net = signoff.lvs_netlist(BLOCK, work)
+    signoff.build_cells([AMP], work / "cells")
+    plan = Plan(**{**PLAN.__dict__, "cells": {AMP: work / "cells" / f"{AMP}.mag"}})
+    return layoutgen.emit(BLOCK, net, plan, PINS)
+
+
+if __name__ == "__main__":
+    sys.exit(layoutgen.script_main(BLOCK, generate, HERE, __doc__))
