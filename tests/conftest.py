@@ -19,6 +19,19 @@ def rrio_hand():
     return load_block_module("rrio_amp", "hand")
 
 
+@pytest.fixture(scope="session")
+def signoff_flow():
+    """signoff_flow(block): the steps of `urvik signoff <block>`, run once per session and block."""
+    done: dict[str, dict] = {}
+
+    def get(block: str) -> dict:
+        if block not in done:
+            from urvik import signoff
+            done[block] = signoff.run_steps(block, "signoff")["steps"]
+        return done[block]
+    return get
+
+
 # ---- time per test module (the README's per-phase CI times come from this summary) ----
 _MODULE_S: dict[str, float] = {}
 

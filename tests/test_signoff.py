@@ -1,5 +1,6 @@
 """Layout sign-off: report parsers (fast, from report samples in tests/cases/signoff/) and the
-whole flow on rrio_amp (tools tier: build, Magic + KLayout DRC, LVS, PEX, area)."""
+whole flow (tools tier: build, Magic + KLayout DRC, LVS on every block with a layout; PEX and
+area of rrio_amp here, ramp_gen's in test_ramp_signoff.py)."""
 
 import re
 import subprocess
@@ -89,32 +90,40 @@ def test_layout_script_is_self_contained():
 
 # ---------------------------------------------------------------------------- tools: the flow
 
+LAYOUT_BLOCKS = ["rrio_amp", "ramp_gen"]      # tests/test_ramp_signoff.py holds ramp_gen's own checks
+
+
 @pytest.fixture(scope="module")
-def flow():
-    res = signoff.run_steps("rrio_amp", "signoff")
-    return res["steps"]
+def flow(signoff_flow):
+    return signoff_flow("rrio_amp")
 
 
 @pytest.mark.tools
-def test_layout_script_up_to_date():
-    proc = subprocess.run([sys.executable, str(ROOT / "blocks/rrio_amp/mag/gen_layout.py"), "--check"],
+@pytest.mark.parametrize("block", LAYOUT_BLOCKS)
+def test_layout_script_up_to_date(block):
+    proc = subprocess.run([sys.executable, str(ROOT / f"blocks/{block}/mag/gen_layout.py"), "--check"],
                           capture_output=True, text=True, timeout=300)
     assert proc.returncode == 0, proc.stderr
 
 
 @pytest.mark.tools
-def test_drc_magic_clean(flow):
-    assert flow["drc_magic"]["errors"] == 0, flow["drc_magic"].get("reason")
+@pytest.mark.parametrize("block", LAYOUT_BLOCKS)
+def test_drc_magic_clean(signoff_flow, block):
+    r = signoff_flow(block)["drc_magic"]
+    assert r["errors"] == 0, r.get("reason")
 
 
 @pytest.mark.tools
-def test_drc_klayout_clean(flow):
-    assert flow["drc_klayout"]["errors"] == 0, flow["drc_klayout"].get("reason")
+@pytest.mark.parametrize("block", LAYOUT_BLOCKS)
+def test_drc_klayout_clean(signoff_flow, block):
+    r = signoff_flow(block)["drc_klayout"]
+    assert r["errors"] == 0, r.get("reason")
 
 
 @pytest.mark.tools
-def test_lvs_unique_match(flow):
-    r = flow["lvs"]
+@pytest.mark.parametrize("block", LAYOUT_BLOCKS)
+def test_lvs_unique_match(signoff_flow, block):
+    r = signoff_flow(block)["lvs"]
     assert r["passed"], r.get("reason")
     assert r["final"] == "Circuits match uniquely."
 

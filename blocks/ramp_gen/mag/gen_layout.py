@@ -25,16 +25,20 @@ PINS = ["VDD", "VDDA", "VSS", "EN", "RST", "RAMP"]   # the symbol's pin order (p
 AMP = "rrio_amp"
 
 # Top to bottom. C1 (12 MIM units, 4 x 3) with R1 (one folded strip) and the two pnps over the
-# first channel; the nfets rise into it. The pMOS mirror's 24 upper units (W/L = 2/8: MPB x 20,
-# MPRT x 2, MPDT, MP1T) stand in two rows as a 2-D common centroid: MPB in quarters at the ends,
-# the two ramp units crosswise, the diode MPDT and the core's MP1T in the middle one above the
-# other; its lower devices (20/1) in one row, ramp halves outside. M1/M2 interdigitated ABBA.
-# rrio_amp at the bottom, its pins rising on metal5 into the last channel.
+# first channel; the nfets rise into it. The reset devices (MRST, MRD, MRN; MRP above them) stand
+# together at the left end: RST and RSTB swing 3 V in 5 ns when the ramp starts, and with MRN at
+# the far end their tracks ran 100 um along G and VBP (4.7 fF RST-G: the ramp current dipped 11 %
+# for a microsecond, INL 1.1 LSB at hh 125 C after extraction); now RST-G is below 0.1 fF.
+# The pMOS mirror's 24 upper units (W/L = 2/8: MPB x 20, MPRT x 2, MPDT, MP1T) stand in two rows
+# as a 2-D common centroid: MPB in quarters at the ends, the two ramp units crosswise, the diode
+# MPDT and the core's MP1T in the middle one above the other; its lower devices (20/1, one finger
+# each: W = 20 um is a model bin edge) in one row, the ramp halves outside. M1/M2 interdigitated
+# ABBA. rrio_amp at the bottom, its pins rising on metal5 into the last channel.
 PLAN = Plan(
     rows=[
         Row(["C1", "R1", "Q1", "Q2"], gap=1.0),
-        Row(["MRST", "MRD", "M1_a", "M2_a", "M2_b", "M1_b", "MS1", "MS2", "MS4", "MEN", "MDN", "MRN"], up=True),
-        Row(["MEP", "MDP", "MRP", "MPRB_a", "MPDB", "MP1B", "MPRB_b", "MS3", "MS3B"]),
+        Row(["MRST", "MRD", "MRN", "M1_a", "M2_a", "M2_b", "M1_b", "MS1", "MS2", "MS4", "MEN", "MDN"], up=True),
+        Row(["MRP", "MEP", "MDP", "MPRB_a", "MPDB", "MP1B", "MPRB_b", "MS3", "MS3B"]),
         Row(["MPB_a", "MPRT_a", "MPDT", "MPB_b"], up=True),
         Row(["MPB_c", "MP1T", "MPRT_b", "MPB_d"]),
         Row(["AMP"], up=True),
