@@ -753,6 +753,7 @@ def emit(block: str, netlist: Path, plan: Plan, pin_order: list[str]) -> str:
             r = (min(w[0] for w in wells), min(w[1] for w in wells), max(w[2] for w in wells), max(w[3] for w in wells))
             paint("nwell", r)
             inside = [pd.dev.name for pd in placed if pd.row == ri and not pd.shape.nwell
+                      and pd.shape.kind != "cap"             # a MIM is metal only: no well spacing
                       and pd.ox + pd.shape.bbox[0] < r[2] + 400 and pd.ox + pd.shape.bbox[2] > r[0] - 400]
             if inside:
                 raise UrvikError(f"row {ri}: {' '.join(inside)} would stand in (or within 2 um of) the "
