@@ -35,7 +35,9 @@ from . import tools
 from .errors import UrvikError
 
 UM = 200          # internal units per um
-SNAKE_BEND_UM = 0.28   # extracted length a bend of a folded (snake) resistor adds, measured on res_xhigh_po_0p35
+# extracted length a bend of a folded (snake) resistor adds, measured on res_xhigh_po_0p35: 0.25-0.33 um
+# with 7 to 15 legs, 0.7 um with 3 (the extracted L then 0.5 % long, inside LVS's 1 % tolerance)
+SNAKE_BEND_UM = 0.28
 
 
 def u(v_um: float) -> int:

@@ -27,12 +27,13 @@ a unique LVS match and an extracted netlist; the benches and the spec check at t
 and on the extracted layout; the benches against an ideal amplifier with known answers; and
 every planted fault (`make faults`). The spec check reports failing rows; `make test` does not
 yet require every row to pass, because the amplifier does not meet its table yet (see the
-datasheet's status line). For ramp_gen (no layout yet) the datasheet is schematic-only, over the
-full set plus the kit's passive corners ll/hh/hl/lh (R and C low/high, which alone move its
-slope), and `make test` runs its check at its CI corners (the three above plus ll_m40C_3v0 and
-hh_125C_3v0) and requires every row to pass except the area, which stays NOT MEASURED until it
-has a layout (so `make check` reports it as failing). The sign-off, post-layout and fault targets
-run on the blocks that have a layout.
+datasheet's status line). For ramp_gen the corner sets add the kit's passive corners ll/hh/hl/lh
+(R and C low/high, which alone move its slope), and `make test` runs its check at its CI corners
+(the three above plus ll_m40C_3v0 and hh_125C_3v0) on the schematic, with the area from its
+layout, and requires every row to pass; its layout (rrio_amp placed as its own cell) is signed
+off in `make test` like the amplifier's, but its post-layout check (6 minutes on 3 cores) is not
+part of it. The sign-off and post-layout targets run on the blocks that have a layout
+(`LAYOUT_BLOCKS`), the planted faults on rrio_amp (`FAULT_BLOCKS`: the faults are the amplifier's).
 
 ## Blocks
 
@@ -71,7 +72,10 @@ per test module):
 
 ramp_gen's tests came after that run: its tool tier (the spec check at its five CI corners, its hand
 analysis over 21 corners, a bad-corner CLI call) took 74 s on the same two cores alone (`taskset -c 0,1`),
-its fast tier under a second, so the suite stays near 33 minutes.
+its fast tier under a second; its layout sign-off tests (build with rrio_amp's cell, both DRC decks,
+LVS, PEX and an operating point of the extracted netlist, the script's freshness) about 50 s more
+(81 s for both blocks' sign-off tests on two cores shared with other runs), so the suite stays near
+35 minutes.
 
 ## Tree
 
@@ -110,7 +114,8 @@ blocks/rrio_amp/
   hand_report.md         generated hand analysis, per corner, with the planted-fault prediction
   design.md              design reasoning
   datasheet.md           generated
-blocks/ramp_gen/         the same layout of files (no mag/ yet), plus:
+blocks/ramp_gen/         the same layout of files (mag/ramp_gen.tcl places rrio_amp's own cell: regenerate
+                         it with `make layout-tcl` after the amplifier's layout changes), plus:
   behavioural.py         8-bit single-slope converter (comparator, counter, clock) driven by a ramp waveform:
                          DNL/INL of every code, missing codes
   xschem/tb_ramp.sch     one conversion per corner (ramp at every clock edge, major codes, reset, start-up,
