@@ -84,6 +84,17 @@ def test_ci_check_measures_every_row(ci_check):
     assert (BUILD / "rrio_amp" / f"check_ci{suffix}.json").is_file()
 
 
+def test_ci_check_passes_every_row(ci_check):
+    """Issue 3: at schematic level every row meets its limit at the CI corners (the datasheet holds
+    the full PVT + MC run). After extraction, phase and gain margin are still short (issue 4 open,
+    design.md): reported as an expected failure, so an unexpected pass shows up as XPASS."""
+    failing = [f"{r.name} {r.worst:.4g} at {r.corner} (limit {r.limit})" for r in ci_check.rows if r.status != "PASS"]
+    if ci_check.view == "layout" and failing:
+        pytest.xfail("post-layout rows not yet met (issue 4): " + "; ".join(failing))
+    assert not failing, failing
+    assert ci_check.passed
+
+
 def test_ci_check_values_are_physical(ci_check):
     r = {x.name: x for x in ci_check.rows}
     assert 0.001 < r["area_mm2"].worst < 1

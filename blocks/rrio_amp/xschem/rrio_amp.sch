@@ -273,7 +273,7 @@ T {bias: IBIAS -> VBN (nfet gate line), VBP (pfet gate line), cascode gates VCN/
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 230 0 0 {name=MBN
 L=20
 W=20
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -295,7 +295,7 @@ C {lab_pin.sym} 60 230 2 0 {name=l52 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 230 0 0 {name=MBN2
 L=20
 W=20
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -317,7 +317,7 @@ C {lab_pin.sym} 320 230 2 0 {name=l56 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 230 0 0 {name=MBP
 L=15
 W=62.5
-nf=5
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -338,8 +338,8 @@ N 540 230 580 230 {lab=VDD}
 C {lab_pin.sym} 580 230 2 0 {name=l60 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 230 0 0 {name=MCN1
 L=15
-W=15.62
-nf=5
+W=7.81
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -359,7 +359,7 @@ C {lab_pin.sym} 730 230 0 0 {name=l63 sig_type=std_logic lab=VBP}
 N 800 230 840 230 {lab=VDD}
 C {lab_pin.sym} 840 230 2 0 {name=l64 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 230 0 0 {name=MCN
-L=4.5
+L=9
 W=0.75
 nf=1
 mult=1
@@ -382,7 +382,7 @@ N 1060 230 1100 230 {lab=VSS}
 C {lab_pin.sym} 1100 230 2 0 {name=l68 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 230 0 0 {name=MCP1
 L=20
-W=5
+W=2.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -403,7 +403,7 @@ C {lab_pin.sym} 1250 230 0 0 {name=l71 sig_type=std_logic lab=VBN}
 N 1320 230 1360 230 {lab=VSS}
 C {lab_pin.sym} 1360 230 2 0 {name=l72 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 230 0 0 {name=MCP
-L=2.5
+L=5
 W=0.75
 nf=1
 mult=1
@@ -428,7 +428,7 @@ T {class-AB bias M17-M22: translinear loops set the output quiescent current} -4
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 460 0 0 {name=M21
 L=15
 W=15.62
-nf=5
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -471,7 +471,7 @@ N 280 460 320 460 {lab=VSS}
 C {lab_pin.sym} 320 460 2 0 {name=l84 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 460 0 0 {name=M20
 L=0.5
-W=1.28
+W=1.79
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -533,11 +533,11 @@ N 1060 490 1060 510 {lab=VABP}
 C {lab_pin.sym} 1060 510 1 0 {name=l94 sig_type=std_logic lab=VABP}
 N 1020 460 990 460 {lab=VABP}
 C {lab_pin.sym} 990 460 0 0 {name=l95 sig_type=std_logic lab=VABP}
-N 1060 460 1100 460 {lab=VDD}
-C {lab_pin.sym} 1100 460 2 0 {name=l96 sig_type=std_logic lab=VDD}
+N 1060 460 1100 460 {lab=PAB1}
+C {lab_pin.sym} 1100 460 2 0 {name=l96 sig_type=std_logic lab=PAB1}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 460 0 0 {name=M18
 L=0.5
-W=3.85
+W=1.75
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -560,8 +560,8 @@ C {lab_pin.sym} 1360 460 2 0 {name=l100 sig_type=std_logic lab=VDD}
 T {common-gate bias: replicas of M26/M25 (half width) set their series current; resistor sets VCGP} -40 600 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 690 0 0 {name=MG1
 L=15
-W=31.25
-nf=5
+W=34.4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -583,7 +583,7 @@ C {lab_pin.sym} 60 690 2 0 {name=l104 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 690 0 0 {name=MG2
 L=1
 W=28
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -605,7 +605,7 @@ C {lab_pin.sym} 320 690 2 0 {name=l108 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 690 0 0 {name=MG3
 L=1
 W=56
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -627,7 +627,7 @@ C {lab_pin.sym} 580 690 2 0 {name=l112 sig_type=std_logic lab=CGR}
 T {complementary input pairs M1/M2 (tail M27) and M3/M4 (tail M28)} -40 830 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 920 0 0 {name=M27
 L=20
-W=18
+W=19.08
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -693,7 +693,7 @@ N 540 920 580 920 {lab=VSS}
 C {lab_pin.sym} 580 920 2 0 {name=l124 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 920 0 0 {name=M28
 L=15
-W=56.25
+W=59.55
 nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -892,7 +892,7 @@ N 1320 1150 1360 1150 {lab=VSS}
 C {lab_pin.sym} 1360 1150 2 0 {name=l160 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1560 1150 0 0 {name=M11
 L=1
-W=24
+W=36
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -914,7 +914,7 @@ N 1580 1150 1620 1150 {lab=VSS}
 C {lab_pin.sym} 1620 1150 2 0 {name=l164 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1820 1150 0 0 {name=M12
 L=1
-W=24
+W=36
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -999,11 +999,11 @@ N 20 1410 20 1430 {lab=GN}
 C {lab_pin.sym} 20 1430 1 0 {name=l178 sig_type=std_logic lab=GN}
 N -20 1380 -50 1380 {lab=VABP}
 C {lab_pin.sym} -50 1380 0 0 {name=l179 sig_type=std_logic lab=VABP}
-N 20 1380 60 1380 {lab=VDD}
-C {lab_pin.sym} 60 1380 2 0 {name=l180 sig_type=std_logic lab=VDD}
+N 20 1380 60 1380 {lab=GP}
+C {lab_pin.sym} 60 1380 2 0 {name=l180 sig_type=std_logic lab=GP}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 1380 0 0 {name=M16
 L=1
-W=4
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1026,7 +1026,7 @@ C {lab_pin.sym} 320 1380 2 0 {name=l184 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 1380 0 0 {name=M26
 L=1
 W=56
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1048,7 +1048,7 @@ C {lab_pin.sym} 580 1380 2 0 {name=l188 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 1380 0 0 {name=M25
 L=1
 W=112
-nf=4
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1069,8 +1069,8 @@ N 800 1380 840 1380 {lab=CX}
 C {lab_pin.sym} 840 1380 2 0 {name=l192 sig_type=std_logic lab=CX}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 1380 0 0 {name=M23
 L=0.5
-W=90
-nf=6
+W=63
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1091,7 +1091,7 @@ N 1060 1380 1100 1380 {lab=VDD}
 C {lab_pin.sym} 1100 1380 2 0 {name=l196 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 1380 0 0 {name=M24
 L=0.5
-W=30
+W=21
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1111,7 +1111,7 @@ N 1280 1380 1250 1380 {lab=GN}
 C {lab_pin.sym} 1250 1380 0 0 {name=l199 sig_type=std_logic lab=GN}
 N 1320 1380 1360 1380 {lab=VSS}
 C {lab_pin.sym} 1360 1380 2 0 {name=l200 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 1380 0 0 {name=CC model=cap_mim_m3_1 W=28.25 L=28.25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 1380 0 0 {name=CC model=cap_mim_m3_1 W=29.1 L=29.1 MF=1 spiceprefix=X}
 N 1900 1350 1900 1330 {lab=OUT}
 C {lab_pin.sym} 1900 1330 3 0 {name=l201 sig_type=std_logic lab=OUT}
 N 1900 1410 1900 1430 {lab=CX}
@@ -1148,7 +1148,7 @@ C {lab_pin.sym} 60 1660 2 0 {name=l209 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 260 1660 0 0 {name=MDCP
 L=10
 W=40
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -62,14 +62,14 @@ already below 60 deg, so the fault test cannot yet confirm the predicted size.
 |---|---|---|---|---|
 | in_n | M1, M2 | 100/2 | 3 uA | weak inversion for gm/I; W*L = 200 um2 for 0.58 mV sigma(VT) each |
 | in_p | M3, M4 | 200/2 | 3 uA | pfet A_VT is 12 mV*um (vs 8.2): twice the area for the same sigma |
-| tail_n, tail_p | M27, M28 | 18/20, 56.25/15 | 9 uA | same L as the bias diodes they mirror; 9 uA (not 6) with the larger Cc keeps the UGB at the range ends >= 6 MHz (6.08 worst) and lowers the offset |
+| tail_n, tail_p | M27, M28 | 19.08/20, 59.55/15 | 9.5 uA | same L as the bias diodes they mirror; 9.5 uA (6 at first, 9 in the 2nd iteration) goes with the larger Cc (29.1 um): the UGB at the range ends stays >= 6 MHz |
 | src_p | M5, M6 | 94/12 (nf 4) | 18.4 uA | fold (4.5 uA) + branch (~14 uA); 118/15 measured the same loop but 29.5 um fingers failed latch-up spacing (LU.3) and the layout outgrew 0.03 mm2; L = 12 also cuts the VBP line's charge: enable-to-settled 1.85 -> 1.62 us worst |
 | snk_n | M9, M10 | 20/9 | 18.4 uA | the mirror: its gate-node pole (L2) must sit near the UGB: L = 8 -> 9 gained ~1.5 dB GM for ~1 deg PM and cut the offset (4.65 -> 4.40 mV); L = 20 (first sizing) halved the UGB, L = 12 cost 2 MHz of UGB |
-| cas_p, cas_n | M7, M8 / M11, M12 | 60/1, 24/1 | 14 uA | cascodes, wide for low VDSAT. Gate bias MCN 0.75/4.5 (VCN up): the sinks ran in triode at ss/-40 C/3.0 V (vds 0.24 < vdsat 0.26); MCP 0.75/2.5 (L = 3 put M7/M8 in triode at fs/125 C). MCN1/MCP1 halved to 2.5 uA (MCN1 15.62/15, MCP1 5/20) to free Iq |
-| ab_p, ab_n | M15 / M16 | 8/1, 4/1 | 1.5-3 uA | class-AB control; class-AB bias M21/M22 at 2.5 uA (15.62/15, 5/20) with replicas M17 13.5/1, M19 6.5/1, M18 3.85/0.5, M20 1.28/0.5: output devices 55 uA at tt |
-| cg_p, cg_n | M25 / M26 | 112/1, 56/1 | 9.5 uA | twice the width at the same current (replicas MG3 56/1, MG2 28/1 doubled with them): more gm_cg per uA. More current (MG1 x1.4) starved M15/M16 (PM 17 deg); x2.5 width worse. RG L = 6 (L = 3 put M25 in triode at fs/125 C) |
-| out_p, out_n | M23 / M24 | 90/0.5, 30/0.5 | 55 uA | L = 0.5: C1 at GP/GN small. The output-side pole gm_out/C1 sets the PM: halving the current measured PM 54 -> 29 deg, x1.5 -> 60 deg; W 36-40 for M24 cost DC gain at sf/125 C (< 80 dB) |
-| Cc | MIM | 28.25 x 28.25 | - | ~1.6 pF: UGB 11.2-18 MHz over PVT, 6.08 MHz at the range ends (limit 6) |
+| cas_p, cas_n | M7, M8 / M11, M12 | 60/1, 36/1 | 14 uA | cascodes, wide for low VDSAT; M11/M12 24 -> 36 um (3rd iteration): GN may rise further before M12 leaves saturation, output swing at sf/125 C/3.0 V 89.9 -> 91.1 %. Gate bias MCN 0.75/9 (VCN up): the sinks ran in triode at ss/-40 C/3.0 V; MCP 0.75/5 (L = 3 put M7/M8 in triode at fs/125 C). Cascode bias branches 5 -> 2.5 -> 1.25 uA (MCN1 7.81/15, MCP1 2.5/20; MCN and MCP twice as long for the same gate voltages) to free Iq for the output stage |
+| ab_p, ab_n | M15 / M16 | 8/1, 6/1 | 1-3 uA | class-AB control; class-AB bias M21/M22 at 2.5 uA (15.62/15, 5/20) with replicas M17 13.5/1, M19 6.5/1, M18 1.75/0.5, M20 1.79/0.5. M15 and M17 stand in their own n-wells (bodies GP and PAB1): with the body at VDD, M17's 0.39 V of body effect put M22 in triode at sf/-40 C/3.0 V (VABP 0.22 V) and the output current fell to 37 uA there. M16 4 -> 6 um: swing +1.2 % at sf/125 C/3.0 V |
+| cg_p, cg_n | M25 / M26 | 112/1, 56/1 | 10.5 uA | twice the width at the same current (replicas MG3 56/1, MG2 28/1 doubled with them): more gm_cg per uA. MG1 31.25 -> 34.4 um (x1.1, 5.5 uA): DC gain +2 dB and GM +0.7 dB at sf/125 C (M15/M16 carry less, so the GP-GN conductance falls). More current (MG1 x1.4) starved M15/M16 (PM 17 deg); x2.5 width worse. RG L = 6 (L = 3 put M25 in triode at fs/125 C) |
+| out_p, out_n | M23 / M24 | 63/0.5 (nf 4), 21/0.5 | 35-75 uA | L = 0.5: C1 at GP/GN small. The output-side pole gm_out/C1 sets the PM: halving the current measured PM 54 -> 29 deg, x1.5 -> 60 deg. 0.7 x the 2nd iteration's widths (replicas M18/M20 scaled with them) at the same current: same PM, DC gain +2.9 dB, ends +0.1 MHz, Iq -2.5 uA (the output current's spread over PVT shrinks) |
+| Cc | MIM | 29.1 x 29.1 | - | ~1.7 pF: every 3 % of side bought ~2.5 deg PM for 0.3 MHz at the range ends, paid back by the tails |
 | dec_cg | MDCN, MDCP | 10/10 nfet, 40/10 pfet | - | MOS caps VCGN->VSS and VCGP->VDD: the CG gate lines must be AC grounds at 40 MHz; they moved the GM from 4.8 to 9.6-10.3 dB. 20/10 or 40/10 on VCGN (charged by MG1's 5 uA) slowed the enable to 1.95-2.27 us (not drawn in sizing.yaml: no hand-analysis role) |
 
 IBIAS = 10 uA: the gate lines of the long mirrored devices (several pF) must charge well inside
