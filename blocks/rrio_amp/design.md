@@ -105,20 +105,53 @@ Measured with the benches (tt, 27 C, 3.3 V unless said):
   MG1 and M28 sit at the triode edge there and the output current drops. Raising VCN (MCN L 4.5)
   saturated the sinks (+1.7 MHz UGB, +10 dB DC gain cold, offset 5.16 -> 4.66 mV).
 
-## Status against the frozen table (schematic, full PVT 45 corners + Monte Carlo offset)
+## Third iteration: what moved the rows
 
-Second iteration (sizes above), measured over all 45 PVT corners: DC gain 81.3 dB (sf/125 C/3.0 V),
-UGB 11.2 MHz (fs/125 C/3.0 V), UGB at the range ends 6.08 MHz (sf/125 C/3.0 V), gain margin
-10.2 dB (ss/125 C/3.6 V), offset 4.34 mV 3 sigma (ff_mm/-40 C/3.6 V, 60 samples), Iq 148.7 uA
-(fs/-40 C/3.6 V), enable-to-settled 1.62 us (sf/-40 C/3.0 V), slew 8.0 V/us, THD -68.3 dB,
-noise 34.9 nV/rtHz and 82.6 uVrms, PSRR 82.8/61.2 dB, CMRR 87.5/76.9 dB, ICMR 100 %, disabled
-current 0.17 nA. Layout: DRC 0, LVS match, 0.0285 mm2.
+Explored on netlist variants at the ten critical corners, then confirmed over full PVT:
 
-Still failing: **phase margin 59.2 deg** (sf/-40 C/3.0 V; 65.3 at tt; was 38.7) and **output swing
-89.4 %** (sf/125 C/3.0 V; was 91.3 %: the open-loop gain near the low rail crosses 60 dB at 0.24 V
-there). A tried variant with 2.2x output current (M18 3.41, M20 1.14) and the VBP branch halved gave PM 60.4,
-swing 90.7 % but Iq 152.9 uA and enable 2.27 us at the critical corners: PM and swing need Iq that
-is not left, unless a bias branch can be removed without slowing the enable.
+- **The output current's spread is the Iq problem.** Iout = (Kp Ip^2 + Kn In^2) / Isum in the
+  translinear loops, and Isum (M15 + M16) is the small difference between the summing branch
+  (~14 uA) and the CG current (~10 uA): every percent of the CG current moves Iout several percent.
+  It spanned 37-76 uA over PVT; narrower output devices with narrower replicas (0.7x) at the same
+  design current, and M15/M17 in their own wells, tightened it and bought back 2.5 uA of Iq.
+- **PM and GM trade one for the other at a fixed UGB and Iq.** Measured at sf/-40 C and sf/125 C:
+  a faster sink mirror (L 9 -> 5) PM 61.6 -> 72.7 deg but GM 11.6 -> 2.6 dB; 200 fF from CX to VSS
+  +1.5 deg / -1.3 dB; ideal decoupling of the cascode gates +1.7 deg / -1.9 dB; more CG current
+  at the same branch -2.3 deg / +1.4 dB; 100 fF GP-GN -0.6 deg / +0.4 dB. Cc is the cheapest lever:
+  +3 % of side gives ~+2.5 deg PM for -0.1 dB GM and -0.3 MHz at the range ends, which the tails
+  (+5 %, ~1 uA of Iq) pay back.
+- **Low-side swing** was set by the GN node's headroom: M11/M12 24 -> 36 um and M16 4 -> 6 um moved
+  it 89.9 -> 92.4 % at sf/125 C/3.0 V.
+- **Fingers.** The layout used other finger counts than the schematic for twelve devices (LVS
+  compares total W); in the long-L mirrors that moved the currents (M21 -3 %, output current -8.6 %
+  at sf/-40 C). The schematic now draws the layout's fingers, so the schematic view simulates the
+  devices that are built.
+
+## Status against the frozen table
+
+**Schematic, full PVT (45 corners) + Monte Carlo offset: all 20 rows pass** (datasheet.md): DC gain
+86.3 dB (sf/125 C/3.0 V), UGB 11.0 MHz (fs/125 C/3.0 V), PM 62.0 deg (sf/-40 C/3.0 V), GM 10.2 dB
+(ss/125 C/3.6 V), UGB at the range ends 6.26 MHz, Iq 148.1 uA (sf/125 C/3.6 V), enable 1.61 us,
+swing 92.4 %, offset 4.15 mV 3 sigma, area 0.0297 mm2 (bounding box; 0.00035 mm2 to spare).
+
+**Post-layout: not yet.** After R+C extraction the ten critical corners give PM 58.6 deg
+(sf/-40 C/3.0 V), GM 9.4 dB (ss/-40 C/3.0 V) and 5.98 MHz at the range ends; every other row holds.
+Extraction costs 3.4 deg, 0.8 dB and 0.28 MHz. Removing the extracted capacitance net by net
+(sf and ss, -40 C, 3.0 V) locates it: GP +1.2 deg / +1.4 dB, GN +1.6 / +0.4, FNL/FNR +1.6 / -0.7,
+FPL/FPR +1.0 / +0.1, INP/INN +1.2 / -0.6; no single coupling pair on GP gives more than 0.5 deg
+(GP's 39 fF of coupling: VDD 8.8, OUT 6.6, VCP 5.4, FPR 5.1, VCGN 4.7, CX 4.6 fF). CX's and OUT's
+extracted capacitance help (removing them costs 2.2 and 1.7 deg). Closing the gap needs either
+less wiring capacitance on GP/GN/FN (tracks spread apart, which the 0.03 mm2 area row leaves no
+room for in this floor plan) or about 4 uA more output and CG current, which the Iq row does not
+leave. This is issue 4's open item.
+
+**Extraction trap found on the way** (urvik/signoff.py `fix_coupling_double_count`): Magic's
+extresist adds each coupling capacitor of a net to the net's capacitance to substrate and
+ext2spice still writes the coupling capacitor (magic issue #550), so every coupling C was counted
+twice. On this layout that was 1.95 pF of false capacitance to ground over 29 nets (GP: 43 fF
+where the .ext file gives 3.7 fF substrate + 39.5 fF coupling). The kit now scales each networked
+net's ground capacitors back to its substrate capacitance; it moved the post-layout PM by +5 deg
+and GM by +1.5 dB at the critical corners of the 2nd iteration.
 
 ## Known weak spots to watch in simulation
 
