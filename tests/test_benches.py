@@ -85,12 +85,9 @@ def test_ci_check_measures_every_row(ci_check):
 
 
 def test_ci_check_passes_every_row(ci_check):
-    """Issue 3: at schematic level every row meets its limit at the CI corners (the datasheet holds
-    the full PVT + MC run). After extraction, phase and gain margin are still short (issue 4 open,
-    design.md): reported as an expected failure, so an unexpected pass shows up as XPASS."""
+    """Issues 3 and 4: every row meets its limit at the CI corners, on the schematic and on the R+C
+    extracted layout (the datasheet holds the full PVT + MC run)."""
     failing = [f"{r.name} {r.worst:.4g} at {r.corner} (limit {r.limit})" for r in ci_check.rows if r.status != "PASS"]
-    if ci_check.view == "layout" and failing:
-        pytest.xfail("post-layout rows not yet met (issue 4): " + "; ".join(failing))
     assert not failing, failing
     assert ci_check.passed
 
