@@ -26,8 +26,8 @@ a unique LVS match and an extracted netlist; the benches and the spec check at t
 (tt_27C_3v3, ss_125C_3v0, ff_m40C_3v6 and a 20-sample fixed-seed Monte Carlo) on the schematic
 and on the extracted layout; the benches against an ideal amplifier with known answers; and
 every planted fault (`make faults`). The spec check reports failing rows; `make test` requires
-every row of rrio_amp to pass at schematic level, and reports the post-layout rows that still
-fail (phase and gain margin, issue 4) as an expected failure (see the datasheet's status line). For ramp_gen the corner sets add the kit's passive corners ll/hh/hl/lh
+every row of rrio_amp to pass at the CI corners, on the schematic and after extraction (phase and
+gain margin still fall short after extraction at sf/ss -40 C 3.0 V, outside the CI set: issue 4). For ramp_gen the corner sets add the kit's passive corners ll/hh/hl/lh
 (R and C low/high, which alone move its slope), and `make test` runs its check at its CI corners
 (the three above plus ll_m40C_3v0 and hh_125C_3v0) on the schematic, with the area from its
 layout, and requires every row to pass; its layout (rrio_amp placed as its own cell) is signed
@@ -39,8 +39,8 @@ part of it. The sign-off and post-layout targets run on the blocks that have a l
 
 | block | what | status | datasheet |
 |---|---|---|---|
-| rrio_amp | rail-to-rail I/O class-AB amplifier, common-gate compensation (one MIM Cc) | spec frozen (milestone 1); schematic, benches, layout (DRC 0 on both decks, LVS match, 0.0297 mm2) and planted faults done; every row passes over full PVT + Monte Carlo at schematic level; after extraction phase margin (58.6 deg) and gain margin (9.4 dB) are still short (see the datasheet and design.md) | [datasheet](blocks/rrio_amp/datasheet.md), [design](blocks/rrio_amp/design.md), [hand analysis](blocks/rrio_amp/hand_report.md), [milestone 1](blocks/rrio_amp/milestone1.md) |
-| ramp_gen | ramp of an 8-bit single-slope ADC: VBE/R bias (pnp_05v5, res_xhigh_po) charging a MIM capacitor, reset/start, buffered by rrio_amp; DNL/INL of every code from a behavioural converter driven by the simulated ramp | spec frozen (milestone 1); schematic, ramp bench and behavioural converter done; full PVT (81 corners): every row passes except the area (no layout yet: not measured) | [datasheet](blocks/ramp_gen/datasheet.md), [design](blocks/ramp_gen/design.md), [hand analysis](blocks/ramp_gen/hand_report.md), [milestone 1](blocks/ramp_gen/milestone1.md) |
+| rrio_amp | rail-to-rail I/O class-AB amplifier, common-gate compensation (one MIM Cc) | spec frozen (milestone 1); schematic, benches, layout (DRC 0 on both decks, LVS match, 0.0297 mm2) and planted faults done; every row passes over full PVT + Monte Carlo at schematic level and after extraction at the CI corners; at sf/ss -40 C 3.0 V (outside the CI set) the extracted layout still misses phase margin (58.6 deg) and gain margin (9.4 dB) (see design.md); the full post-layout PVT run is not in the datasheet yet | [datasheet](blocks/rrio_amp/datasheet.md), [design](blocks/rrio_amp/design.md), [hand analysis](blocks/rrio_amp/hand_report.md), [milestone 1](blocks/rrio_amp/milestone1.md) |
+| ramp_gen | ramp of an 8-bit single-slope ADC: VBE/R bias (pnp_05v5, res_xhigh_po) charging a MIM capacitor, reset/start, buffered by rrio_amp; DNL/INL of every code from a behavioural converter driven by the simulated ramp | spec frozen (milestone 1); schematic, ramp bench and behavioural converter done; layout (rrio_amp placed as its own cell; DRC 0 on both decks, LVS match, 0.057 mm2); full PVT (81 corners) and post-layout at the CI corners: every row passes | [datasheet](blocks/ramp_gen/datasheet.md), [design](blocks/ramp_gen/design.md), [hand analysis](blocks/ramp_gen/hand_report.md), [milestone 1](blocks/ramp_gen/milestone1.md) |
 
 ## Speed
 

@@ -152,17 +152,28 @@ builds it under build/ramp_gen/signoff/, after running rrio_amp's own script the
   device, although the capm top plate (on VC) lies between the two and terminates that field: a
   double count, so the post-layout slope is pessimistic by about 4 %. rrio_amp's Cc gets the same
   (77 fF on 1.6 pF); the PEX step is shared, so it is left as it is and reported here.
+- **Post-layout over full PVT** (`urvik -j 3 datasheet ramp_gen`, 87 min on 3 cores of a loaded
+  machine; not the committed datasheet, whose post-layout column is at the CI corners): 78 of 81
+  corners ran, the three fs 125 C runs hit the 3600 s timeout. Every row passes (end 2.288 V,
+  spread 58.2 %, INL 0.43 LSB, DNL 0.13 LSB, reset 1.17 us, start-up 3.19 us, IDD 19.3 / 198 uA)
+  except the disabled current at ss 27 C 3.0/3.3 V: 10.7 / 15.6 uA from the bench's operating
+  point. That is the solver, not the layout: the same extracted netlist at ss 27 C 3.3 V with
+  EN low gives 0.21 nA in a plain `op` and 56 uA with `.option gmin=1e-15` (every node of the
+  disabled generator is high-impedance, and the 4000-resistor netlist lets the operating-point
+  iteration stop in a different state); the other 76 corners give 0.2-4 nA. To be settled before
+  the post-layout full-PVT column is committed (a transient into the disabled state, or nodesets).
 
 ## Status and what is left
 
-- Schematic level, full PVT (81 corners): every row of the frozen table passes except `area_mm2`,
-  which is NOT MEASURED: the block has no layout yet (not in the scope of this step). The hand
-  estimate is 0.051 mm2 against 0.06, of which 0.03 mm2 is the buffer's own limit and 0.016 mm2
-  C1's MIM.
+- Schematic level, full PVT (81 corners): every row of the frozen table passes, the area from the
+  layout's bounding box (0.0568 mm2; hand estimate 0.051). Post-layout at the CI corners: every
+  row passes (see Layout); over full PVT see Layout for the disabled-current operating point.
+- The layout is generated against rrio_amp's layout as committed; the amplifier in redesign was
+  4.5 um wider in the working tree (ramp_gen regenerated on it: DRC 0/0, LVS match, 0.0584 mm2).
 - Not modelled or not run: mismatch (Monte Carlo; the ramp's linearity is a single-device property,
   the slope's mismatch is a gain error), supply ramp-up with EN already high, the comparator's own
   input behaviour (its offset and delay are parameters of the behavioural converter, zero in the
-  check), post-layout parasitics on VC (they add to C1 and lower the slope).
+  check).
 - The buffer is rrio_amp as it stands in the tree: its input pairs set part of the ramp's INL and
   the slope's 1.8 % offset, and its IBIAS current sets the reset and start-up times. A resized
   rrio_amp changes these numbers; re-run `urvik check ramp_gen`.
