@@ -134,8 +134,12 @@ Explored on netlist variants at the ten critical corners, then confirmed over fu
 (ss/125 C/3.6 V), UGB at the range ends 6.26 MHz, Iq 148.1 uA (sf/125 C/3.6 V), enable 1.61 us,
 swing 92.4 %, offset 4.15 mV 3 sigma, area 0.0297 mm2 (bounding box; 0.00035 mm2 to spare).
 
-**Post-layout: not yet.** After R+C extraction the ten critical corners give PM 58.6 deg
-(sf/-40 C/3.0 V), GM 9.4 dB (ss/-40 C/3.0 V) and 5.98 MHz at the range ends; every other row holds.
+**Post-layout: at the CI corners every row passes** (datasheet: PM 62.8 deg, GM 10.6 dB, ends
+6.11 MHz worst). **Not yet over full PVT:** the loop-gain and start-up benches on the extracted
+netlist over all 45 corners (run by hand, not in the datasheet) fail at six corners, all at 3.0 V:
+PM 58.6 (sf/-40 C), 58.9 (ss/-40 C), 59.4 (fs/125 C), 59.8 (fs/-40 C, tt/-40 C); GM 9.4 (ss/-40 C),
+9.8 (sf/-40 C); UGB at the range ends 5.98 (sf/125 C) and 5.99 MHz (fs/125 C). Iq (148.1 uA),
+enable (1.72 us), DC gain and UGB hold there.
 Extraction costs 3.4 deg, 0.8 dB and 0.28 MHz. Removing the extracted capacitance net by net
 (sf and ss, -40 C, 3.0 V) locates it: GP +1.2 deg / +1.4 dB, GN +1.6 / +0.4, FNL/FNR +1.6 / -0.7,
 FPL/FPR +1.0 / +0.1, INP/INN +1.2 / -0.6; no single coupling pair on GP gives more than 0.5 deg
@@ -143,7 +147,10 @@ FPL/FPR +1.0 / +0.1, INP/INN +1.2 / -0.6; no single coupling pair on GP gives mo
 extracted capacitance help (removing them costs 2.2 and 1.7 deg). Closing the gap needs either
 less wiring capacitance on GP/GN/FN (tracks spread apart, which the 0.03 mm2 area row leaves no
 room for in this floor plan) or about 4 uA more output and CG current, which the Iq row does not
-leave. This is issue 4's open item.
+leave. This is issue 4's open item. One more extraction question is open: Magic also reports 77 fF
+between OUT and CX from the metal4/metal3 overlap over the MIM's own area, on top of the MIM device
+(the ramp generator's C1 shows the same, design.md there); if that is a double count, the extracted
+Cc is 4.5 % too large, which flatters the PM and costs the range-end UGB its last 0.1-0.3 MHz.
 
 **Extraction trap found on the way** (urvik/signoff.py `fix_coupling_double_count`): Magic's
 extresist adds each coupling capacitor of a net to the net's capacitance to substrate and
