@@ -140,7 +140,7 @@ builds it under build/ramp_gen/signoff/, after running rrio_amp's own script the
   starts, the core's current dipped 11 % and took a microsecond to recover: after extraction the
   first codes narrowed and INL reached 1.13 LSB at hh 125 C (DNL 0.86). The reset devices now stand
   together at one end; RST to G or VBP is below 1 fF and the rows pass again.
-- **Measured**: 164.4 x 345.2 um = 0.0568 mm2 (limit 0.06; rrio_amp is 0.0285 of it, C1's array
+- **Measured**: 168.1 x 347.6 um = 0.0584 mm2 (limit 0.06; rrio_amp is 0.0297 of it, C1's array
   0.0142); Magic drc(full) 0, KLayout deck 0; netgen: circuits match uniquely, no property
   errors (27 devices at the top, the buffer 54/54); R+C extraction 174 devices, about 4000 R and
   2100 C.
@@ -166,10 +166,12 @@ builds it under build/ramp_gen/signoff/, after running rrio_amp's own script the
 ## Status and what is left
 
 - Schematic level, full PVT (81 corners): every row of the frozen table passes, the area from the
-  layout's bounding box (0.0568 mm2; hand estimate 0.051). Post-layout at the CI corners: every
+  layout's bounding box (0.0584 mm2; hand estimate 0.051). Post-layout at the CI corners: every
   row passes (see Layout); over full PVT see Layout for the disabled-current operating point.
-- The layout is generated against rrio_amp's layout as committed; the amplifier in redesign was
-  4.5 um wider in the working tree (ramp_gen regenerated on it: DRC 0/0, LVS match, 0.0584 mm2).
+- The layout is generated against rrio_amp's committed (3rd-iteration) layout, 4.5 um wider than
+  the one it was first drawn around (0.0568 mm2 then); `make layout-tcl` regenerates it after any
+  change of the amplifier's layout, and a test fails on a stale script. The committed datasheet
+  (schematic full PVT, post-layout CI corners) was run on this amplifier.
 - Not modelled or not run: mismatch (Monte Carlo; the ramp's linearity is a single-device property,
   the slope's mismatch is a gain error), supply ramp-up with EN already high, the comparator's own
   input behaviour (its offset and delay are parameters of the behavioural converter, zero in the
