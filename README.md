@@ -56,26 +56,22 @@ C) simulates 3-5x slower than the schematic: its CI-corner run took 357 s wall o
 full post-layout PVT + Monte Carlo run is estimated at about an hour on 6 cores (not yet run: the
 committed datasheet's post-layout column is at the CI corners).
 
-CI (`.ci/run` = `make test`, fresh clone, `CI=true`, `taskset -c 0,1`, measured 2026-12-16 on the
-commit before this README change, 102 tests passed; the other six cores were busy with other runs,
-an earlier run of nearly the same code on quieter cores took 1480 s; `make test` prints the time
-per test module):
+CI (`.ci/run` = `make test`, fresh clone, `CI=true`, `taskset -c 0,1`, measured 2026-12-16 on
+commit 550a86f: 143 tests, 142 passed and one failed (the ramp_gen layout script was stale, fixed
+in the next commit and that test re-run alone); the other six cores were busy with the datasheet
+runs, so the times are an upper bound; `make test` prints the time per test module):
 
-| phase | 2 cores |
+| test module (what it runs) | 2 cores |
 |---|---|
-| set-up (`.venv`, install, tool check) | 22 s |
-| schematic: benches at the CI corners + spec check (after the first bench tests) | about 110 s |
-| layout: build, DRC both decks, LVS, R+C extraction, then every bench at the CI corners on the extracted netlist + spec check | about 1350 s |
-| planted faults (15: 3 schematic kinds, 4 layout kinds x 3 seeded places) | 264 s |
-| hand analysis, ngspice runner, sign-off and CLI tests, fast tier | about 110 s |
-| **total** | **1858 s (31 min)**, within the 60-minute budget |
+| test_benches: rrio_amp's benches and spec check at the CI corners on the schematic and on the R+C extracted layout (layout built, DRC, LVS, PEX first), the ideal-amplifier benches | 2110 s |
+| test_faults: 15 planted faults (3 schematic kinds, 4 layout kinds x 3 seeded places) | 259 s |
+| test_ramp_tools: ramp_gen's spec check at its five CI corners, hand analysis, CLI | 133 s |
+| test_hand_rrio, test_ramp_signoff, test_ngspice, test_signoff, CLI, fast tier | about 180 s |
+| **total** (with set-up) | **2712 s (45 min)**, within the 60-minute budget |
 
-ramp_gen's tests came after that run: its tool tier (the spec check at its five CI corners, its hand
-analysis over 21 corners, a bad-corner CLI call) took 74 s on the same two cores alone (`taskset -c 0,1`),
-its fast tier under a second; its layout sign-off tests (build with rrio_amp's cell, both DRC decks,
-LVS, PEX and an operating point of the extracted netlist, the script's freshness) about 50 s more
-(81 s for both blocks' sign-off tests on two cores shared with other runs), so the suite stays near
-35 minutes.
+The layout view's share grew from about 1350 s: the swing bench now steps 20 mV within 0.5 V of
+each rail (gap-free, about 70 points), which on the extracted netlist costs several minutes per
+corner.
 
 ## Tree
 
