@@ -11,7 +11,6 @@ magic (the device generators are probed for their geometry)."""
 
 from __future__ import annotations
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -63,23 +62,5 @@ def generate() -> str:
     return layoutgen.emit(BLOCK, net, PLAN, PINS)
 
 
-def main() -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--check", action="store_true", help="fail if rrio_amp.tcl is not what the schematic gives")
-    args = ap.parse_args()
-    text = generate()
-    path = HERE / f"{BLOCK}.tcl"
-    if args.check:
-        if not path.is_file() or path.read_text() != text:
-            print(f"{path}: out of date with the schematic; run python {Path(__file__).relative_to(HERE.parents[2])}",
-                  file=sys.stderr)
-            return 1
-        print(f"{path.name}: up to date")
-        return 0
-    path.write_text(text)
-    print(f"written: {path}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(layoutgen.script_main(BLOCK, generate, HERE, __doc__))
