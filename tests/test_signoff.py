@@ -192,3 +192,21 @@ def test_pex_coupling_is_not_counted_twice():
     assert c["C3"] == pytest.approx(5.0)                       # B
     assert c["C4"] == pytest.approx(2.0)                       # C has no network: untouched
     assert info == {"removed_ff": 8.0, "nets": 2}
+
+
+def test_pex_mim_overlap_is_not_counted_twice():
+    """Magic counts metal4 over metal3 across a MIM (84.03 aF/um2) on top of the MIM device; the
+    capm plate shields the two metals, so the fix takes contact area x 84.03 aF/um2 out of the
+    coupling between the capacitor's two nets and leaves every other capacitor alone."""
+    areas = signoff.mim_contact_areas(S / "mim_cell")
+    assert areas == {(10.0, 10.0): pytest.approx(9.6 * 9.6)}
+    lines = (S / "pex_mim_overlap.spice").read_text().splitlines()
+    fixed, info = signoff.fix_mim_overlap(lines, areas)
+    c = _caps(fixed)
+    excess = 9.6 * 9.6 * 84.03e-3                               # 7.74 fF
+    assert c["C0"] + c["C1"] == pytest.approx(8.2 - excess)
+    assert c["C0"] / c["C1"] == pytest.approx(40.0)             # scaled in proportion
+    assert c["C2"] == pytest.approx(1.0) and c["C3"] == pytest.approx(0.5)
+    assert info["removed_ff"] == pytest.approx(round(excess, 1))
+    with pytest.raises(UrvikError):                             # a MIM whose cell was not measured
+        signoff.fix_mim_overlap(lines, {})

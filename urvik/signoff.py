@@ -395,6 +395,7 @@ def pex(block: str, pins: list[str] | None = None) -> dict:
     if not ext.is_file():
         raise UrvikError(f"PEX extraction wrote no {ext.name} (see {od / 'extract_pex.log'})")
     body, fix = fix_coupling_double_count(body, ext.read_text())
+    body, mim = fix_mim_overlap(body, mim_contact_areas(od))
     text = "\n".join([f".subckt {block} " + " ".join(pins)] + body + [f".ends {block}", ""])
     out = od / f"{block}_pex.spice"
     write_atomic(out, f"* {block}: R+C extracted by Magic from a flattened copy (urvik signoff pex)\n" + text)
@@ -403,7 +404,8 @@ def pex(block: str, pins: list[str] | None = None) -> dict:
     n_c = len(re.findall(r"^C", text, re.M))
     res = {"passed": n_dev > 0, "netlist": str(out), "subckt": block, "pins": pins, "devices": n_dev,
            "resistors": n_r, "capacitors": n_c, "double_counted_coupling_removed_ff": fix["removed_ff"],
-           "nets_corrected": fix["nets"], "seconds": round(time.monotonic() - t0, 2)}
+           "nets_corrected": fix["nets"],
+           "mim_overlap_removed_ff": mim["removed_ff"], "seconds": round(time.monotonic() - t0, 2)}
     if not n_dev:
         res["reason"] = "PEX netlist holds no devices"
     return _save(block, "pex", res)
@@ -466,6 +468,66 @@ def fix_coupling_double_count(lines: list[str], ext_text: str, ground: str = "VS
         removed += total - sub[base]
         nets.append(base)
     return out, {"removed_ff": round(removed * 1e15, 1), "nets": len(nets)}
+
+
+M4_M3_AREACAP_AF_UM2 = 84.03   # sky130A.tech: "defaultoverlap allm4 metal4 allm3 metal3 84.03"
+
+
+def mim_contact_areas(cell_dir: Path) -> dict[tuple[float, float], float]:
+    """(w, l) of every generated cap_mim_m3_1 cell in `cell_dir` -> its mimcapcontact area in um2."""
+    areas = {}
+    for mag in cell_dir.glob("sky130_fd_pr__cap_mim_m3_1_*.mag"):
+        text = mag.read_text()
+        m = re.search(r"string parameters w (\S+) l (\S+)", text)
+        sec = re.search(r"<< mimcapcontact >>\n((?:rect .*\n)+)", text)
+        if not (m and sec):
+            continue
+        a = 0.0
+        for r in sec[1].splitlines():
+            x1, y1, x2, y2 = map(int, r.split()[1:5])
+            a += (x2 - x1) * (y2 - y1) * UNIT_UM * UNIT_UM
+        areas[(float(m[1]), float(m[2]))] = a
+    return areas
+
+
+def fix_mim_overlap(lines: list[str], contact_um2: dict[tuple[float, float], float]) -> tuple[list[str], dict]:
+    """Take out the metal4-over-metal3 overlap capacitance Magic adds across a MIM capacitor.
+
+    In the kit's Magic tech the MIM layer (capm) lies on its own plane with no shielding rule, so
+    the extractor counts the top plate's metal4 over the bottom plate's metal3 as parasitic overlap
+    capacitance (84.03 aF/um2) between the capacitor's two terminals, in parallel with the MIM device
+    itself. Physically the capm plate (the top electrode, tied to that metal4) lies between the two
+    metals and terminates the field: the device model (2 fF/um2 area + perimeter) is the whole
+    capacitance. The same mistake was fixed for IHP's tech (IHP-Open-PDK #803, #853). This subtracts
+    contact area x 84.03 aF/um2 per MIM device from the coupling capacitors between its two nets
+    (scaled in proportion, never below zero); the rest of their coupling (routing) stays."""
+    excess: dict[frozenset, float] = {}
+    for l in lines:
+        t = l.split()
+        if t and t[0][:1].upper() == "X" and any("cap_mim_m3_1" in x for x in t):
+            kv = dict(x.split("=", 1) for x in t if "=" in x)
+            w, ln = float(kv.get("w", 0)), float(kv.get("l", 0))
+            if (w, ln) not in contact_um2:
+                raise UrvikError(f"MIM {t[0]} w={w} l={ln}: no generated cell to measure its plate")
+            m = float(kv.get("m", kv.get("mult", 1)))
+            key = frozenset(x.split(".")[0] for x in t[1:3])
+            excess[key] = excess.get(key, 0.0) + m * contact_um2[(w, ln)] * M4_M3_AREACAP_AF_UM2 * 1e-18
+    out = list(lines)
+    removed = 0.0
+    for key, ex in excess.items():
+        idx = [i for i, l in enumerate(lines) if (t := l.split()) and len(t) >= 4 and t[0][:1].upper() == "C"
+               and frozenset(x.split(".")[0] for x in t[1:3]) == key and len(key) == 2]
+        vals = [_spice_value(lines[i].split()[3]) for i in idx]
+        total = sum(vals)
+        if total <= 0:
+            continue
+        k = max(0.0, total - ex) / total
+        for i, v in zip(idx, vals):
+            t = lines[i].split(maxsplit=4)
+            t[3] = f"{v * k * 1e15:.9g}f"
+            out[i] = " ".join(t)
+        removed += total * (1 - k)
+    return out, {"removed_ff": round(removed * 1e15, 1), "mim_pairs": len(excess)}
 
 
 def pex_dut(block: str):
