@@ -109,8 +109,11 @@ def build_cells(blocks: list[str], od: Path) -> list[str]:
         script = block_script(b)
         if not script.is_file():
             raise UrvikError(f"{script}: layout script not found (needed as a cell)")
-        proc = run_magic_script(script, od, f"magic build {b}")
         top = od / f"{b}.mag"
+        # a cell left from an earlier build would be loaded and painted over instead of rebuilt
+        # (a stale rrio_amp cell once gave ramp_gen a layout 1 um narrower than a clean checkout's)
+        top.unlink(missing_ok=True)
+        proc = run_magic_script(script, od, f"magic build {b}")
         if not top.is_file():
             raise UrvikError(f"{script}: magic wrote no {top.name}: {(proc.stderr or proc.stdout).strip()[-300:]}")
         written.append(b)
