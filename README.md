@@ -51,27 +51,27 @@ OpenMP wait policy: its OpenMP threads otherwise spin against each other when se
 few cores (two runs on two cores went from 10 s to 6 minutes each). `make benchmark` times a
 corner set. The datasheet's last run (second design iteration): **schematic, full PVT + Monte
 Carlo, 363 ngspice starts: 618 s wall on 6 cores**; a start costs 3.4 s of library load, so 62 %
-of the 3257 s of ngspice time went into analyses. The R+C extracted layout (about 2000 R and 1300
-C) simulates 3-5x slower than the schematic: its CI-corner run took 357 s wall on 6 cores, and a
-full post-layout PVT + Monte Carlo run is estimated at about an hour on 6 cores (not yet run: the
-committed datasheet's post-layout column is at the CI corners).
+of the 3257 s of ngspice time went into analyses. The R+C extracted layout (about 2100 R and 1400
+C) simulates 3-5x slower than the schematic: its CI-corner run took 357 s wall on 6 cores. A full
+post-layout PVT + Monte Carlo datasheet run was tried on 2026-12-16: 69 of its 363 starts (loop gain,
+then CM sweep at 1.3 starts per minute) were done after ~18 minutes on 6 cores, with the swing and Monte Carlo benches still ahead, i.e. several hours; it was stopped, so
+the committed datasheet's post-layout column is at the CI corners and the 45-corner post-layout
+loop-gain and start-up figures are in design.md.
 
 CI (`.ci/run` = `make test`, fresh clone, `CI=true`, `taskset -c 0,1`, measured 2026-12-16 on
-commit 550a86f: 143 tests, 142 passed and one failed (the ramp_gen layout script was stale, fixed
-in the next commit and that test re-run alone); the other six cores were busy with the datasheet
-runs, so the times are an upper bound; `make test` prints the time per test module):
+commit 43343c4: **143 tests, all passed, 2904 s (48 min)**; the other six cores were busy with
+design runs, so the times are an upper bound; `make test` prints the time per test module):
 
 | test module (what it runs) | 2 cores |
 |---|---|
-| test_benches: rrio_amp's benches and spec check at the CI corners on the schematic and on the R+C extracted layout (layout built, DRC, LVS, PEX first), the ideal-amplifier benches | 2110 s |
-| test_faults: 15 planted faults (3 schematic kinds, 4 layout kinds x 3 seeded places) | 259 s |
-| test_ramp_tools: ramp_gen's spec check at its five CI corners, hand analysis, CLI | 133 s |
-| test_hand_rrio, test_ramp_signoff, test_ngspice, test_signoff, CLI, fast tier | about 180 s |
-| **total** (with set-up) | **2712 s (45 min)**, within the 60-minute budget |
+| test_benches: rrio_amp's benches and spec check at the CI corners on the schematic and on the R+C extracted layout (layout built, DRC, LVS, PEX first), the ideal-amplifier benches | 2301 s |
+| test_faults: 15 planted faults (3 schematic kinds, 4 layout kinds x 3 seeded places) | 301 s |
+| test_ramp_tools: ramp_gen's spec check at its five CI corners, hand analysis, CLI | 137 s |
+| test_hand_rrio, test_ramp_signoff, test_ngspice, test_signoff, CLI, fast tier | about 165 s |
+| **total** (with set-up) | **2904 s (48 min)**, within the 60-minute budget |
 
-The layout view's share grew from about 1350 s: the swing bench now steps 20 mV within 0.5 V of
-each rail (gap-free, about 70 points), which on the extracted netlist costs several minutes per
-corner.
+The layout view dominates: the swing bench steps 20 mV within 0.5 V of each rail (gap-free,
+about 70 points), which on the extracted netlist costs several minutes per corner.
 
 ## Tree
 
