@@ -134,23 +134,14 @@ Explored on netlist variants at the ten critical corners, then confirmed over fu
 (ss/125 C/3.6 V), UGB at the range ends 6.26 MHz, Iq 148.1 uA (sf/125 C/3.6 V), enable 1.61 us,
 swing 92.4 %, offset 4.15 mV 3 sigma, area 0.0297 mm2 (bounding box; 0.00035 mm2 to spare).
 
-**Post-layout: at the CI corners every row passes** (datasheet: PM 62.8 deg, GM 10.6 dB, ends
-6.11 MHz worst). **Not yet over full PVT:** the loop-gain and start-up benches on the extracted
-netlist over all 45 corners (run by hand, not in the datasheet) fail at six corners, all at 3.0 V:
-PM 58.6 (sf/-40 C), 58.9 (ss/-40 C), 59.4 (fs/125 C), 59.8 (fs/-40 C, tt/-40 C); GM 9.4 (ss/-40 C),
-9.8 (sf/-40 C); UGB at the range ends 5.98 (sf/125 C) and 5.99 MHz (fs/125 C). Iq (148.1 uA),
-enable (1.72 us), DC gain and UGB hold there.
-Extraction costs 3.4 deg, 0.8 dB and 0.28 MHz. Removing the extracted capacitance net by net
-(sf and ss, -40 C, 3.0 V) locates it: GP +1.2 deg / +1.4 dB, GN +1.6 / +0.4, FNL/FNR +1.6 / -0.7,
-FPL/FPR +1.0 / +0.1, INP/INN +1.2 / -0.6; no single coupling pair on GP gives more than 0.5 deg
-(GP's 39 fF of coupling: VDD 8.8, OUT 6.6, VCP 5.4, FPR 5.1, VCGN 4.7, CX 4.6 fF). CX's and OUT's
-extracted capacitance help (removing them costs 2.2 and 1.7 deg). Closing the gap needs either
-less wiring capacitance on GP/GN/FN (tracks spread apart, which the 0.03 mm2 area row leaves no
-room for in this floor plan) or about 4 uA more output and CG current, which the Iq row does not
-leave. This is issue 4's open item. One more extraction question is open: Magic also reports 77 fF
-between OUT and CX from the metal4/metal3 overlap over the MIM's own area, on top of the MIM device
-(the ramp generator's C1 shows the same, design.md there); if that is a double count, the extracted
-Cc is 4.5 % too large, which flatters the PM and costs the range-end UGB its last 0.1-0.3 MHz.
+**Post-layout: at the CI corners every row passes** (datasheet, extraction with the MIM-overlap
+fix below: PM 61.2 deg, GM 10.5 dB, range-end UGB 6.31 MHz, all at ss/125 C/3.0 V). **Not over full
+PVT:** the loop-gain and start-up benches on the extracted netlist at the 3.0 V corners outside the
+CI set (hand runs) miss PM at every -40 C corner and at fs/125 C: 56.75 (sf/-40 C), 57.0 (ss/-40 C),
+57.7 (fs/125 C), 58.0 (fs/-40 C), 58.1 (tt/-40 C), 58.4 deg (ff/-40 C); GM at ss/-40 C 9.2 and
+sf/-40 C 9.6 dB. They hold at sf/125 C (60.4 deg) and tt/125 C (61.0 deg); the range-end UGB
+(6.18 MHz), Iq (148.1 uA, sf/125 C/3.6 V), enable (1.72 us) and DC gain hold. This is issue 4's
+open item; the next section says where the margin goes and what was tried.
 
 **Extraction trap found on the way** (urvik/signoff.py `fix_coupling_double_count`): Magic's
 extresist adds each coupling capacitor of a net to the net's capacitance to substrate and
