@@ -39,7 +39,7 @@ part of it. The sign-off and post-layout targets run on the blocks that have a l
 
 | block | what | status | datasheet |
 |---|---|---|---|
-| rrio_amp | rail-to-rail I/O class-AB amplifier, common-gate compensation (one MIM Cc) | spec frozen (milestone 1); schematic, benches, layout (DRC 0 on both decks, LVS match, 0.0297 mm2) and planted faults done; every row passes over full PVT + Monte Carlo at schematic level and after extraction at the CI corners; at -40 C 3.0 V (outside the CI set) the extracted layout still misses phase margin (56.75 deg, sf) and gain margin (9.2 dB, ss) (see design.md: where the margin goes) | [datasheet](blocks/rrio_amp/datasheet.md), [design](blocks/rrio_amp/design.md), [hand analysis](blocks/rrio_amp/hand_report.md), [milestone 1](blocks/rrio_amp/milestone1.md) |
+| rrio_amp | rail-to-rail I/O class-AB amplifier, common-gate compensation (one MIM Cc) | spec frozen (milestone 1); schematic, benches, layout (DRC 0 on both decks, LVS match, 0.0297 mm2) and planted faults done; every row passes over full PVT + Monte Carlo at schematic level and after extraction at the CI corners; outside the CI set the extracted layout still misses phase margin at 12 of 45 corners (56.75 deg worst, sf/-40 C/3.0 V) and gain margin at two (9.2 dB, ss/-40 C/3.0 V) (hand run; see design.md: where the margin goes) | [datasheet](blocks/rrio_amp/datasheet.md), [design](blocks/rrio_amp/design.md), [hand analysis](blocks/rrio_amp/hand_report.md), [milestone 1](blocks/rrio_amp/milestone1.md) |
 | ramp_gen | ramp of an 8-bit single-slope ADC: VBE/R bias (pnp_05v5, res_xhigh_po) charging a MIM capacitor, reset/start, buffered by rrio_amp; DNL/INL of every code from a behavioural converter driven by the simulated ramp | spec frozen (milestone 1); schematic, ramp bench and behavioural converter done; layout (rrio_amp placed as its own cell; DRC 0 on both decks, LVS match, 0.0584 mm2); full PVT (81 corners) and post-layout at the CI corners: every row passes | [datasheet](blocks/ramp_gen/datasheet.md), [design](blocks/ramp_gen/design.md), [hand analysis](blocks/ramp_gen/hand_report.md), [milestone 1](blocks/ramp_gen/milestone1.md) |
 
 ## Speed
