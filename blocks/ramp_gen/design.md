@@ -144,15 +144,17 @@ builds it under build/ramp_gen/signoff/, after running rrio_amp's own script the
   0.0142); Magic drc(full) 0, KLayout deck 0; netgen: circuits match uniquely, no property
   errors (27 devices at the top, the buffer 54/54); R+C extraction 174 devices, about 4000 R and
   2100 C.
-- **Post-layout at the CI corners** (`urvik -j 3 check ramp_gen --view layout`, 360 s on 3 cores):
-  every row passes. Against the schematic: slope error at tt 7.0 % (1.8 %), reset 1.17 us at
-  hh 125 C (0.96), start-up 3.19 us (2.41), DNL 0.05 LSB, INL 0.43 LSB (ll -40 C, as in the
-  schematic). Of the slope's 5 % extra, 4.4 % is 1.13 pF the extraction puts between VC and E2:
+- **Post-layout at the CI corners** (`urvik datasheet ramp_gen --layout-corners ci`, 173 s on 8
+  cores): every row passes. Against the schematic: slope error at tt 3.0 % (1.8 %), reset 1.15 us at
+  hh 125 C (0.96), start-up 3.10 us (2.34), DNL 0.04 LSB, INL 0.46 LSB (ll -40 C, as in the
+  schematic). Before the MIM fix below the slope error was 7.0 %, 4.4 % of it 1.13 pF that the
+  extraction put between VC and E2:
   Magic counts the metal4-metal3 overlap (84 aF/um2) across C1's MIM area in addition to the MIM
   device, although the capm top plate (on VC) lies between the two and terminates that field: a
-  double count, so the post-layout slope is pessimistic by about 4 %. rrio_amp's Cc gets the same
-  (77 fF on 1.6 pF); the PEX step is shared, so it is left as it is and reported here.
-- **Post-layout over full PVT** (`urvik -j 3 datasheet ramp_gen`, 87 min on 3 cores of a loaded
+  double count (about 4 % of C1). Since 2026-12-16 the shared PEX step takes it out
+  (urvik/signoff.py `fix_mim_overlap`, contact area x 84.03 aF/um2 per MIM); the committed
+  datasheet's post-layout column (CI corners, 15/15) is from that extraction.
+- **Post-layout over full PVT, before the MIM fix** (`urvik -j 3 datasheet ramp_gen`, 87 min on 3 cores of a loaded
   machine; not the committed datasheet, whose post-layout column is at the CI corners): 78 of 81
   corners ran, the three fs 125 C runs hit the 3600 s timeout. Every row passes (end 2.288 V,
   spread 58.2 %, INL 0.43 LSB, DNL 0.13 LSB, reset 1.17 us, start-up 3.19 us, IDD 19.3 / 198 uA)
