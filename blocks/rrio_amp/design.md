@@ -201,9 +201,12 @@ of it and of the schematic), at 3.0 V where the rows bind; the datasheet gives t
   -1.0 dB per pF). Halving the VBP reference branch (10 -> 5 uA) would free Iq but makes the
   enable 2.25 us.
 - **What is left.** Closing PM >= 60 and GM >= 10 together post-layout needs ~+3.3 deg and +0.8 dB
-  at once at -40 C. Candidates not yet done: (a) the Cc/tail variant above plus less GP/GN wiring
-  (spacing the GP/GN tracks from their neighbours; GP's removal alone is worth +1.4 deg / +1.6 dB)
-  with the area found by shrinking row 2 or putting the MIM over active devices; (b) input-pair
+  at once at -40 C. Tried and measured: an empty track on each side of GP's and GN's channel
+  tracks (channel 1.4 um taller, 0.03014 mm2) moved PM by -0.03 deg and GM by +0.01 dB at
+  sf/ss -40 C, so their wiring capacitance is not neighbour coupling in the channel but the drops,
+  trunks and crossings. Candidates not yet done: (a) the Cc/tail variant above plus shorter GP/GN
+  drops and trunks (GP's removal alone is worth +1.4 deg / +1.6 dB), with the area found by
+  shrinking row 2 or putting the MIM over active devices; (b) input-pair
   current that tracks temperature (a constant-gm bias instead of mirroring IBIAS), which changes the
   block's bias interface and is a design decision for the brief's owner, not a sizing step.
 
