@@ -165,12 +165,14 @@ of it and of the schematic), at 3.0 V where the rows bind; the datasheet gives t
   between the two metals and ends the field; the device model is the whole capacitance (the same
   fault was fixed in IHP's tech, IHP-Open-PDK #803/#853). Taking it out costs PM 1.9 deg at
   sf/-40 C (58.6 -> 56.75) and gives the range-end UGB +0.2 MHz (5.98 -> 6.18 at fs/125 C).
-- **Where extraction loses, sf/-40 C/3.0 V:** schematic PM 63.9 deg, GM 12.0 dB; extracted 56.75 /
-  9.6. With every parasitic C deleted from the extracted netlist: 61.5 / 11.2; with every R
-  shorted as well: 61.6 / 11.6. So ~4.7 deg and 1.6 dB are wiring capacitance and ~2.3 deg are in
-  the extracted devices themselves (drain/source areas equal the schematic's estimate on every
-  net but FPL/FPR and the tails, +33 % and +17-30 %, where the layout splits the input pairs and
-  folding sources in parts). Deleting the C of one net
+- **Where extraction loses, sf/-40 C/3.0 V:** schematic (simulation netlist, with its drain/source
+  area estimates) PM 62.0 deg, GM 11.6 dB; extracted 56.75 / 9.6. With every parasitic C deleted
+  from the extracted netlist: 61.5 / 11.2; with every R shorted as well: 61.6 / 11.6. So ~4.7 deg
+  and ~1.6-2 dB are wiring capacitance, the R network ~0.1 deg / 0.3 dB and the extracted devices
+  themselves 0.35 deg (drain/source areas equal the schematic's estimate on every net but FPL/FPR
+  and the tails, +33 % and +17-30 %, where the layout splits the input pairs and folding sources).
+  Note for variant work: the LVS netlist carries no drain/source areas and gives 63.9 / 12.0 at
+  this corner; schematic deltas measured on it are 2 deg optimistic in absolute terms. Deleting the C of one net
   group at a time (PM / GM change at sf and ss, -40 C): GP +1.4 / +1.6 dB, GN +1.7 / +0.4,
   FNL/FNR +1.6 / -0.6, FPL/FPR +1.0 / +0.2, INP/INN +1.2 / -0.5, VCGN/VCGP/VCN/VCP +0.4 / +1.1,
   VSS +0.6 / +0.5, VDD +0.7 / +0.3, TP/TN +0.6 / +0.1, L1/L2 0 / -0.6.
