@@ -424,6 +424,18 @@ def _spice_value(tok: str) -> float:
     return float(m[1]) * _SI[m[2].lower()]
 
 
+def _scale_caps(lines: list[str], out: list[str], idx: list[int], k: float) -> float:
+    """Scale the capacitors on lines `idx` (read from `lines`, written to `out`) by k; farads removed."""
+    removed = 0.0
+    for i in idx:
+        t = lines[i].split(maxsplit=4)
+        v = _spice_value(t[3])
+        t[3] = f"{v * k * 1e15:.9g}f"
+        out[i] = " ".join(t)
+        removed += v * (1 - k)
+    return removed
+
+
 def fix_coupling_double_count(lines: list[str], ext_text: str, ground: str = "VSS") -> tuple[list[str], dict]:
     """Undo Magic's double count of coupling capacitance in an `extresist` netlist.
 
@@ -463,12 +475,7 @@ def fix_coupling_double_count(lines: list[str], ext_text: str, ground: str = "VS
         total = sum(vals)
         if total <= sub[base] or total <= 0:
             continue
-        k = sub[base] / total
-        for i, v in zip(idx, vals):
-            t = lines[i].split(maxsplit=4)
-            t[3] = f"{v * k * 1e15:.9g}f"
-            out[i] = " ".join(t)
-        removed += total - sub[base]
+        removed += _scale_caps(lines, out, idx, sub[base] / total)
         nets.append(base)
     return out, {"removed_ff": round(removed * 1e15, 1), "nets": len(nets)}
 
@@ -524,12 +531,7 @@ def fix_mim_overlap(lines: list[str], contact_um2: dict[tuple[float, float], flo
         total = sum(vals)
         if total <= 0:
             continue
-        k = max(0.0, total - ex) / total
-        for i, v in zip(idx, vals):
-            t = lines[i].split(maxsplit=4)
-            t[3] = f"{v * k * 1e15:.9g}f"
-            out[i] = " ".join(t)
-        removed += total * (1 - k)
+        removed += _scale_caps(lines, out, idx, max(0.0, total - ex) / total)
     return out, {"removed_ff": round(removed * 1e15, 1), "mim_pairs": len(excess)}
 
 
