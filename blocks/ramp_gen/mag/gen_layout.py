@@ -13,7 +13,6 @@ from __future__ import annotations
 
 import sys
 from pathlib import Path
-import shutil
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parents[2]))
@@ -57,9 +56,6 @@ PLAN = Plan(
 def generate() -> str:
     work = BUILD / BLOCK / "layoutgen"
     net = signoff.lvs_netlist(BLOCK, work)
-    # a fresh folder: cells left from an earlier build would be loaded instead of rebuilt (a stale
-    # rrio_amp cell once gave a script 1 um narrower than a clean checkout's)
-    shutil.rmtree(work / "cells", ignore_errors=True)
     signoff.build_cells([AMP], work / "cells")
     plan = Plan(**{**PLAN.__dict__, "cells": {AMP: work / "cells" / f"{AMP}.mag"}})
     return layoutgen.emit(BLOCK, net, plan, PINS)
