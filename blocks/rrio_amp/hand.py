@@ -97,11 +97,16 @@ class Op:
         return self.r[role][par]
 
 
+def cc_l_um(sz: dict) -> float:
+    """The MIM's second side (sizing.yaml cc_l_um; a square plate when it is not given)."""
+    return sz.get("cc_l_um", sz["cc_w_um"])
+
+
 def small_signal(op: Op, sz: dict, k: dict, gm_cg: float | None = None, cx_cg: float | None = None,
                  gm_in: float | None = None) -> dict:
     """Small-signal figures of the amplifier at one operating point (buffer, Vcm = VDD/2 where
     both pairs conduct unless gm_in says otherwise)."""
-    cc = k["mim_ca_f_per_um2"] * (sz["cc_w_um"] + k["mim_dw_um"]) ** 2
+    cc = k["mim_ca_f_per_um2"] * (sz["cc_w_um"] + k["mim_dw_um"]) * (cc_l_um(sz) + k["mim_dw_um"])
     if gm_in is None:
         gm_in = op["in_n", "gm_s"] + op["in_p", "gm_s"]
     # first-stage output: cascoded top (M7/M8 over M5/M6 || M1/M2) parallel with bottom (M11/M12)
@@ -116,7 +121,7 @@ def small_signal(op: Op, sz: dict, k: dict, gm_cg: float | None = None, cx_cg: f
         gm_cg = op["cg_n", "gm_s"] + op["cg_p", "gm_s"]
     if cx_cg is None:
         cx_cg = op["cg_n", "css_f"] + op["cg_p", "css_f"]
-    cx = cx_cg + C_M3_SUB_F_PER_UM2 * sz["cc_w_um"] ** 2
+    cx = cx_cg + C_M3_SUB_F_PER_UM2 * sz["cc_w_um"] * cc_l_um(sz)
     c1 = (op["out_n", "cgg_f"] + op["out_p", "cgg_f"] + op["cas_n", "cdd_f"] + op["cas_p", "cdd_f"]
           + op["ab_n", "cdd_f"] + op["ab_p", "cdd_f"] + op["cg_n", "cdd_f"] + op["cg_p", "cdd_f"])
     c_fold = op["cas_p", "css_f"] + op["src_p", "cdd_f"] + op["in_n", "cdd_f"]
@@ -232,7 +237,7 @@ def area_um2(sz: dict) -> dict[str, float]:
         total += (side + 2 * RING_UM) ** 2
     # bias devices not in the role table (M13/M14, M17-M22, cascode bias, mirrors, power-down)
     total *= 1.0 + BIAS_SHARE
-    mim = (sz["cc_w_um"] + 2 * MIM_RING_UM) ** 2
+    mim = (sz["cc_w_um"] + 2 * MIM_RING_UM) * (cc_l_um(sz) + 2 * MIM_RING_UM)
     dev = total * ROUTING_FACTOR
     return {"devices_um2": dev, "mim_um2": mim, "total_mm2": (dev + mim) / 1e6}
 

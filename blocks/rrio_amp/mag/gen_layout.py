@@ -41,14 +41,14 @@ PLAN = Plan(
         # input pair M3/M4 with its tail M28, M13, class-AB bias, enables; MG3 in its own nwell
         Row(["M17", "M28", "M3_a", "M4_a", "M4_b", "M3_b", "M13", "M18", "MCP", "MEP", "MPD2", "MPD7", "MPD9",
              "MDCP", "MG3"], gaps={"MG3": 2.6, "M28": 2.6}, up=True),   # M17 at the row's start: own nwell (body PAB1)
-        # nfet bias mirrors and enables, RG
+        # nfet bias mirrors and enables, MRG (sets VCGP)
         Row(["M19", "M20", "MG2", "MCN", "MSIB", "MEN", "MPD1", "MPD5", "MPD6", "MPD8",
-             "MBN", "MBN2", "MCP1", "M22", "MDCN", "RG"], gaps={"RG": 1.0}),
+             "MBN", "MBN2", "MCP1", "M22", "MDCN", "MRG"]),
         # pfet bias mirrors (L = 15 um), routed up into the channel of the nfet mirrors
         Row(["MBP", "MCN1", "M21", "MG1"], up=True),
     ],
     # fewer, taller fingers for the long-channel mirrors (LVS compares total W; nf is free)
-    nf={"M5": 4, "M6": 4, "M23": 4, "MBP": 4, "MCN1": 1, "M21": 1, "MG1": 2, "MBN": 1, "MBN2": 1,
+    nf={"M5": 4, "M6": 4, "M23": 4, "MBP": 4, "MCN1": 1, "M21": 1, "MG1": 3, "MBN": 1, "MBN2": 1,
         "M25": 8, "M26": 4, "MG3": 4, "MG2": 2, "MDCP": 2},
     # input pairs and the first-stage pfet loads in two halves each, interleaved A B B A in their row
     # the output stage's gate nodes next to their devices in the shared channel

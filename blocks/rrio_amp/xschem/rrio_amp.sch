@@ -427,7 +427,7 @@ C {lab_pin.sym} 1620 230 2 0 {name=l76 sig_type=std_logic lab=VDD}
 T {class-AB bias M17-M22: translinear loops set the output quiescent current} -40 370 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 460 0 0 {name=M21
 L=15
-W=15.62
+W=13.49
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -449,7 +449,7 @@ N 20 460 60 460 {lab=VDD}
 C {lab_pin.sym} 60 460 2 0 {name=l80 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 460 0 0 {name=M19
 L=1
-W=6.5
+W=2.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -471,7 +471,7 @@ N 280 460 320 460 {lab=VSS}
 C {lab_pin.sym} 320 460 2 0 {name=l84 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 460 0 0 {name=M20
 L=0.5
-W=1.79
+W=1.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -493,7 +493,7 @@ N 540 460 580 460 {lab=VSS}
 C {lab_pin.sym} 580 460 2 0 {name=l88 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 460 0 0 {name=M22
 L=20
-W=5
+W=4.32
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -515,7 +515,7 @@ N 800 460 840 460 {lab=VSS}
 C {lab_pin.sym} 840 460 2 0 {name=l92 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 460 0 0 {name=M17
 L=1
-W=13.5
+W=7.02
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -537,7 +537,7 @@ N 1060 460 1100 460 {lab=PAB1}
 C {lab_pin.sym} 1100 460 2 0 {name=l96 sig_type=std_logic lab=PAB1}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 460 0 0 {name=M18
 L=0.5
-W=1.75
+W=1.16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -557,11 +557,11 @@ N 1280 460 1250 460 {lab=PAB1}
 C {lab_pin.sym} 1250 460 0 0 {name=l99 sig_type=std_logic lab=PAB1}
 N 1320 460 1360 460 {lab=VDD}
 C {lab_pin.sym} 1360 460 2 0 {name=l100 sig_type=std_logic lab=VDD}
-T {common-gate bias: replicas of M26/M25 (half width) set their series current; resistor sets VCGP} -40 600 0 0 0.3 0.3 {}
+T {common-gate bias: replicas of M26/M25 (half width) set their series current; MRG (triode nfet, gate VCGN) sets VCGP, low when cold, high when hot} -40 600 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 690 0 0 {name=MG1
 L=15
-W=34.4
-nf=2
+W=39.57
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -582,7 +582,7 @@ N 20 690 60 690 {lab=VDD}
 C {lab_pin.sym} 60 690 2 0 {name=l104 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 690 0 0 {name=MG2
 L=1
-W=28
+W=20.86
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -604,7 +604,7 @@ N 280 690 320 690 {lab=VSS}
 C {lab_pin.sym} 320 690 2 0 {name=l108 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 690 0 0 {name=MG3
 L=1
-W=56
+W=39.2
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -627,7 +627,7 @@ C {lab_pin.sym} 580 690 2 0 {name=l112 sig_type=std_logic lab=CGR}
 T {complementary input pairs M1/M2 (tail M27) and M3/M4 (tail M28)} -40 830 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 920 0 0 {name=M27
 L=20
-W=19.08
+W=21.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -693,7 +693,7 @@ N 540 920 580 920 {lab=VSS}
 C {lab_pin.sym} 580 920 2 0 {name=l124 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 920 0 0 {name=M28
 L=15
-W=59.55
+W=72
 nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -760,7 +760,7 @@ C {lab_pin.sym} 1360 920 2 0 {name=l136 sig_type=std_logic lab=VDD}
 T {summing stage: folded cascode M5-M12, floating current source M13/M14} -40 1060 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1150 0 0 {name=M5
 L=12
-W=94
+W=101.92
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -782,7 +782,7 @@ N 20 1150 60 1150 {lab=VDD}
 C {lab_pin.sym} 60 1150 2 0 {name=l140 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 260 1150 0 0 {name=M6
 L=12
-W=94
+W=101.92
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -804,7 +804,7 @@ N 280 1150 320 1150 {lab=VDD}
 C {lab_pin.sym} 320 1150 2 0 {name=l144 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 1150 0 0 {name=M7
 L=1
-W=60
+W=48
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -826,7 +826,7 @@ N 540 1150 580 1150 {lab=VDD}
 C {lab_pin.sym} 580 1150 2 0 {name=l148 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 1150 0 0 {name=M8
 L=1
-W=60
+W=48
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -847,8 +847,8 @@ C {lab_pin.sym} 730 1150 0 0 {name=l151 sig_type=std_logic lab=VCP}
 N 800 1150 840 1150 {lab=VDD}
 C {lab_pin.sym} 840 1150 2 0 {name=l152 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 1150 0 0 {name=M9
-L=9
-W=20
+L=8.75
+W=19.44
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -869,8 +869,8 @@ C {lab_pin.sym} 990 1150 0 0 {name=l155 sig_type=std_logic lab=L2}
 N 1060 1150 1100 1150 {lab=VSS}
 C {lab_pin.sym} 1100 1150 2 0 {name=l156 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 1150 0 0 {name=M10
-L=9
-W=20
+L=8.75
+W=19.44
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -936,7 +936,7 @@ N 1840 1150 1880 1150 {lab=VSS}
 C {lab_pin.sym} 1880 1150 2 0 {name=l168 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2080 1150 0 0 {name=M13
 L=1
-W=40
+W=56.64
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -981,7 +981,7 @@ C {lab_pin.sym} 2400 1150 2 0 {name=l176 sig_type=std_logic lab=VSS}
 T {class-AB control M15/M16, common-gate compensation M25/M26 with ONE Cc, output M23/M24} -40 1290 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1380 0 0 {name=M15
 L=1
-W=8
+W=4.16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1003,7 +1003,7 @@ N 20 1380 60 1380 {lab=GP}
 C {lab_pin.sym} 60 1380 2 0 {name=l180 sig_type=std_logic lab=GP}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 1380 0 0 {name=M16
 L=1
-W=6
+W=2.4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1025,7 +1025,7 @@ N 280 1380 320 1380 {lab=VSS}
 C {lab_pin.sym} 320 1380 2 0 {name=l184 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 1380 0 0 {name=M26
 L=1
-W=56
+W=41.72
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1047,7 +1047,7 @@ N 540 1380 580 1380 {lab=VSS}
 C {lab_pin.sym} 580 1380 2 0 {name=l188 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 1380 0 0 {name=M25
 L=1
-W=112
+W=78.4
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1069,7 +1069,7 @@ N 800 1380 840 1380 {lab=CX}
 C {lab_pin.sym} 840 1380 2 0 {name=l192 sig_type=std_logic lab=CX}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 1380 0 0 {name=M23
 L=0.5
-W=63
+W=44.08
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1091,7 +1091,7 @@ N 1060 1380 1100 1380 {lab=VDD}
 C {lab_pin.sym} 1100 1380 2 0 {name=l196 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 1380 0 0 {name=M24
 L=0.5
-W=21
+W=14.7
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1111,21 +1111,36 @@ N 1280 1380 1250 1380 {lab=GN}
 C {lab_pin.sym} 1250 1380 0 0 {name=l199 sig_type=std_logic lab=GN}
 N 1320 1380 1360 1380 {lab=VSS}
 C {lab_pin.sym} 1360 1380 2 0 {name=l200 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 1380 0 0 {name=CC model=cap_mim_m3_1 W=29.1 L=29.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 1380 0 0 {name=CC model=cap_mim_m3_1 W=35.87 L=27 MF=1 spiceprefix=X}
 N 1900 1350 1900 1330 {lab=OUT}
 C {lab_pin.sym} 1900 1330 3 0 {name=l201 sig_type=std_logic lab=OUT}
 N 1900 1410 1900 1430 {lab=CX}
 C {lab_pin.sym} 1900 1430 1 0 {name=l202 sig_type=std_logic lab=CX}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1900 690 0 0 {name=RG L=6 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1880 690 0 0 {name=MRG
+L=1.55
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
 N 1900 660 1900 640 {lab=VCGP}
 C {lab_pin.sym} 1900 640 3 0 {name=l203 sig_type=std_logic lab=VCGP}
 N 1900 720 1900 740 {lab=VSS}
 C {lab_pin.sym} 1900 740 1 0 {name=l204 sig_type=std_logic lab=VSS}
-N 1880 690 1850 690 {lab=VSS}
-C {lab_pin.sym} 1850 690 0 0 {name=l205 sig_type=std_logic lab=VSS}
+N 1860 690 1830 690 {lab=VCGN}
+C {lab_pin.sym} 1830 690 0 0 {name=l205 sig_type=std_logic lab=VCGN}
+N 1900 690 1940 690 {lab=VSS}
+C {lab_pin.sym} 1940 690 2 0 {name=l260 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1660 0 0 {name=MDCN
 L=10
-W=10
+W=6.51
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -79,7 +79,9 @@ C {code_shown.sym} 900 350 0 0 {name=CONTROL only_toplevel=false value="
 * (10 ns edge); everything starts from zero (uic) and the output from VSS; the output must then
 * stay within 0.1 % of its final value. Supply current = VDD pin + IBIAS pin (the bias current
 * counts in the quiescent current; with EN low the IBIAS switch is open and the bench's clamp
-* diode returns the bias source's current to its own supply).
+* diode returns the bias source's current to its own supply). The quiescent current is the mean
+* over the last microsecond: a single time point caught the trapezoidal rule's current ringing
+* (+-1.5 uA against the operating point).
 .param t_en=0.2u
 .control
 op
@@ -88,8 +90,8 @@ let idd_dis_na = vddm#branch*1e9
 echo URVIK idis_na=$&idis_na idd_dis_na=$&idd_dis_na
 tran 2n 6u uic
 meas tran vfin find v(out) at=6u
-meas tran idd_on find vddm#branch at=6u
-meas tran iib_on find vibm#branch at=6u
+meas tran idd_on avg vddm#branch from=5u to=6u
+meas tran iib_on avg vibm#branch from=5u to=6u
 let iq_ua = (idd_on + iib_on)*1e6
 let err = abs(v(out) - vfin)
 let tol = 1e-3*vfin

@@ -21,18 +21,29 @@ the hand analysis now and by the schematic later); the figures quoted here come 
   translinear loops set the output devices' quiescent current (~55 uA typical; replica ratios in the
   sizing table).
 - **Common-gate compensation.** M26 (nMOS, drain GP, source CX) and M25 (pMOS, source CX, drain
-  GN) in series across GP-GN, gates on VCGN/VCGP; the ONE Cc (MIM 28.25 x 28.25 um,
-  ~1.6 pF) runs from OUT to CX.
+  GN) in series across GP-GN, gates on VCGN/VCGP; the ONE Cc (MIM 35.87 x 27 um,
+  ~1.95 pF) runs from OUT to CX.
   The series branch carries the same current in both devices (reference: I_D25 = I_D26), fed by
   the summing branch and taken from M15/M16. A Cc current into CX splits between M26 (into GP) and
   M25 (into GN); both reach the output devices in phase, so eqs. (4)-(7)'s g_m26 is gm25 + gm26.
-- **CG bias.** MG1 (5 uA) -> MG2 (replica of M26, half width) -> MG3 (replica of M25) -> RG
-  (res_xhigh_po_0p35, L = 6 um) to VSS: VCGN - VCGP = VGS(M26) + VSG(M25) at 5 uA, so
-  M25/M26 carry about twice MG1's current whatever the supply. MOS capacitors MDCN (nfet 10/10,
-  VCGN to VSS) and MDCP (pfet 40/10, VCGP to VDD) hold both gate lines at AC ground near 40 MHz,
-  where the gain margin is decided. The resistor, not a diode, sits at the bottom because
-  the HV devices' body effect (Vth 0.8 -> 1.2 V at 1.3 V source) left no headroom at 3.0 V for a
-  third VGS. M25 and MG3 have their n-wells tied to their sources (own wells) for the same reason.
+- **CG bias.** MG1 (6.3 uA) -> MG2 (replica of M26, half width) -> MG3 (replica of M25) -> MRG
+  to VSS: VCGN - VCGP = VGS(M26) + VSG(M25) at 6.3 uA, so M25/M26 carry about twice MG1's
+  current whatever the supply. MOS capacitors MDCN (nfet 6.51/10, VCGN to VSS) and MDCP (pfet
+  40/10, VCGP to VDD) hold both gate lines at AC ground near 40 MHz, where the gain margin is
+  decided. At the bottom sits a resistor, not a diode: the HV devices' body effect (Vth 0.8 ->
+  1.2 V at 1.3 V source) left no headroom at 3.0 V for a third VGS. M25 and MG3 have their
+  n-wells tied to their sources (own wells) for the same reason. **MRG** (4th iteration) is that
+  resistor: an nfet 0.42/1.55 in triode, gate on VCGN. It replaced a res_xhigh_po (L = 6 um) that
+  could not serve both ends of the temperature range. VCGP has a window: low enough that MG1
+  keeps its VDS (VCGN = VCGP + the CG stack, which grows cold: MG1 sat in triode at ss/sf -40 C/
+  3.0 V and the CG current fell 10 %, GM -0.9 dB), high enough that M25 keeps its VDS (CX - GN;
+  at fs/125 C/3.0 V it sat 30 mV from triode, and a shorter resistor cost 4-9 deg of PM there).
+  The poly resistor's VCGP is flat to falling with temperature (tc1 -2.5e-3/K): 0.22-0.24 V at
+  every corner. The triode nfet's resistance follows its mobility, T^1.5, so VCGP rises with
+  temperature: 0.09-0.10 V at -40 C, 0.15 V typical, 0.27 V at fs/125 C/3.0 V. MG1's margin at
+  ss/-40 C/3.0 V went from -34 to +68 mV, M25's at fs/125 C/3.0 V from 30 to 55 mV. Disabled,
+  MPD5 pulls VCGN to VSS and MRG turns off with it; VCGP floats, and the disabled current stayed
+  0.17 nA at 27 C (8 nA at 125 C, leakage).
 - **Power-down.** EN low: MSIB opens the IBIAS path, MPD1 pulls VBN to VSS, MPD2 VBP to VDD,
   MPD3 GP to VDD and MPD4 GN to VSS: both output devices off, OUT high impedance, every bias
   branch off; MPD5-MPD9 pull VCGN, VABN, VCN to VSS and VABP, VCP to VDD, because bias lines left
@@ -60,17 +71,17 @@ already below 60 deg, so the fault test cannot yet confirm the predicted size.
 
 | role | devices | size W/L (um) | current | reason |
 |---|---|---|---|---|
-| in_n | M1, M2 | 100/2 | 3 uA | weak inversion for gm/I; W*L = 200 um2 for 0.58 mV sigma(VT) each |
-| in_p | M3, M4 | 200/2 | 3 uA | pfet A_VT is 12 mV*um (vs 8.2): twice the area for the same sigma |
-| tail_n, tail_p | M27, M28 | 19.08/20, 59.55/15 | 9.5 uA | same L as the bias diodes they mirror; 9.5 uA (6 at first, 9 in the 2nd iteration) goes with the larger Cc (29.1 um): the UGB at the range ends stays >= 6 MHz |
-| src_p | M5, M6 | 94/12 (nf 4) | 18.4 uA | fold (4.5 uA) + branch (~14 uA); 118/15 measured the same loop but 29.5 um fingers failed latch-up spacing (LU.3) and the layout outgrew 0.03 mm2; L = 12 also cuts the VBP line's charge: enable-to-settled 1.85 -> 1.62 us worst |
-| snk_n | M9, M10 | 20/9 | 18.4 uA | the mirror: its gate-node pole (L2) must sit near the UGB: L = 8 -> 9 gained ~1.5 dB GM for ~1 deg PM and cut the offset (4.65 -> 4.40 mV); L = 20 (first sizing) halved the UGB, L = 12 cost 2 MHz of UGB |
-| cas_p, cas_n | M7, M8 / M11, M12 | 60/1, 36/1 | 14 uA | cascodes, wide for low VDSAT; M11/M12 24 -> 36 um (3rd iteration): GN may rise further before M12 leaves saturation, output swing at sf/125 C/3.0 V 89.9 -> 91.1 %. Gate bias MCN 0.75/9 (VCN up): the sinks ran in triode at ss/-40 C/3.0 V; MCP 0.75/5 (L = 3 put M7/M8 in triode at fs/125 C). Cascode bias branches 5 -> 2.5 -> 1.25 uA (MCN1 7.81/15, MCP1 2.5/20; MCN and MCP twice as long for the same gate voltages) to free Iq for the output stage |
-| ab_p, ab_n | M15 / M16 | 8/1, 6/1 | 1-3 uA | class-AB control; class-AB bias M21/M22 at 2.5 uA (15.62/15, 5/20) with replicas M17 13.5/1, M19 6.5/1, M18 1.75/0.5, M20 1.79/0.5. M15 and M17 stand in their own n-wells (bodies GP and PAB1): with the body at VDD, M17's 0.39 V of body effect put M22 in triode at sf/-40 C/3.0 V (VABP 0.22 V) and the output current fell to 37 uA there. M16 4 -> 6 um: swing +1.2 % at sf/125 C/3.0 V |
-| cg_p, cg_n | M25 / M26 | 112/1, 56/1 | 10.5 uA | twice the width at the same current (replicas MG3 56/1, MG2 28/1 doubled with them): more gm_cg per uA. MG1 31.25 -> 34.4 um (x1.1, 5.5 uA): DC gain +2 dB and GM +0.7 dB at sf/125 C (M15/M16 carry less, so the GP-GN conductance falls). More current (MG1 x1.4) starved M15/M16 (PM 17 deg); x2.5 width worse. RG L = 6 (L = 3 put M25 in triode at fs/125 C) |
-| out_p, out_n | M23 / M24 | 63/0.5 (nf 4), 21/0.5 | 35-75 uA | L = 0.5: C1 at GP/GN small. The output-side pole gm_out/C1 sets the PM: halving the current measured PM 54 -> 29 deg, x1.5 -> 60 deg. 0.7 x the 2nd iteration's widths (replicas M18/M20 scaled with them) at the same current: same PM, DC gain +2.9 dB, ends +0.1 MHz, Iq -2.5 uA (the output current's spread over PVT shrinks) |
-| Cc | MIM | 29.1 x 29.1 | - | ~1.7 pF: every 3 % of side bought ~2.5 deg PM for 0.3 MHz at the range ends, paid back by the tails |
-| dec_cg | MDCN, MDCP | 10/10 nfet, 40/10 pfet | - | MOS caps VCGN->VSS and VCGP->VDD: the CG gate lines must be AC grounds at 40 MHz; they moved the GM from 4.8 to 9.6-10.3 dB. 20/10 or 40/10 on VCGN (charged by MG1's 5 uA) slowed the enable to 1.95-2.27 us (not drawn in sizing.yaml: no hand-analysis role) |
+| in_n | M1, M2 | 100/2 | 5.3 uA | weak inversion for gm/I; W*L = 200 um2 for 0.58 mV sigma(VT) each |
+| in_p | M3, M4 | 200/2 | 5.7 uA | pfet A_VT is 12 mV*um (vs 8.2): twice the area for the same sigma |
+| tail_n, tail_p | M27, M28 | 21.5/20, 72/15 (nf 3) | 10.7, 11.3 uA | same L as the bias diodes they mirror; 10.7/11.3 uA (6 at first, 9.5 in the 3rd iteration) go with the larger Cc of the 4th iteration: the UGB at the range ends stays >= 6 MHz |
+| src_p | M5, M6 | 101.92/12 (nf 4) | 20.0 uA | fold (5.3 uA) + branch (14.7 uA); 94 um in the 3rd iteration, +8.4 % with the CG current (4th); 118/15 measured the same loop but 29.5 um fingers failed latch-up spacing (LU.3) and the layout outgrew 0.03 mm2; L = 12 also cuts the VBP line's charge: enable-to-settled 1.85 -> 1.62 us worst |
+| snk_n | M9, M10 | 19.44/8.75 | 20.3 uA | the mirror (L = 9 until the 4th iteration; 8.75 with the same W/L: +0.6 deg, -0.4 dB): its gate-node pole (L2) must sit near the UGB: L = 8 -> 9 gained ~1.5 dB GM for ~1 deg PM and cut the offset (4.65 -> 4.40 mV); L = 20 (first sizing) halved the UGB, L = 12 cost 2 MHz of UGB |
+| cas_p, cas_n | M7, M8 / M11, M12 | 48/1, 36/1 | 14.7 uA | cascodes, wide for low VDSAT; M7/M8 60 -> 48 um (4th iteration: less C at GP and FPL/FPR); M11/M12 at 0.8x cost 1 % of swing at sf/125 C and stayed at 36; M11/M12 24 -> 36 um (3rd iteration): GN may rise further before M12 leaves saturation, output swing at sf/125 C/3.0 V 89.9 -> 91.1 %. Gate bias MCN 0.75/9 (VCN up): the sinks ran in triode at ss/-40 C/3.0 V; MCP 0.75/5 (L = 3 put M7/M8 in triode at fs/125 C). Cascode bias branches 5 -> 2.5 -> 1.25 uA (MCN1 7.81/15, MCP1 2.5/20; MCN and MCP twice as long for the same gate voltages) to free Iq for the output stage |
+| ab_p, ab_n | M15 / M16 | 4.16/1, 2.4/1 | 1-3 uA | class-AB control; class-AB bias M21/M22 at 2.16 uA (13.49/15, 4.32/20) with replicas M17 7.02/1, M19 2.6/1, M18 1.16/0.5, M20 1.18/0.5. 4th iteration: M15/M16 and their replicas at about half width (less C at GP and GN), the bias 14 % lower and the output replicas narrower (the output current at its new design point, below); M15/M17 at 0.4x cost 1 % of swing at sf/125 C, so they stayed at 0.52x. M15 and M17 stand in their own n-wells (bodies GP and PAB1): with the body at VDD, M17's 0.39 V of body effect put M22 in triode at sf/-40 C/3.0 V (VABP 0.22 V) and the output current fell to 37 uA there. M16 4 -> 6 um: swing +1.2 % at sf/125 C/3.0 V |
+| cg_p, cg_n | M25 / M26 | 78.4/1 (nf 8), 41.72/1 (nf 4) | 11.8 uA | 4th iteration: 0.7 and 0.75 x the width at +13 % current (MG1 39.57/15, replicas MG3 39.2/1, MG2 20.86/1): the same gm_cg for less C at CX, GP and GN. 3rd iteration: twice the width at the same current (replicas MG3 56/1, MG2 28/1 doubled with them): more gm_cg per uA. MG1 31.25 -> 34.4 um (x1.1, 5.5 uA): DC gain +2 dB and GM +0.7 dB at sf/125 C (M15/M16 carry less, so the GP-GN conductance falls). More current (MG1 x1.4) starved M15/M16 (PM 17 deg); x2.5 width worse. MRG (CG bias, above) sets VCGP |
+| out_p, out_n | M23 / M24 | 44.08/0.5 (nf 4), 14.7/0.5 | 41-58 uA | 4th iteration: 0.7 x the width again, at 50 uA typical (55.9 before): C1 at GP/GN down 30 %, which the PM gains more from than it loses with the current; swing 91.0 % at sf/125 C/3.0 V. L = 0.5: C1 at GP/GN small. The output-side pole gm_out/C1 sets the PM: halving the current measured PM 54 -> 29 deg, x1.5 -> 60 deg. 0.7 x the 2nd iteration's widths (replicas M18/M20 scaled with them) at the same current: same PM, DC gain +2.9 dB, ends +0.1 MHz, Iq -2.5 uA (the output current's spread over PVT shrinks) |
+| Cc | MIM | 35.87 x 27 | - | ~1.95 pF (+14 % in the 4th iteration): every 6 % of area buys ~2.2 deg PM for 0.3 MHz at the range ends, paid back by the tails. Not square: its height sets the second row's height, and 29.1 -> 31.4 um square grew the layout to 0.0301 mm2; 27 um high and 35.87 wide it fits the row's spare width |
+| dec_cg | MDCN, MDCP | 6.51/10 nfet, 40/10 pfet | - | MDCN 10 -> 6.51 um in the 4th iteration (-0.3 dB GM, +0.3 deg PM per half of it);  MOS caps VCGN->VSS and VCGP->VDD: the CG gate lines must be AC grounds at 40 MHz; they moved the GM from 4.8 to 9.6-10.3 dB. 20/10 or 40/10 on VCGN (charged by MG1's 5 uA) slowed the enable to 1.95-2.27 us (not drawn in sizing.yaml: no hand-analysis role) |
 
 IBIAS = 10 uA: the gate lines of the long mirrored devices (several pF) must charge well inside
 the 2 us enable-to-settled budget (measured 1.47 us at tt).
@@ -126,6 +137,50 @@ Explored on netlist variants at the ten critical corners, then confirmed over fu
   compares total W); in the long-L mirrors that moved the currents (M21 -3 %, output current -8.6 %
   at sf/-40 C). The schematic now draws the layout's fingers, so the schematic view simulates the
   devices that are built.
+
+## Fourth iteration: margins after extraction over full PVT
+
+The 3rd iteration met every row at schematic level but, after R+C extraction, missed phase margin
+at 12 of 45 corners (56.75 deg worst, sf/-40 C/3.0 V) and gain margin at two (9.2 dB). Extraction
+costs 4.0-5.5 deg of PM at every corner and up to 2 dB of GM at -40 C/3.0 V (it adds 0.5 dB at
+3.6 V). What closed it, measured:
+
+- **MRG instead of the poly resistor** (CG bias, above): PM +0.9 deg and GM +0.6 dB after
+  extraction at the worst corners; failing corners 12 -> 8 (PM) and 2 -> 1 (GM).
+- **Sizing, tuned on a model of the extracted layout.** Each candidate was simulated at schematic
+  level over all 45 corners (loop gain, start-up) and the extraction's per-corner change of the
+  layout then at hand (PM, GM, UGB, range-end UGB) added to it; Iq from an operating point at
+  sf/125 C/3.6 V. Fifteen sizing levers (mirror L, Cc, tails, CG current with the folding
+  sources, output and class-AB widths, replica ratios, class-AB bias, CG width, cascodes, M13,
+  MDCN, MRG's L) were stepped one at a time around the current design and a step taken that
+  maximises the worst predicted PM with GM >= 10.3 dB, UGB >= 10.3 MHz, range-end UGB >= 6.1 MHz,
+  Iq <= 148.5 uA and enable <= 1.9 us; six steps. Per step and lever the extraction-level slopes
+  (worst corner) were, e.g.: mirror L -0.5 um +1.3 deg / -0.8 to -1.3 dB / UGB +0.43 MHz; Cc +6 % area
+  +2.2 deg / 0 dB / range ends -0.3 MHz; tails +5 % -0.1 deg / -0.2 dB / ends +0.22 MHz / Iq
+  +4.5 uA; CG current +5 % -0.6 deg / +0.4 dB / Iq +1.8 uA; class-AB bias -5 % -0.6 deg /
+  -0.1 dB / Iq -6.3 uA; output devices -10 % width -0.1 to -0.3 deg / +0.1 dB / Iq -1.9 to
+  -2.7 uA. What the steps settled on: output devices, CG devices and the class-AB devices
+  narrower (less capacitance on GP, GN and CX), the class-AB bias and so the output current
+  lower (50 uA typical) to pay for more CG current (11.8 uA) and more tail current (10.7/11.3
+  uA), and with the UGB that bought, Cc +14 % and a slightly faster mirror. The model predicted
+  62.8 deg / 10.3 dB at the last step; the laid-out, extracted design gave 61.8 / 10.5.
+- **Swing and area, which the model did not see.** The full check of that point failed the
+  swing (89.5 % at sf/125 C/3.0 V): M11/M12 back to 36 um and M15/M17 at 0.52 instead of 0.4 of
+  their width gave 91.0 % for -0.4 dB of GM, which the mirror (L 8.6 -> 8.75) bought back for
+  0.5 deg. A square 31.4 um Cc made the layout 183.6 um tall (0.0309 mm2); MG1 at 3 fingers and
+  Cc 35.87 x 27 um bring it to 168.11 x 178.02 um = 0.02993 mm2.
+- **Tried and left out.** A GP-GN capacitor (80 fF MIM: +0.35 dB GM at -40 C) is a second
+  compensation capacitor, which the topology (one Cc) does not have. Input-range-end gm control
+  (a current switch steering the idle pair's tail to the other) held the range-end UGB at 9.5 MHz
+  but, at 3.0 V cold, steers at mid-range too; the folding branches then carry other currents and
+  the output current rose (Iq 170 uA). Tails that rise with temperature (ideal, PTAT over the
+  poly's tempco) gave +1.7 dB GM at -40 C but only +0.3 deg PM: PM at -40 C is not set by the
+  higher UGB there. A resistor in series with Cc: +2.2 deg / -1.5 dB per 300 Ohm. A slow mirror
+  (pole far below the UGB) with Cc halved: GM -2 dB. M28 on its own bias line (out of triode at
+  -40 C/3.0 V): +0.6 deg / -0.3 dB for +2.4 uA.
+- **The start-up bench's Iq** is now the mean over the last microsecond of the transient: a
+  single time point caught the trapezoidal rule's current ringing, +-1.5 uA against an operating
+  point, which is more than the row's margin.
 
 ## Status against the frozen table
 
