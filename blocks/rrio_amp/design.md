@@ -67,6 +67,12 @@ when M25/M26 are shrunk to k ~ 0.8 of their width at fixed gate bias. Simulated,
 monotonically as they shrink (55, 49, -3 deg at k = 1, 0.7, 0.5), but the unshrunk design is
 already below 60 deg, so the fault test cannot yet confirm the predicted size.
 
+4th iteration: with the narrower CG and output devices the model's own CG resonance peaks back
+over 0 dB (last crossing 145 MHz, PM 5 deg, hand_report.md), while the simulated loop at the same
+corners has 68-70 deg with one crossing at 11-18 MHz: the lumped model (one C1, one Cx) overstates
+the resonance's Q at these sizes. It still gives eqs. (1), (5)-(6), the offset and the noise; for
+the loop the benches decide, and the CG-shrink fault reports no hand prediction.
+
 ## Sizing reasons (sizing.yaml, drawn in the schematic; a test holds the two equal)
 
 | role | devices | size W/L (um) | current | reason |
@@ -208,7 +214,7 @@ where the .ext file gives 3.7 fF substrate + 39.5 fF coupling). The kit now scal
 net's ground capacitors back to its substrate capacitance; it moved the post-layout PM by +5 deg
 and GM by +1.5 dB at the critical corners of the 2nd iteration.
 
-## Post-layout: where the margin goes (4th look, hand runs on the extracted netlist)
+## Post-layout: where the margin went in the 3rd iteration (hand runs on its extracted netlist)
 
 All figures below are loop-gain/start-up runs of the R+C extracted netlist (or of netlist variants
 of it and of the schematic), at 3.0 V where the rows bind; the datasheet gives the full run.
