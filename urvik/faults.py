@@ -128,7 +128,7 @@ def run_all(block: str, build: Path, n_jobs: int | None = None, per_kind: int = 
     tt = parse("tt_27C_3v3")
     for kind, (k, row, bench) in MISSIZE.items():
         limit = s.row(row).limit
-        which = "ci" if bench == "offset_mc" else tt.name      # offset: the CI Monte Carlo (tt_mm, 20 samples)
+        which = "ci" if bench == "offset_mc" else tt.name      # offset: the CI Monte Carlo (tt_mm, MC_SAMPLES_CI samples)
         corner = "tt_mm_27C_3v3 (CI MC)" if bench == "offset_mc" else tt.name
         key = f"clean_{row}"
         if key not in clean:

@@ -156,10 +156,17 @@ def mc_corners(which: str) -> list[Corner]:
         or [parse("tt_mm_27C_3v3")]
 
 
+# A 3-sigma figure estimated from n samples has a relative standard error of about 1/sqrt(2(n-1)):
+# 16 % at 20 samples, more than the offset row's margin (4.2-4.3 mV against 5 at 200 samples), so a
+# 20-sample CI run could neither confirm nor refute the row (the 4th iteration's extracted layout
+# drew 5.05 mV with 20). 100 samples: 7 %, the post-layout run about 9 minutes on 2 cores.
+MC_SAMPLES_CI = 100
+
+
 def mc_samples(c: Corner, which: str) -> int:
-    """Short fixed-seed run in CI; the datasheet's full run: 200 samples at tt, 60 at the extremes."""
+    """Fixed-seed run in CI; the datasheet's full run: 200 samples at tt, 60 at the extremes."""
     if which == "ci":
-        return 20
+        return MC_SAMPLES_CI
     return 200 if c.process == "tt" else 60
 
 

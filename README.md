@@ -23,11 +23,10 @@ extracted layout (built from its Magic script, LVS-matched first), holds each ro
 table against its limit and writes the datasheet with both columns side by side. `make test`
 runs the fast tier, then: the layout built from its script with zero errors on both DRC decks,
 a unique LVS match and an extracted netlist; the benches and the spec check at the CI corners
-(tt_27C_3v3, ss_125C_3v0, ff_m40C_3v6 and a 20-sample fixed-seed Monte Carlo) on the schematic
+(tt_27C_3v3, ss_125C_3v0, ff_m40C_3v6 and a 100-sample fixed-seed Monte Carlo) on the schematic
 and on the extracted layout; the benches against an ideal amplifier with known answers; and
 every planted fault (`make faults`). The spec check reports failing rows; `make test` requires
-every row of rrio_amp to pass at the CI corners, on the schematic and after extraction (phase and
-gain margin still fall short after extraction at sf/ss -40 C 3.0 V, outside the CI set: issue 4). For ramp_gen the corner sets add the kit's passive corners ll/hh/hl/lh
+every row of rrio_amp to pass at the CI corners, on the schematic and after extraction. For ramp_gen the corner sets add the kit's passive corners ll/hh/hl/lh
 (R and C low/high, which alone move its slope), and `make test` runs its check at its CI corners
 (the three above plus ll_m40C_3v0 and hh_125C_3v0) on the schematic, with the area from its
 layout, and requires every row to pass; its layout (rrio_amp placed as its own cell) is signed
