@@ -140,6 +140,8 @@ foreach vc $urvik_vcms
     let freq = real(frequency)
     wrdata bode.txt freq tdb tph
   end
+* free this common mode's plots (an extracted layout's plots hold thousands of vectors each)
+  destroy all
 end
 echo URVIK_DONE
 quit

@@ -98,6 +98,8 @@ repeat $urvik_nmc
     let vos_mv = 1000*(v(out) - v(inp))
     echo URVIK sample=$run vcm=$vc vos_mv=$&vos_mv
   end
+* free this sample's op plots (on an extracted layout 200 samples would hold tens of GB)
+  destroy all
   let rr = $run + 1
   set run = $&rr
 end

@@ -119,6 +119,9 @@ foreach vi $urvik_vins
   let t = -1/(1-1/(2*(\{$p1\}.i(vprb)*\{$p2\}.v(inn)-\{$p1\}.v(inn)*\{$p2\}.i(vprb))+\{$p1\}.v(inn)+\{$p2\}.i(vprb)))
   let g0 = db(t)
   echo URVIK vin=$vi vout=$vo_s gain_db=$&g0
+* free this level's plots: on an extracted layout every op/ac plot holds thousands of vectors
+* (about 30 MB a level, 4 GB over the sweep: eight in parallel ran out of memory)
+  destroy all
 end
 echo URVIK_DONE
 quit

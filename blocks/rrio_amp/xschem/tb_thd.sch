@@ -71,8 +71,9 @@ C {code_shown.sym} 0 350 0 0 {name=SETUP only_toplevel=false value="* models, te
 .include params.spice
 .include dut.spice
 .model dclamp D
-* the ammeters add .save lines; keep every node and branch as well
-.save all
+* only what the harmonics are computed from: a 500 us transient of every node of an extracted
+* layout takes gigabytes (the ammeters add their own .save lines)
+.save v(out) v(inp)
 "}
 C {code_shown.sym} 900 350 0 0 {name=CONTROL only_toplevel=false value="
 * THD: unity-gain buffer, 10 kHz sine of amplitude amp_pp_33 * vdd/3.3 (peak to peak) around VDD/2.
