@@ -10,11 +10,11 @@ JOBS    ?=
 BLOCKS  := rrio_amp ramp_gen
 # blocks with a layout (a Magic script): sign-off and post-layout views
 LAYOUT_BLOCKS := $(foreach b,$(BLOCKS),$(if $(wildcard blocks/$(b)/mag/$(b).tcl),$(b)))
-# blocks with planted faults (urvik/faults.py plants the amplifier's: its devices, its loop-gain rows)
-FAULT_BLOCKS  := rrio_amp
+# blocks with planted faults (blocks/<b>/faults.py names its devices and rows; urvik/faults.py plants them)
+FAULT_BLOCKS  := $(foreach b,$(BLOCKS),$(if $(wildcard blocks/$(b)/faults.py),$(b)))
 J       := $(if $(JOBS),-j $(JOBS),)
 
-.PHONY: help setup env spec hand check datasheet benchmark test test-fast clean drc lvs pex signoff layout-tcl faults
+.PHONY: help setup env spec hand check datasheet benchmark test test-fast clean drc lvs pex signoff layout-tcl faults unmet release
 
 help:  ## list the targets
 	@grep -hE '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 14
@@ -60,11 +60,20 @@ signoff: env  ## layout sign-off of every block: build, DRC (both decks), LVS, P
 faults: env  ## plant schematic and layout faults on copies; fails unless every one is caught
 	@for b in $(FAULT_BLOCKS); do $(URVIK) $(J) faults $$b || exit $$?; done
 
-layout-tcl: setup  ## regenerate blocks/*/mag/<b>.tcl from the schematics (needs xschem and magic)
-	@for b in $(LAYOUT_BLOCKS); do $(VENV)/bin/python blocks/$$b/mag/gen_layout.py || exit $$?; done
+layout-tcl: setup  ## regenerate blocks/*/mag/<b>.tcl from the schematics and <b>.mag from a fresh build of it (needs xschem and magic)
+	@for b in $(LAYOUT_BLOCKS); do $(VENV)/bin/python blocks/$$b/mag/gen_layout.py || exit $$?; \
+	  $(VENV)/bin/python -c 'import sys; from urvik import signoff; signoff.build(sys.argv[1], copy_back=True)' $$b \
+	  || exit $$?; echo "blocks/$$b/mag/$$b.mag: the top cell of a fresh build"; done
 
-test: env  ## the whole test suite (fast tier and tool-backed tier)
-	@$(PYTEST) -q
+test: env  ## the whole test suite (fast tier and tool-backed tier); ends by printing the unmet list
+	@rc=0; $(PYTEST) -q || rc=$$?; echo; $(URVIK) unmet || { [ $$rc -ne 0 ] || rc=1; }; exit $$rc
+
+unmet: setup  ## print the unmet list (what is not met or not built); fails if it is not true to the data
+	@$(URVIK) unmet
+
+release: env  ## tag TAG=<name> with the datasheets; refused while the unmet list holds an item not out of reach
+	@test -n "$(TAG)" || { echo "make release: give TAG=<name>" >&2; exit 2; }
+	@$(URVIK) release $(TAG)
 
 test-fast: setup  ## only the tests that need no EDA tool
 	@$(PYTEST) -q -m "not tools"

@@ -2,7 +2,7 @@
 
 import pytest
 
-from urvik import BLOCKS, BUILD
+from urvik import BLOCKS, BUILD, unmet
 from urvik.errors import UrvikError
 from urvik.faults import run_all, scale_devices
 
@@ -32,6 +32,10 @@ def test_every_planted_fault_is_caught_and_the_clean_block_passes():
     assert not missed, missed
     assert all(rep["clean"].values()), rep["clean"]
     shrink = rep["cg_shrink"]
-    assert shrink["first_fail_k"] is not None      # predicted_k is None where the hand model has no crossing
+    assert shrink["first_fail_k"] is not None
+    # the measured crossing is held against the hand prediction (issue 18); where the hand model makes
+    # none, that is an item of the unmet list, never a quiet pass
+    listed = unmet.key_of("rrio_amp", "hand", "fault prediction") in {e.key for e in unmet.load()}
+    assert (shrink["predicted_k"] is None) == listed, (shrink["predicted_k"], listed)
     assert (BUILD / "rrio_amp" / "faults" / "report.json").is_file()
     assert "faults" not in str(BLOCKS)          # planted on copies under build/, never on sources

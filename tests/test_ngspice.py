@@ -59,3 +59,28 @@ def test_parse_records():
     assert recs == [{"a": 1.0, "b": 2.5e-3, "role": "x"}, {"c": ""}]
     with pytest.raises(ValueError):
         ngspice.parse_records("URVIK novalue\n")
+
+
+def test_identical_jobs_get_distinct_folders(cases, tmp_path):
+    """Two jobs with the same deck, corner and tag never share a run folder (one would clear the
+    other's mid-run): the second gets `_2`, and both report their own result."""
+    jobs = [ngspice.Job(cases / "deck_divider.spice", TT, {"r_top": 2000.0}),
+            ngspice.Job(cases / "deck_divider.spice", TT, {"r_top": 1000.0})]
+    results, failures = ngspice.run_many(jobs, tmp_path, n_jobs=2, progress=False)
+    assert not failures, failures
+    assert [r.workdir for r in results] == [tmp_path / "deck_divider" / "tt_27C_3v3",
+                                            tmp_path / "deck_divider" / "tt_27C_3v3_2"]
+    assert [r.first()["vmid"] for r in results] == [pytest.approx(1.1), pytest.approx(1.65)]
+    for r in results:
+        assert (r.workdir / "ngspice.log").is_file()
+        assert f"r_top={r.job.params['r_top']:g}" in (r.workdir / "params.spice").read_text()
+
+
+def test_workdirs_are_distinct_whatever_the_jobs(cases, tmp_path):
+    deck = cases / "deck_divider.spice"
+    jobs = [ngspice.Job(deck, TT, tag="x"), ngspice.Job(deck, TT, tag="x"), ngspice.Job(deck, TT, tag="x_2"),
+            ngspice.Job(deck, TT), ngspice.Job(deck, TT)]
+    folders = ngspice.workdirs(jobs, tmp_path)
+    assert len(set(folders)) == len(jobs)
+    assert [f.name for f in folders] == ["tt_27C_3v3_x", "tt_27C_3v3_x_2", "tt_27C_3v3_x_2_2", "tt_27C_3v3",
+                                         "tt_27C_3v3_2"]

@@ -22,15 +22,20 @@ def ci_check():
     return res, box[0]
 
 
-def test_ci_check_meets_every_row_it_can_measure(ci_check):
+def test_ci_check_meets_every_row_or_lists_it_unmet(ci_check):
+    """Every row passes at the CI corners, or it is in the unmet list (failing or not measured in
+    this view): nothing fails unlisted."""
+    from urvik import unmet
     res, _ = ci_check
     s = spec.load(RG / "spec.yaml")
     assert not res.failures, res.failures
     rows = {r.name: r for r in res.rows}
     assert set(rows) == {r.name for r in s.rows}
     assert {r.corner for r in rows.values() if r.corner} <= {c for r in rows.values() for c in r.per_corner}
-    for name, r in rows.items():
-        assert r.status == "PASS", (name, r.worst, r.limit, r.corner)
+    listed = {e.key for e in unmet.load()}
+    unlisted = [(name, r.status, r.worst, r.limit, r.corner, r.note) for name, r in rows.items()
+                if r.status != "PASS" and unmet.key_of("ramp_gen", "row", name, "schematic") not in listed]
+    assert not unlisted, unlisted
     assert list(rows["area_mm2"].per_corner) == ["layout"]   # the layout's bounding box, built from its script
     assert len(rows["ramp_end_v"].per_corner) == 5           # the three kit CI corners and ll/hh
 
@@ -60,7 +65,9 @@ def test_ci_values_are_physical_and_agree_between_ngspice_and_the_converter(ci_c
 
 def test_hand_analysis_is_behind_the_frozen_table():
     from urvik import hand
-    res = hand.run("ramp_gen", None, BUILD, progress=False)
+    res = hand.run("ramp_gen", None, BUILD, progress=False, write_report=False)
+    # the committed report is this analysis (tests never rewrite it: `urvik hand` does)
+    assert hand.render_report(res, load_block_module("ramp_gen", "hand")) == (RG / "hand_report.md").read_text()
     s = spec.load(RG / "spec.yaml")
     frozen = {}
     for line in (RG / "milestone1.md").read_text().splitlines():

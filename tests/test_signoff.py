@@ -5,6 +5,7 @@ area of rrio_amp here, ramp_gen's in test_ramp_signoff.py)."""
 import re
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -80,6 +81,37 @@ def test_missing_pdk_root(monkeypatch):
         signoff.build("rrio_amp")
 
 
+def test_build_writes_nothing_under_blocks_unless_asked(tmp_path, monkeypatch):
+    """build() (and so run_steps, the sign-off commands and the tests' fixtures) leaves the committed
+    top cell alone; only build(copy_back=True), which `make layout-tcl` runs, refreshes it. Magic is
+    stood in for by a function that writes a top cell unlike the committed one."""
+    bd = tmp_path / "blocks" / "x" / "mag"
+    bd.mkdir(parents=True)
+    (bd / "x.tcl").write_text("# layout script\n")
+    committed = bd / "x.mag"
+    committed.write_text("magic\ntech sky130A\ntimestamp 1\n<< end >>\n")
+    fresh = "magic\ntech sky130A\ntimestamp 2\n<< metal1 >>\nrect 0 0 10 10\n<< end >>\n"
+
+    def fake_magic(script, cwd, what, timeout=1200):
+        (cwd / "x.mag").write_text(fresh)
+        (cwd / "x.gds").write_bytes(b"gds")
+        return subprocess.CompletedProcess([], 0, "", "")
+
+    monkeypatch.setattr(signoff, "BLOCKS", tmp_path / "blocks")
+    monkeypatch.setattr(signoff, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(signoff.tools, "pdk_root", lambda: tmp_path)
+    monkeypatch.setattr(signoff, "run_magic_script", fake_magic)
+    before = committed.read_text()
+    assert signoff.build("x")["passed"]
+    assert (tmp_path / "build" / "x" / "signoff" / "x.mag").read_text() == fresh
+    assert committed.read_text() == before
+    (tmp_path / "build" / "x" / "signoff" / "x.mag").unlink()
+    signoff._need_layout("x")                     # a check that needs the layout builds it
+    assert committed.read_text() == before
+    signoff.build("x", copy_back=True)
+    assert committed.read_text() == fresh
+
+
 def test_layout_script_is_self_contained():
     """The committed script needs nothing but Magic and the kit: no absolute paths, no kit cell read."""
     tcl = (ROOT / "blocks/rrio_amp/mag/rrio_amp.tcl").read_text()
@@ -126,6 +158,18 @@ def test_lvs_unique_match(signoff_flow, block):
     r = signoff_flow(block)["lvs"]
     assert r["passed"], r.get("reason")
     assert r["final"] == "Circuits match uniquely."
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize("block", LAYOUT_BLOCKS)
+def test_committed_top_cell_is_a_fresh_build(signoff_flow, block):
+    """blocks/<b>/mag/<b>.mag equals the top cell its script builds now (timestamps aside): the flow
+    builds under build/ only, so a stale committed cell shows here; `make layout-tcl` refreshes it."""
+    built = Path(signoff_flow(block)["build"]["mag"])
+    assert built.parent == signoff.outdir(block)
+    committed = ROOT / "blocks" / block / "mag" / f"{block}.mag"
+    assert signoff._strip_stamps(committed.read_text()) == signoff._strip_stamps(built.read_text()), \
+        f"{committed.relative_to(ROOT)} differs from a fresh build ({built}); run make layout-tcl"
 
 
 @pytest.mark.tools

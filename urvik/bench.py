@@ -11,6 +11,8 @@ A block declares its benches in `blocks/<name>/benches.py`:
 when it also reads files the run wrote, such as a wrdata waveform). A block may define
 `across_corners({corner: values}) -> {corner: {row: value}}` in benches.py for rows that compare
 corners (a spread against the nominal corner). Runs that fail are kept as failures, never dropped.
+A bench whose run holds independent pieces (one per input common mode, say) may give a `split`:
+when its run fails, each piece is re-run alone and the pieces that worked are still reduced.
 """
 
 from __future__ import annotations
@@ -38,6 +40,42 @@ class Bench:
     params: Callable[[Corner], dict] = lambda c: {}
     variables: Callable[[Corner, str], dict] = lambda c, which: {}
     reduce: Callable[[Corner, list[dict]], dict[str, float]] = lambda c, recs: {}
+    # split(corner, which) -> [variables, ...]: the same run cut into independent pieces (e.g. one
+    # input common mode each). Only used when the whole run fails: each piece then runs on its own
+    # and the reducer gets the records of the pieces that worked plus one record per failed piece,
+    # {"failed": <message>, **<that piece's variables>}, so it can report the rows it could not
+    # measure as NotMeasured and keep the others.
+    split: Callable[[Corner, str], list[dict]] | None = None
+
+
+class NotMeasured(float):
+    """A value a bench could not measure: NaN (never passes a limit) that says why. Reducers return
+    it for a row they could not measure at a corner; the check reports the row NOT MEASURED there
+    with `why` as its note."""
+
+    why: str
+
+    def __new__(cls, why: str):
+        obj = float.__new__(cls, "nan")
+        obj.why = why
+        return obj
+
+    def __repr__(self) -> str:
+        return f"NotMeasured({self.why!r})"
+
+
+def not_measured(why: str) -> NotMeasured:
+    return NotMeasured(why)
+
+
+def worst_of(values, pick=min):
+    """min/max over values that keeps a NaN (or NotMeasured) instead of skipping it: Python's
+    min(5, nan) is 5 but min(nan, 5) is nan, so a plain min() depends on the order."""
+    values = list(values)
+    for v in values:
+        if v != v:
+            return v
+    return pick(values)
 
 
 def pvt(which: str) -> list[Corner]:
@@ -58,6 +96,7 @@ class BenchRun:
 class Outcome:
     runs: list[BenchRun] = field(default_factory=list)
     failures: list[str] = field(default_factory=list)
+    failed: list[tuple[str, str]] = field(default_factory=list)     # (bench, corner) of each failed run
     wall_s: float = 0.0
     sim_s: float = 0.0
 
@@ -97,8 +136,35 @@ def dut_of(block: str, build: Path, mod=None, netlist: Path | None = None) -> Du
     return Dut(netlist, d["subckt"], tuple(d["pins"]), dict(d.get("pinmap", {})))
 
 
+def _reduce(b: Bench, corner: Corner, records: list[dict], workdir: Path) -> dict[str, float]:
+    if len(inspect.signature(b.reduce).parameters) >= 3:
+        return b.reduce(corner, records, workdir)
+    return b.reduce(corner, records)
+
+
+def _pieces(failures, owner: dict, which: str) -> list[tuple[Job, Bench, int, dict]]:
+    """(piece job, bench, piece number, variables) for every failed run whose bench can be split."""
+    out = []
+    for f in failures:
+        job = getattr(f, "job", None)
+        b = owner.get(id(job)) if job is not None else None
+        if b is None or b.split is None:
+            continue
+        parts = b.split(job.corner, which)
+        if len(parts) < 2:
+            continue
+        for i, variables in enumerate(parts):
+            piece = Job(job.deck, job.corner, job.params, tag=f"{b.name}_piece{i}", variables=variables, dut=job.dut)
+            out.append((piece, b, i, variables))
+    return out
+
+
 def run_benches(block: str, which: str, build: Path, n_jobs: int | None = None, only: list[str] | None = None,
                 dut: Dut | None = None, progress: bool = True, timeout_s: float = 900.0) -> Outcome:
+    """Every (bench, corner) run of the block, one ngspice start each. A run that fails is listed
+    in `failures`/`failed`; if its bench has a `split`, its pieces are then re-run one by one (each
+    in its own run folder, <corner>_<bench>_piece<i>) and the bench's reducer gets what the pieces
+    that worked measured, with a {"failed": ...} record for each piece that did not."""
     mod = load_block(block)
     block_dir = BLOCKS / block
     benches = [b for b in mod.BENCHES if not only or b.name in only]
@@ -120,20 +186,49 @@ def run_benches(block: str, which: str, build: Path, n_jobs: int | None = None, 
     out = Outcome()
     t0 = time.monotonic()
     results, failures = run_many(jobs, build / "runs", n_jobs=n_jobs, timeout_s=timeout_s, progress=progress)
+    pieces = _pieces(failures, owner, which)
+    piece_results, piece_failures = (run_many([p[0] for p in pieces], build / "runs", n_jobs=n_jobs,
+                                              timeout_s=timeout_s, progress=progress) if pieces else ([], []))
     out.wall_s = time.monotonic() - t0
-    for res in results:
-        b = owner[id(res.job)]
-        out.sim_s += res.elapsed_s
+
+    def reduced(b: Bench, corner: Corner, records: list[dict], workdir: Path, elapsed: float) -> None:
         try:
-            if len(inspect.signature(b.reduce).parameters) >= 3:
-                values = b.reduce(res.job.corner, res.records, res.workdir)
-            else:
-                values = b.reduce(res.job.corner, res.records)
+            values = _reduce(b, corner, records, workdir)
         except (KeyError, ValueError, ZeroDivisionError, OSError) as exc:
-            out.failures.append(f"{b.name} @ {res.job.corner.name}: results could not be read ({exc!r})")
-            continue
-        out.runs.append(BenchRun(b, res.job.corner, values, res.records, res.workdir, res.elapsed_s))
+            out.failures.append(f"{b.name} @ {corner.name}: results could not be read ({exc!r})")
+            out.failed.append((b.name, corner.name))
+            return
+        out.runs.append(BenchRun(b, corner, values, records, workdir, elapsed))
+
+    for res in results:
+        out.sim_s += res.elapsed_s
+        reduced(owner[id(res.job)], res.job.corner, res.records, res.workdir, res.elapsed_s)
     out.failures += [str(f) for f in failures]
+    out.failed += [(owner[id(f.job)].name, f.job.corner.name) for f in failures if getattr(f, "job", None)]
+    # a split run: merge its pieces (in piece order) into one run of the bench at that corner
+    done = {id(r.job): r for r in piece_results}
+    bad = {id(f.job): f for f in piece_failures if getattr(f, "job", None) is not None}
+    merged: dict[tuple[str, str], list] = {}
+    for piece, b, i, variables in pieces:
+        merged.setdefault((b.name, piece.corner.name), []).append((piece, b, variables))
+    for (name, corner_name), parts in merged.items():
+        records, workdirs, elapsed = [], [], 0.0
+        for piece, b, variables in parts:
+            if id(piece) in done:
+                r = done[id(piece)]
+                records += r.records
+                workdirs.append(r.workdir)
+                elapsed += r.elapsed_s
+            else:
+                f = bad.get(id(piece))
+                why = str(f) if f is not None else "piece did not run"
+                records.append({"failed": why, **variables})
+                out.failures.append(why)
+        out.sim_s += elapsed
+        if workdirs:                        # at least one piece measured something
+            b, corner = parts[0][1], parts[0][0].corner
+            reduced(b, corner, records, workdirs[0], elapsed)
+    out.failed = list(dict.fromkeys(out.failed))
     if hasattr(mod, "across_corners") and out.runs:
         by_corner: dict[str, dict[str, float]] = {}
         first: dict[str, BenchRun] = {}

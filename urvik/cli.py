@@ -4,6 +4,7 @@ non-zero exit; nothing partial is passed off as whole."""
 from __future__ import annotations
 
 import argparse
+import errno
 import sys
 from pathlib import Path
 
@@ -123,6 +124,53 @@ def cmd_faults(args) -> int:
     return 0 if rep["passed"] else 1
 
 
+def cmd_unmet(args) -> int:
+    """Print the unmet list; exit 1 if it is not true to the repository's data (`--update` makes it so)."""
+    from . import unmet
+    items = unmet.open_items()
+    entries = unmet.load()
+    if args.update:
+        entries = unmet.updated(entries, items)
+        unmet.write(entries)
+    for line in unmet.render(entries):
+        print(line)
+    bad = unmet.problems(entries, items)
+    for line in bad:
+        print(f"UNMET LIST WRONG: {line}")
+    return 1 if bad else 0
+
+
+def cmd_release(args) -> int:
+    """Tag a release with the datasheets it ships; refused while the unmet list holds an item not
+    declared out of reach, while the list is not true to the data, or while a datasheet is stale."""
+    import subprocess
+    from . import ROOT, unmet
+    from .datasheet import staleness
+    entries = unmet.load()
+    wrong = unmet.problems(entries, unmet.open_items())
+    if wrong:
+        raise UrvikError(f"release refused: the unmet list is not true to the data ({wrong[0]})")
+    blockers = unmet.release_blockers(entries)
+    if blockers:
+        raise UrvikError(f"release refused: {len(blockers)} unmet item(s) not declared out of reach "
+                         f"(first: {blockers[0]}); see unmet.yaml")
+    stale = [why for b in unmet.blocks() if (why := staleness(b))]
+    if stale:
+        raise UrvikError(f"release refused: {stale[0]}")
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    if dirty:
+        raise UrvikError("release refused: uncommitted changes to tracked files")
+    sheets = [f"blocks/{b}/datasheet.md" for b in unmet.blocks()]
+    msg = f"URVIK {args.tag}\n\nDatasheets:\n" + "".join(f"- {s}\n" for s in sheets) + \
+        "\nUnmet (out of reach):\n" + "".join(f"- {e.key}: {e.best}\n" for e in entries)
+    proc = subprocess.run(["git", "tag", "-a", args.tag, "-m", msg], cwd=ROOT, capture_output=True, text=True)
+    if proc.returncode != 0:
+        raise UrvikError(f"git tag {args.tag}: {proc.stderr.strip()}")
+    print(f"released {args.tag}: {', '.join(sheets)}")
+    return 0
+
+
 def add_signoff_commands(sub) -> None:
     sp = sub.add_parser("faults", help="plant schematic and layout faults on copies; every one must be caught")
     sp.add_argument("block")
@@ -176,6 +224,13 @@ def build_parser() -> argparse.ArgumentParser:
     sp.add_argument("--timeout", type=float, default=ngspice.DEFAULT_TIMEOUT_S, help="seconds per run")
     sp.set_defaults(func=cmd_run)
     add_signoff_commands(sub)
+    sp = sub.add_parser("unmet", help="print the unmet list; fail if it is not true to the repository's data")
+    sp.add_argument("--update", action="store_true",
+                    help="rewrite unmet.yaml's generated parts (best figures, new and stale entries)")
+    sp.set_defaults(func=cmd_unmet)
+    sp = sub.add_parser("release", help="tag a release with its datasheets (refused while anything is unmet)")
+    sp.add_argument("tag")
+    sp.set_defaults(func=cmd_release)
     return p
 
 
@@ -186,9 +241,25 @@ def main(argv: list[str] | None = None) -> int:
     except UrvikError as exc:
         print(f"urvik: error: {exc}", file=sys.stderr)
         return 2
-    except KeyboardInterrupt:
+    except KeyboardInterrupt:          # runs already stopped and killed (ngspice.run_many); nothing printed as a result
         print("urvik: interrupted", file=sys.stderr)
         return 130
+    except OSError as exc:             # a read-only or full build/ (URVIK_BUILD points elsewhere), a file for a folder...
+        print(f"urvik: error: {_os_error(exc)}", file=sys.stderr)
+        return 2
+
+
+_WRITE_ERRNOS = {errno.EACCES, errno.EPERM, errno.EROFS, errno.ENOTDIR, errno.EISDIR, errno.ENOSPC, errno.EDQUOT,
+                 errno.EEXIST}
+
+
+def _os_error(exc: OSError) -> str:
+    reason = exc.strerror or str(exc)
+    if exc.filename is None:
+        return reason
+    where = str(exc.filename) + (f" -> {exc.filename2}" if exc.filename2 is not None else "")
+    verb = "cannot write" if exc.errno in _WRITE_ERRNOS else "cannot access"
+    return f"{verb} {where}: {reason}"
 
 
 if __name__ == "__main__":

@@ -70,7 +70,8 @@ CI_SET = ("tt_27C_3v3", "ss_125C_3v0", "ff_m40C_3v6")
 
 
 def corner_set(which: str) -> list[Corner]:
-    """`ci`, `full`, or a comma-separated list of corner names."""
+    """`ci`, `full`, or a comma-separated list of corner names (a corner named twice runs once, in the
+    place it was first named)."""
     if which == "ci":
         return [parse(n) for n in CI_SET]
     if which == "full":
@@ -78,4 +79,4 @@ def corner_set(which: str) -> list[Corner]:
     names = [n for n in which.split(",") if n.strip()]
     if not names:
         raise CornerError("empty corner list")
-    return [parse(n) for n in names]
+    return list(dict.fromkeys(parse(n) for n in names))

@@ -76,15 +76,11 @@ class Outcome:
     detail: str
 
 
-SCHEMATIC_SEED = 20261216
-# input and output devices the seed chooses from, the factor they are drawn at, and the row that
-# must fail: a tenth of the input pair's area triples its VT mismatch (Pelgrom); a tenth-width
-# output device loses the gm that holds the output pole above the UGB (measured at tt: PM 65 -> 49
-# deg for M24, -> 56 deg for M23; at a quarter width M23 still gave 62 deg, so a quarter is no fault)
-INPUT_PAIRS = (("M1", "M2"), ("M3", "M4"))
-OUTPUT_DEVICES = ("M23", "M24")
-MISSIZE = {"input": (0.1, "offset_3sigma_mv", "offset_mc"), "output": (0.1, "pm_deg", "loopgain")}
-CG_STEPS = [1.0, 0.85, 0.7, 0.55, 0.4, 0.25]
+def block_faults(block: str):
+    """The block's own fault definitions (blocks/<b>/faults.py): a block without that file has no
+    planted faults yet (an unmet item: urvik/unmet.py)."""
+    from .hand import load_block_module
+    return load_block_module(block, "faults")
 
 
 def _row_run(block: str, devices: dict[str, float], bench: str, row: str, which: str, tag: str,
@@ -110,7 +106,8 @@ def run_all(block: str, build: Path, n_jobs: int | None = None, per_kind: int = 
     from . import layout_faults, signoff
     from .corners import parse
     s = spec.load(BLOCKS / block / "spec.yaml")
-    rng = random.Random(SCHEMATIC_SEED)
+    fx = block_faults(block)
+    rng = random.Random(fx.SCHEMATIC_SEED)
     results: list[Outcome] = []
     clean: dict[str, bool] = {}
 
@@ -126,7 +123,7 @@ def run_all(block: str, build: Path, n_jobs: int | None = None, per_kind: int = 
         echo(f"{'unfaulted':14s} {'layout':58s} {name:14s} {'PASS' if r['passed'] else 'FAIL':7s} {r.get('reason', '')}")
     # schematic faults at tt (mismatch at tt_mm): the clean value of each row first
     tt = parse("tt_27C_3v3")
-    for kind, (k, row, bench) in MISSIZE.items():
+    for kind, (k, row, bench) in fx.MISSIZE.items():
         limit = s.row(row).limit
         which = "ci" if bench == "offset_mc" else tt.name      # offset: the CI Monte Carlo (tt_mm, MC_SAMPLES_CI samples)
         corner = "tt_mm_27C_3v3 (CI MC)" if bench == "offset_mc" else tt.name
@@ -136,13 +133,13 @@ def run_all(block: str, build: Path, n_jobs: int | None = None, per_kind: int = 
             clean[key] = limit.passes(v0)
             echo(f"{'unfaulted':14s} {'schematic @ ' + corner:58s} {row:14s} "
                  f"{'PASS' if clean[key] else 'FAIL':7s} {v0:.3g} (limit {limit})")
-        devs = rng.choice(INPUT_PAIRS) if kind == "input" else (rng.choice(OUTPUT_DEVICES),)
+        devs = rng.choice(fx.INPUT_PAIRS) if kind == "input" else (rng.choice(fx.OUTPUT_DEVICES),)
         v = _row_run(block, {d: k for d in devs}, bench, row, which, f"{kind}_{'_'.join(devs)}", build, n_jobs)
         record(Outcome(f"{kind} mis-sized", f"{'/'.join(devs)} W x{k:g} (schematic copy)", row,
                        not limit.passes(v), f"{row} = {v:.3g} (limit {limit}) @ {corner}"))
-    steps, first = shrink_until_fail(block, ["M25", "M26"], CG_STEPS, "pm_deg", "loopgain", tt, build, n_jobs)
+    steps, first = shrink_until_fail(block, list(fx.CG_DEVICES), fx.CG_STEPS, "pm_deg", "loopgain", tt, build, n_jobs)
     hand_k = _hand_cg_prediction(block, build, n_jobs)
-    record(Outcome("CG shrink", "M25/M26 W x" + "/".join(f"{st.k:g}" for st in steps), "pm_deg",
+    record(Outcome("CG shrink", "/".join(fx.CG_DEVICES) + " W x" + "/".join(f"{st.k:g}" for st in steps), "pm_deg",
                    bool(steps) and steps[0].passes and first is not None,
                    f"PM {' '.join(f'{st.value:.0f}' for st in steps)} deg; first fails at k={first}"
                    + (f"; hand analysis predicts k={hand_k:.2f}" if hand_k else

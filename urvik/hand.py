@@ -61,7 +61,9 @@ def fmt(v: float) -> str:
     return f"{v:.3f}".rstrip("0").rstrip(".") if a < 100 else f"{v:.1f}"
 
 
-def run(block: str, n_jobs: int | None, build: Path, progress: bool = True) -> HandResult:
+def run(block: str, n_jobs: int | None, build: Path, progress: bool = True, write_report: bool = True) -> HandResult:
+    """The block's hand analysis; `write_report` rewrites blocks/<b>/hand_report.md (the commands do,
+    tests do not: they compare the committed report with `render_report` instead)."""
     mod = load_block_module(block, "hand")
     res: HandResult = mod.analyse(n_jobs=n_jobs, build=build / block / "hand", progress=progress)
     out = build / block / "hand"
@@ -69,8 +71,8 @@ def run(block: str, n_jobs: int | None, build: Path, progress: bool = True) -> H
     write_atomic(out / "hand.json", json.dumps(
         {"block": block, "figures": [asdict(f) for f in res.figures], "per_corner": res.per_corner,
          "extra": res.extra}, indent=1, default=str))
-    report = BLOCKS / block / "hand_report.md"
-    write_atomic(report, render_report(res, mod))
+    if write_report:
+        write_atomic(BLOCKS / block / "hand_report.md", render_report(res, mod))
     return res
 
 

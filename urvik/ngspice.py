@@ -12,6 +12,10 @@ The deck reports by lines `URVIK key=value ...` on standard output and a last li
 A run that exits non-zero, prints an ngspice `Error:`, fails to converge, times out, leaves a
 value empty or never prints `URVIK_DONE` raises SimulationError naming deck, corner and the
 message ngspice gave: nothing that did not run is reported as passed.
+
+Every job of a batch gets a folder of its own (a repeated job gets `_2`...). Each ngspice runs in
+its own process group; Ctrl-C stops a batch within moments: queued runs never start, running ones
+are killed, and none leaves an ngspice.log or a result.
 """
 
 from __future__ import annotations
@@ -19,7 +23,9 @@ from __future__ import annotations
 import os
 import re
 import shutil
+import signal
 import subprocess
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
@@ -136,18 +142,78 @@ def prepare(job: Job, workdir: Path) -> Path:
     return deck
 
 
-def run(job: Job, workdir: Path, timeout_s: float = DEFAULT_TIMEOUT_S) -> Result:
-    """Run one job in `workdir`; Result or SimulationError."""
+class Interrupted(Exception):
+    """A run stopped because its batch was interrupted (Ctrl-C, or another run's fatal error):
+    no result and no ngspice.log are left, so nothing of it reads as a finished run."""
+
+
+class _Batch:
+    """The ngspice processes of one run_many call: none starts once the batch is cancelled, and
+    cancelling kills every running one (its whole process group)."""
+
+    def __init__(self):
+        self._lock = threading.Lock()
+        self._procs: set[subprocess.Popen] = set()
+        self.cancelled = False
+
+    def start(self, argv: list[str], cwd: Path) -> subprocess.Popen:
+        with self._lock:
+            if self.cancelled:
+                raise Interrupted("batch cancelled before this run started")
+            proc = _popen(argv, cwd)
+            self._procs.add(proc)
+            return proc
+
+    def finished(self, proc: subprocess.Popen) -> None:
+        with self._lock:
+            self._procs.discard(proc)
+
+    def cancel(self) -> None:
+        with self._lock:
+            self.cancelled = True
+            for proc in self._procs:
+                _kill(proc)
+
+
+def _popen(argv: list[str], cwd: Path) -> subprocess.Popen:
+    # its own session and process group: a terminal's Ctrl-C reaches urvik alone, which then kills
+    # the group (ngspice and anything it spawned) instead of leaving ngspice to its own handler
+    return subprocess.Popen(argv, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                            stdin=subprocess.DEVNULL, env=_ENV, start_new_session=True)
+
+
+def _kill(proc: subprocess.Popen) -> None:
+    try:
+        os.killpg(proc.pid, signal.SIGKILL)
+    except (ProcessLookupError, PermissionError):
+        pass
+
+
+def run(job: Job, workdir: Path, timeout_s: float = DEFAULT_TIMEOUT_S, _batch: _Batch | None = None) -> Result:
+    """Run one job in `workdir`; Result or SimulationError (Interrupted if its batch was cancelled)."""
+    if _batch is not None and _batch.cancelled:
+        raise Interrupted("batch cancelled before this run started")
     tools.require("ngspice")
     deck = prepare(job, workdir)
     t0 = time.monotonic()
+    argv = ["ngspice", "-b", deck.name]
+    proc = _batch.start(argv, workdir) if _batch is not None else _popen(argv, workdir)
     try:
-        proc = subprocess.run(
-            ["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True,
-            timeout=timeout_s, stdin=subprocess.DEVNULL, env=_ENV,
-        )
+        stdout, stderr = proc.communicate(timeout=timeout_s)
     except subprocess.TimeoutExpired:
+        _kill(proc)
+        proc.communicate()
         raise SimulationError(f"{job.label}: timed out after {timeout_s:g} s (run folder {workdir})") from None
+    except BaseException:             # Ctrl-C in a direct call: no ngspice left running
+        _kill(proc)
+        proc.communicate()
+        raise
+    finally:
+        if _batch is not None:
+            _batch.finished(proc)
+    if _batch is not None and _batch.cancelled:
+        raise Interrupted(f"{job.label}: interrupted (run folder {workdir})")
+    proc = subprocess.CompletedProcess(proc.args, proc.returncode, stdout, stderr)
     elapsed = time.monotonic() - t0
     _write_atomic(workdir / "ngspice.log", proc.stdout + "\n--- stderr ---\n" + proc.stderr)
     fatal = _FATAL.search(proc.stderr) or _FATAL.search(proc.stdout)
@@ -179,6 +245,23 @@ def default_jobs() -> int:
         return os.cpu_count() or 1
 
 
+def workdirs(jobs: list[Job], root: Path) -> list[Path]:
+    """One distinct folder per job, root/<deck>/<corner>[_tag]; a job that would share a folder with
+    an earlier one (the same deck, corner and tag twice) gets `_2`, `_3`... so no two runs ever
+    clear or write the same folder."""
+    used: set[Path] = set()
+    out = []
+    for job in jobs:
+        base = job.corner.name + (f"_{job.tag}" if job.tag else "")
+        folder, n = root / job.deck.stem / base, 1
+        while folder in used:
+            n += 1
+            folder = root / job.deck.stem / f"{base}_{n}"
+        used.add(folder)
+        out.append(folder)
+    return out
+
+
 def run_many(
     jobs: Iterable[Job],
     root: Path,
@@ -187,29 +270,42 @@ def run_many(
     progress: bool = True,
     on_done: Callable[[Job, Result | SimulationError], None] | None = None,
 ) -> tuple[list[Result], list[SimulationError]]:
-    """Run jobs in parallel, each in root/<deck>/<corner>[_tag]. Failed runs are returned, never dropped."""
+    """Run jobs in parallel, each in its own folder root/<deck>/<corner>[_tag] (`_2`, `_3`... added
+    when two jobs would share one). Failed runs are returned, never dropped.
+
+    Ctrl-C (KeyboardInterrupt), or any error that is not a failed run (e.g. an unwritable folder),
+    stops the whole batch: queued runs never start, running ngspice processes are killed, and the
+    exception is raised again; no result of the batch is returned."""
     jobs = list(jobs)
     results: list[Result] = []
     failures: list[SimulationError] = []
-
-    def workdir(job: Job) -> Path:
-        return root / job.deck.stem / (job.corner.name + (f"_{job.tag}" if job.tag else ""))
+    folders = workdirs(jobs, root)
+    root.mkdir(parents=True, exist_ok=True)
 
     bar = _Progress(len(jobs), enabled=progress)
-    with ThreadPoolExecutor(max_workers=max(1, n_jobs or default_jobs())) as pool:
-        futures = {pool.submit(run, job, workdir(job), timeout_s): job for job in jobs}
+    batch = _Batch()
+    pool = ThreadPoolExecutor(max_workers=max(1, n_jobs or default_jobs()))
+    try:
+        futures = {pool.submit(run, job, folder, timeout_s, batch): job for job, folder in zip(jobs, folders)}
         for fut in as_completed(futures):
             job = futures[fut]
             try:
                 outcome: Result | SimulationError = fut.result()
                 results.append(outcome)
             except SimulationError as exc:
+                exc.job = job                  # which (deck, corner) failed: its rows were not measured there
                 outcome = exc
                 failures.append(exc)
             bar.advance(job.label, ok=not isinstance(outcome, SimulationError))
             if on_done:
                 on_done(job, outcome)
-    bar.close()
+    except BaseException:
+        batch.cancel()                         # no new ngspice starts; the running ones are killed
+        pool.shutdown(wait=True, cancel_futures=True)
+        raise
+    finally:
+        pool.shutdown(wait=True)
+        bar.close()
     order = {id(j): i for i, j in enumerate(jobs)}
     results.sort(key=lambda r: order[id(r.job)])
     return results, failures

@@ -164,8 +164,13 @@ def _strip_stamps(text: str) -> str:
     return re.sub(r"^timestamp \d+\n", "", text, flags=re.M)
 
 
-def build(block: str, copy_back: bool = True) -> dict:
-    """Run blocks/<b>/mag/<b>.tcl in build/<b>/signoff/: <b>.mag, its device cells and <b>.gds."""
+def build(block: str, copy_back: bool = False) -> dict:
+    """Run blocks/<b>/mag/<b>.tcl in build/<b>/signoff/: <b>.mag, its device cells and <b>.gds.
+
+    Writes nothing under blocks/ unless `copy_back`: only the explicit regenerating command
+    (`make layout-tcl`) refreshes the committed top cell blocks/<b>/mag/<b>.mag from this fresh
+    build; sign-off, checks and tests build into build/ alone (a test holds the committed cell
+    equal to a fresh build's, timestamps aside)."""
     bd = _block_dir(block)
     tools.pdk_root()
     script = bd / "mag" / f"{block}.tcl"
@@ -582,7 +587,8 @@ STEPS = {
 
 
 def run_steps(block: str, which: str, echo=None) -> dict:
-    """Run the steps of `urvik drc|lvs|pex|signoff`; `echo` gets one summary line per step."""
+    """Run the steps of `urvik drc|lvs|pex|signoff`; `echo` gets one summary line per step. The
+    layout is built under build/ only (the committed .mag is left alone: see build())."""
     funcs = {"build": build, "drc_magic": drc_magic, "drc_klayout": drc_klayout, "lvs": lvs, "pex": pex,
              "area": lambda b: area(b, area_limit(b))}
     steps = {}

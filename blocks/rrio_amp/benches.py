@@ -4,8 +4,11 @@ URVIK lines become spec-row values. The benches themselves are the xschem schema
 from __future__ import annotations
 
 import statistics
+from pathlib import Path
 
-from urvik.bench import Bench, pvt
+import numpy as np
+
+from urvik.bench import Bench, NotMeasured, pvt, worst_of
 from urvik.corners import Corner, parse
 
 DUT = dict(schematic="xschem/rrio_amp.sch", subckt="rrio_amp",
@@ -33,18 +36,92 @@ def vlist(values) -> str:
     return "( " + " ".join(f"{v:g}" for v in values) + " )"
 
 
+def vlist_values(text: str) -> list[float]:
+    """vlist's inverse: "( 1.65 0.2 )" -> [1.65, 0.2]."""
+    return [float(x) for x in str(text).strip("() ").split()]
+
+
 # ------------------------------------------------------------------ reducers
-def by_vcm(recs):
-    return {round(r["vcm"], 4): r for r in recs}
+# The loop-gain deck reports |T| at the sweep's first point (0.1 Hz); that is the DC gain only where
+# |T| is flat there: over the first decade (0.1-1 Hz) it may move by less than this. A single pole
+# at fp moves it by about 4.3/fp^2 dB over that decade, so the tolerance admits poles above ~9 Hz
+# (rrio_amp's dominant pole is at a few hundred Hz: it moves 0.0001-0.001 dB at the CI corners; the
+# ideal test amplifier's, 1.59 kHz, 2e-6 dB).
+DC_FLAT_TOL_DB = 0.05
+
+
+def _hz(f: float) -> str:
+    for scale, unit in ((1e9, "GHz"), (1e6, "MHz"), (1e3, "kHz")):
+        if f >= scale:
+            return f"{f / scale:g} {unit}"
+    return f"{f:g} Hz"
+
+
+def _isnan(x) -> bool:
+    return isinstance(x, float) and x != x
+
+
+def loopgain_split(c: Corner, which: str) -> list[dict]:
+    """The loop-gain run cut into one run per common mode (mid-range first: it writes bode.txt)."""
+    return [{"urvik_vcms": vlist([vc]), "urvik_bode": f"{c.vdd_v / 2:g}"} for vc in ends(c)]
+
+
+def loopgain_per_cm(recs) -> tuple[dict, dict]:
+    """{vcm: record} of the common modes the deck measured, {vcm: message} of those whose run failed
+    (the {"failed": ...} records run_benches adds for the pieces of a split run that failed)."""
+    got, failed = {}, {}
+    for r in recs:
+        if "failed" in r:
+            for vc in vlist_values(r.get("urvik_vcms", "")):
+                failed[round(vc, 4)] = r["failed"]
+        else:
+            got[round(r["vcm"], 4)] = r
+    return got, failed
+
+
+def loopgain_figures(vc: float, got: dict, failed: dict) -> dict[str, float]:
+    """DC gain, UGB, phase and gain margin at one common mode, each a number or NotMeasured."""
+    if vc not in got:
+        why = NotMeasured(f"loop-gain run failed at Vcm = {vc:g} V: {failed.get(vc, 'it reported no result line')}")
+        return {"dc": why, "ugb": why, "pm": why, "gm": why}
+    r = got[vc]
+    where = f"Vcm = {vc:g} V"
+    f_end = _hz(r["f_end_hz"])
+    if r["dc_flat_db"] > DC_FLAT_TOL_DB:
+        trend = "rising" if r["dc_slope_db"] > 0 else "falling"
+        dc = NotMeasured(f"loop gain still {trend} at 0.1 Hz ({where}: |T| moves {r['dc_flat_db']:.3g} dB over "
+                         f"0.1-1 Hz, flat means < {DC_FLAT_TOL_DB:g} dB): DC gain not measured")
+    else:
+        dc = r["dc_gain_db"]
+    if _isnan(r["ugb_mhz"]) or _isnan(r["pm_deg"]):
+        why = NotMeasured(f"|T| never falls through 0 dB between 0.1 Hz and {f_end} ({where}: {r['dc_gain_db']:.1f} dB "
+                          f"at 0.1 Hz, {r['tdb_end_db']:.1f} dB at {f_end}): UGB and phase margin not measured")
+        ugb = pm = why
+    else:
+        ugb, pm = r["ugb_mhz"], r["pm_deg"]
+    if _isnan(r["gain_margin_db"]):
+        if r["tph_end_deg"] > -180:
+            gm = NotMeasured(f"phase stays above -180 deg up to {f_end} ({r['tph_end_deg']:.1f} deg there, |T| "
+                             f"{r['tdb_end_db']:.1f} dB; {where}): gain margin not measured")
+        else:
+            gm = NotMeasured(f"phase does not fall through -180 deg within 0.1 Hz-{f_end} ({where}: it ends at "
+                             f"{r['tph_end_deg']:.1f} deg, |T| {r['tdb_end_db']:.1f} dB): gain margin not measured")
+    else:
+        gm = r["gain_margin_db"]
+    return {"dc": dc, "ugb": ugb, "pm": pm, "gm": gm}
 
 
 def reduce_loopgain(c: Corner, recs):
-    r = by_vcm(recs)
+    """Mid-range (VDD/2) for the DC gain, UGB and gain margin rows; the phase margin row is the worst
+    of mid-range and both ends of the input range, since the buffer must be stable wherever it is
+    used. A common mode whose run failed, or a figure the deck did not find, is NotMeasured."""
+    got, failed = loopgain_per_cm(recs)
     mid, lo, hi = ends(c)
-    m = r[mid]
-    return {"dc_gain_db": m["dc_gain_db"], "ugb_mhz": m["ugb_mhz"], "pm_deg": m["pm_deg"],
-            "gain_margin_db": m["gain_margin_db"], "ugb_cm_ends_mhz": min(r[lo]["ugb_mhz"], r[hi]["ugb_mhz"]),
-            "pm_cm_ends_deg": min(r[lo]["pm_deg"], r[hi]["pm_deg"])}
+    m, a, b = (loopgain_figures(vc, got, failed) for vc in (mid, lo, hi))
+    return {"dc_gain_db": m["dc"], "ugb_mhz": m["ugb"], "pm_deg": worst_of([m["pm"], a["pm"], b["pm"]], min),
+            "gain_margin_db": m["gm"], "ugb_cm_ends_mhz": worst_of([a["ugb"], b["ugb"]], min),
+            "pm_mid_deg": m["pm"], "pm_cm_ends_deg": worst_of([a["pm"], b["pm"]], min),
+            "dc_gain_cm_ends_db": worst_of([a["dc"], b["dc"]], min)}
 
 
 def cm_points(c: Corner, n: int = 23) -> list[float]:
@@ -126,24 +203,92 @@ def reduce_psrr(c: Corner, recs):
     return {k: x for r in recs for k, x in r.items()}
 
 
-def reduce_startup(c: Corner, recs):
+# Start-up (tb_startup.sch): OUT starts from VSS in the disabled state; EN rises at 0.2 us; the
+# window ends at 6 us. The final value is the enabled circuit's operating point. Settled means: OUT
+# is inside the 0.1 % band around that final value at the end of the window, and its last entry into
+# the band came at least SETTLE_HOLD_US before the end (an output still moving, or one that only
+# just arrived, is not shown to stay). The settling time runs from EN's 50 % point to that entry.
+SETTLE_BAND = 1e-3
+SETTLE_HOLD_US = 2.0
+# The quiescent current is the enabled operating point's supply current (VDD pin + IBIAS pin), and
+# only when the start-up settled into that state: the transient's mean over its last microsecond
+# must agree with it within IQ_AGREE (relative). An amplifier that never settles has no Iq figure.
+IQ_AGREE = 0.02
+
+
+def read_columns(path: Path) -> dict[str, np.ndarray]:
+    """A wrdata file written with wr_singlescale and wr_vecnames: {column name: values}."""
+    with open(path) as fh:
+        names = fh.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    return {n: data[:, i] for i, n in enumerate(names)}
+
+
+def _crossing(t, y, i, level):
+    """Time where y crosses `level` between samples i and i + 1 (linear interpolation)."""
+    if y[i + 1] == y[i]:
+        return float(t[i + 1])
+    return float(t[i] + (t[i + 1] - t[i]) * (level - y[i]) / (y[i + 1] - y[i]))
+
+
+def enable_settling(t, en, out, vfinal: float, vdd: float, band: float = SETTLE_BAND,
+                    hold_s: float = SETTLE_HOLD_US * 1e-6) -> float:
+    """Seconds from EN's rising 50 % point to OUT's last entry into the band around `vfinal`, or
+    NotMeasured when OUT is outside the band at the end of the window or entered it less than
+    `hold_s` before the end."""
+    t, en, out = (np.asarray(x, dtype=float) for x in (t, en, out))
+    up = np.nonzero((en[:-1] < vdd / 2) & (en[1:] >= vdd / 2))[0]
+    if not len(up):
+        return NotMeasured(f"EN never rose through VDD/2 in the {t[-1] * 1e6:g} us window")
+    t_edge = _crossing(t, en, up[0], vdd / 2)
+    tol = band * abs(vfinal)
+    err = np.abs(out - vfinal)
+    window = f"the {t[-1] * 1e6:g} us window"
+    if err[-1] > tol:
+        return NotMeasured(f"OUT is still {err[-1] * 1e3:.3g} mV from its final value {vfinal:.4g} V (enabled "
+                           f"operating point) at the end of {window}, outside the {band * 100:g} % band: not settled")
+    outside = np.nonzero(err > tol)[0]
+    t_in = float(t[0]) if not len(outside) else _crossing(t, err, outside[-1], tol)
+    if t[-1] - t_in < hold_s:
+        return NotMeasured(f"OUT entered the {band * 100:g} % band last at {t_in * 1e6:.3f} us, less than "
+                           f"{hold_s * 1e6:g} us before the end of {window}: not shown to stay, not settled")
+    return max(t_in - t_edge, 0.0)
+
+
+def reduce_startup(c: Corner, recs, workdir: Path):
     v = {k: x for r in recs for k, x in r.items()}
-    out = {"iq_ua": v["iq_ua"], "t_enable_settled_us": v["t_enable_settled_us"], "idis_na": v["idis_na"]}
+    d = read_columns(Path(workdir) / "startup.txt")
+    t_set = enable_settling(d["time"], d["v(en)"], d["v(out)"], v["vfinal"], c.vdd_v)
+    iq_op, iq_tran = v["iq_op_ua"], v["iq_tran_ua"]
+    if _isnan(t_set):
+        iq = NotMeasured(f"no quiescent state to measure: {t_set.why}")
+    elif abs(iq_tran - iq_op) > IQ_AGREE * abs(iq_op):
+        iq = NotMeasured(f"the enabled operating point draws {iq_op:.4g} uA but the settled start-up "
+                         f"{iq_tran:.4g} uA (mean over its last microsecond), more than {IQ_AGREE * 100:g} % apart: "
+                         "the operating point is not the state the amplifier starts into")
+    else:
+        iq = iq_op
+    out = {"iq_ua": iq, "t_enable_settled_us": t_set if _isnan(t_set) else t_set * 1e6, "idis_na": v["idis_na"],
+           "iq_tran_ua": iq if _isnan(iq) else iq_tran, "vout_t0_mv": 1e3 * float(d["v(out)"][0])}
     if c.temp_c == 27:
         out["idis_27c_na"] = v["idis_na"]
     return out
 
 
 def reduce_offset(c: Corner, recs):
+    """|mean| + 3 sigma of the samples at each common mode, the worst common mode: the row holds the
+    systematic offset as well as the random one."""
     groups = {}
     for r in recs:
         groups.setdefault(round(r["vcm"], 4), []).append(r["vos_mv"])
     if any(len(v) < 2 for v in groups.values()):
         raise ValueError("fewer than two Monte Carlo samples")
-    three_sigma = {vc: 3 * statistics.stdev(v) for vc, v in groups.items()}
-    worst = max(three_sigma, key=three_sigma.get)
-    return {"offset_3sigma_mv": three_sigma[worst], "offset_mean_mv": statistics.mean(groups[worst]),
-            "offset_samples": float(len(groups[worst]))}
+    mean = {vc: statistics.mean(v) for vc, v in groups.items()}
+    sigma = {vc: statistics.stdev(v) for vc, v in groups.items()}
+    total = {vc: abs(mean[vc]) + 3 * sigma[vc] for vc in groups}
+    worst = max(total, key=total.get)
+    return {"offset_3sigma_mv": total[worst], "offset_mean_mv": mean[worst], "offset_sigma_mv": sigma[worst],
+            "offset_vcm_v": worst, "offset_samples": float(len(groups[worst]))}
 
 
 # ------------------------------------------------------------------ corner choices
@@ -170,10 +315,21 @@ def mc_samples(c: Corner, which: str) -> int:
     return 200 if c.process == "tt" else 60
 
 
+# values the spec check prints beside a row (urvik.check: 'min'/'max' over corners, or 'at_worst': at
+# the row's worst corner): the phase margin's mid-range and range-end parts, the DC gain at the range
+# ends, the offset row's systematic and random parts
+BESIDE = {
+    "pm_deg": {"pm_mid_deg": "min", "pm_cm_ends_deg": "min"},
+    "dc_gain_db": {"dc_gain_cm_ends_db": "min"},
+    "ugb_mhz": {"ugb_cm_ends_mhz": "min"},
+    "offset_3sigma_mv": {"offset_mean_mv": "at_worst", "offset_sigma_mv": "at_worst", "offset_vcm_v": "at_worst"},
+}
+
 BENCHES = [
     Bench("loopgain", "xschem/tb_loopgain.sch",
           ("dc_gain_db", "ugb_mhz", "pm_deg", "gain_margin_db", "ugb_cm_ends_mhz"), pvt, base_params,
-          lambda c, which: {"urvik_vcms": vlist(ends(c)), "urvik_bode": f"{c.vdd_v / 2:g}"}, reduce_loopgain),
+          lambda c, which: {"urvik_vcms": vlist(ends(c)), "urvik_bode": f"{c.vdd_v / 2:g}"}, reduce_loopgain,
+          split=loopgain_split),
     Bench("cmsweep", "xschem/tb_loopgain.sch", ("icmr_pct_vdd",), pvt, base_params,
           lambda c, which: {"urvik_vcms": vlist(cm_points(c)), "urvik_bode": "-1"}, reduce_cmsweep),
     Bench("swing", "xschem/tb_swing.sch", ("swing_pct_vdd",), pvt, base_params,

@@ -53,9 +53,11 @@ def make(outcome, spec, out: Path) -> list[tuple[str, Path]]:
                 a1.semilogx(d["freq"], d["tdb"], label=name)
                 a2.semilogx(d["freq"], d["tph"], label=name)
                 v = lg[name].values
-                a2.plot([v["ugb_mhz"] * 1e6], [v["pm_deg"] - 180], "o")
-                a2.annotate(f"PM {v['pm_deg']:.0f} deg", (v["ugb_mhz"] * 1e6, v["pm_deg"] - 180),
-                            textcoords="offset points", xytext=(5, 5), fontsize=8)
+                ugb, pm = v["ugb_mhz"], v["pm_mid_deg"]          # the curve is the mid-range one
+                if ugb == ugb and pm == pm:                      # a figure not measured is not drawn
+                    a2.plot([ugb * 1e6], [pm - 180], "o")
+                    a2.annotate(f"PM {pm:.0f} deg", (ugb * 1e6, pm - 180),
+                                textcoords="offset points", xytext=(5, 5), fontsize=8)
         a1.axhline(0, color="k", lw=0.5)
         a2.axhline(-180, color="k", lw=0.5)
         a1.set_ylabel("loop gain (dB)")
@@ -135,7 +137,7 @@ def make(outcome, spec, out: Path) -> list[tuple[str, Path]]:
         a1.plot(t, d["v(out)"], label="OUT")
         a1.legend(fontsize=8)
         a1.set_ylabel("V")
-        vf = d["v(out)"][-1]
+        vf = next(r["vfinal"] for r in su[TYPICAL].records if "vfinal" in r)   # the enabled operating point
         a2.plot(t, (d["v(out)"] - vf) / vf * 100)
         a2.axhline(0.1, color="r", ls="--", lw=0.8)
         a2.axhline(-0.1, color="r", ls="--", lw=0.8)

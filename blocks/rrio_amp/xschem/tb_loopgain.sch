@@ -90,6 +90,12 @@ C {code_shown.sym} 900 350 0 0 {name=CONTROL only_toplevel=false value="
 * at VDD/2 (VPRB carries the DC difference), so the input stage alone is swept: offset
 * V(INP) - V(INN) from the op, then two AC runs and
 * T = -1/(1 - 1/(2(I1 V2 - V1 I2) + V1 + I2)).  One URVIK line per common mode.
+* Nothing is reported that was not found: dc_gain_db is |T| at the sweep's first point (0.1 Hz),
+* with dc_flat_db (max - min of |T| over the first decade, 0.1-1 Hz) and dc_slope_db
+* (|T|(1 Hz) - |T|(0.1 Hz)) beside it, so the reader can tell a flat DC gain from a slope. UGB and
+* phase margin where |T| falls through 0 dB (its last fall), else nan; gain margin where the phase
+* first falls through -180 deg, else nan; f_end_hz, tdb_end_db, tph_end_deg: the sweep's last
+* point, which says how far the sweep looked.
 .control
 if $?urvik_vcms = 0
   set urvik_vcms = ( 1.65 )
@@ -124,18 +130,36 @@ foreach vc $urvik_vcms
   let tdb = db(t)
   let tph = 180/pi*cph(t)
   let dc_gain_db = tdb[0]
-  meas ac ugb_hz when tdb=0 fall=LAST
-  meas ac ph_ugb find tph at=ugb_hz
-  let pm_deg = 180 + ph_ugb
-  let ugb_mhz = ugb_hz/1e6
-  let phmin = vecmin(tph)
-  let gain_margin_db = 999
-  if phmin < -180
-    meas ac f180 when tph=-180 fall=1
-    meas ac t180 find tdb at=f180
-    let gain_margin_db = -t180
+  let tdec = tdb[0,20]
+  let dc_flat_db = vecmax(tdec) - vecmin(tdec)
+  let dc_slope_db = tdb[20] - tdb[0]
+  let f_end_hz = real(frequency[length(frequency)-1])
+  let tdb_end_db = tdb[length(tdb)-1]
+  let tph_end_deg = tph[length(tph)-1]
+  set ugb_s = nan
+  set pm_s = nan
+  set gm_s = nan
+  let tdbmin = vecmin(tdb)
+  if tdb[0] > 0
+    if tdbmin < 0
+      meas ac ugb_hz when tdb=0 fall=LAST
+      meas ac ph_ugb find tph at=ugb_hz
+      let pm_deg = 180 + ph_ugb
+      let ugb_mhz = ugb_hz/1e6
+      set ugb_s = $&ugb_mhz
+      set pm_s = $&pm_deg
+    end
   end
-  echo URVIK vcm=$vc vout=$vo_s vos_mv=$vos_s dc_gain_db=$&dc_gain_db ugb_mhz=$&ugb_mhz pm_deg=$&pm_deg gain_margin_db=$&gain_margin_db
+  let phmin = vecmin(tph)
+  if tph[0] > -180
+    if phmin < -180
+      meas ac f180 when tph=-180 fall=1
+      meas ac t180 find tdb at=f180
+      let gain_margin_db = -t180
+      set gm_s = $&gain_margin_db
+    end
+  end
+  echo URVIK vcm=$vc vout=$vo_s vos_mv=$vos_s dc_gain_db=$&dc_gain_db dc_flat_db=$&dc_flat_db dc_slope_db=$&dc_slope_db ugb_mhz=$ugb_s pm_deg=$pm_s gain_margin_db=$gm_s f_end_hz=$&f_end_hz tdb_end_db=$&tdb_end_db tph_end_deg=$&tph_end_deg
   if $vc = $urvik_bode
     let freq = real(frequency)
     wrdata bode.txt freq tdb tph

@@ -15,7 +15,7 @@ N 200 -30 200 -50 {lab=VDDS}
 C {lab_pin.sym} 200 -50 0 0 {name=l3 sig_type=std_logic lab=VDDS}
 N 200 30 200 50 {lab=VDD}
 C {lab_pin.sym} 200 50 0 0 {name=l4 sig_type=std_logic lab=VDD}
-C {vsource.sym} 400 0 0 0 {name=VEN value="pwl(0 0 \{t_en\} 0 \{t_en+10n\} \{vdd\})"}
+C {vsource.sym} 400 0 0 0 {name=VEN value="dc 0 pwl(0 0 \{t_en\} 0 \{t_en+10n\} \{vdd\})"}
 N 400 -30 400 -50 {lab=EN}
 C {lab_pin.sym} 400 -50 0 0 {name=l5 sig_type=std_logic lab=EN}
 N 400 30 400 50 {lab=GND}
@@ -75,31 +75,38 @@ C {code_shown.sym} 0 350 0 0 {name=SETUP only_toplevel=false value="* models, te
 .save all
 "}
 C {code_shown.sym} 900 350 0 0 {name=CONTROL only_toplevel=false value="
-* Disabled current (EN low), enable-to-settled time and quiescent current: EN rises at t_en
-* (10 ns edge); everything starts from zero (uic) and the output from VSS; the output must then
-* stay within 0.1 % of its final value. Supply current = VDD pin + IBIAS pin (the bias current
-* counts in the quiescent current; with EN low the IBIAS switch is open and the bench's clamp
-* diode returns the bias source's current to its own supply). The quiescent current is the mean
-* over the last microsecond: a single time point caught the trapezoidal rule's current ringing
-* (+-1.5 uA against the operating point).
+* Disabled current, enabled operating point, and the start-up from the disabled state.
+* 1. op with EN at its DC value 0 (disabled): idis. Supply current = VDD pin + IBIAS pin (the bias
+*    current counts in the quiescent current; with EN low the IBIAS switch is open and the bench's
+*    clamp diode returns the bias source's current to its own supply).
+* 2. op with EN's DC value at VDD (enabled): the final value vfinal of OUT and the quiescent
+*    current iq_op_ua, from the circuit's own operating point rather than a transient's last point.
+* 3. tran without uic: it starts from the disabled operating point (EN's waveform is 0 at t = 0)
+*    with OUT held at VSS by the .ic below, so OUT starts from VSS as the row's condition says
+*    (uic started every node at 0 and the class-AB output then rose to 0.13-0.19 V before EN did).
+*    EN rises at t_en (10 ns edge). iq_tran_ua: the supply current's mean over the last microsecond
+*    (a single time point catches the trapezoidal rule's current ringing), a cross-check of iq_op_ua.
+* The reducer (benches.py) reads startup.txt: settling time from EN's edge to OUT's last entry into
+* the 0.1 % band around vfinal, and whether OUT stays there long enough to call it settled.
 .param t_en=0.2u
+.ic v(out)=0
 .control
 op
 let idis_na = (vddm#branch + vibm#branch)*1e9
 let idd_dis_na = vddm#branch*1e9
 echo URVIK idis_na=$&idis_na idd_dis_na=$&idd_dis_na
-tran 2n 6u uic
-meas tran vfin find v(out) at=6u
+let vdd_v = v(vdd)
+alter ven dc = $&vdd_v
+op
+let vfinal = v(out)
+let iq_op_ua = (vddm#branch + vibm#branch)*1e6
+echo URVIK vfinal=$&vfinal iq_op_ua=$&iq_op_ua
+tran 2n 6u
 meas tran idd_on avg vddm#branch from=5u to=6u
 meas tran iib_on avg vibm#branch from=5u to=6u
-let iq_ua = (idd_on + iib_on)*1e6
-let err = abs(v(out) - vfin)
-let tol = 1e-3*vfin
-meas tran tlast when err=$&tol fall=LAST
-let enh = vfin
-meas tran ten when v(en)=$&enh rise=1
-let t_set_us = (tlast - ten)*1e6
-echo URVIK iq_ua=$&iq_ua t_enable_settled_us=$&t_set_us vfinal=$&vfin
+let iq_tran_ua = (idd_on + iib_on)*1e6
+let vout_t0 = v(out)[0]
+echo URVIK iq_tran_ua=$&iq_tran_ua vout_t0=$&vout_t0
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt v(en) v(out)

@@ -1,0 +1,44 @@
+"""Tool tier: the area row against a second opinion. The check reads the area from Magic's box
+of the built top cell; KLayout reads the GDS Magic wrote and measures the top cell's bounding box
+on its own. Equal to the database unit: a wrong unit, a factor of 2 or a half-built cell shows."""
+
+import subprocess
+
+import pytest
+
+from urvik import BUILD
+from urvik.check import layout_view
+
+pytestmark = pytest.mark.tools
+
+KLAYOUT_BBOX = """
+import pya
+ly = pya.Layout()
+ly.read(gds)
+tops = ly.top_cells()
+assert len(tops) == 1, [c.name for c in tops]
+b = tops[0].dbbox()
+print("BBOX_UM", tops[0].name, b.width(), b.height())
+"""
+
+
+def klayout_bbox_um(gds, tmp_path):
+    script = tmp_path / "bbox.py"
+    script.write_text(KLAYOUT_BBOX)
+    p = subprocess.run(["klayout", "-zz", "-rd", f"gds={gds}", "-r", str(script)], capture_output=True, text=True)
+    line = [l for l in p.stdout.splitlines() if l.startswith("BBOX_UM")]
+    assert p.returncode == 0 and line, p.stderr
+    _, name, w, h = line[0].split()
+    return name, float(w), float(h)
+
+
+@pytest.mark.crosscheck("rrio_amp", "area_mm2")
+@pytest.mark.crosscheck("ramp_gen", "area_mm2")
+@pytest.mark.parametrize("block", ["rrio_amp", "ramp_gen"])
+def test_area_row_equals_klayouts_bounding_box(block, tmp_path):
+    measured, _ = layout_view(block, need_dut=False)           # what the check and the datasheet report
+    area_mm2 = measured["area_mm2"]["layout"]
+    name, w_um, h_um = klayout_bbox_um(BUILD / block / "signoff" / f"{block}.gds", tmp_path)
+    assert name == block
+    assert area_mm2 == pytest.approx(w_um * h_um * 1e-6, rel=1e-9, abs=1e-9)
+    assert 0.001 < area_mm2 < 1                                 # mm2, not um2 or m2
