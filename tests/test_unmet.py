@@ -47,7 +47,8 @@ def test_staleness_sees_a_changed_design_and_uncommitted_changes():
     assert "uncommitted" in staleness(block, {"commit": _git("rev-parse", "HEAD"), "dirty": True})
     assert "records no commit" in staleness(block, {"dirty": False})
     # ramp_gen places rrio_amp's cell: the amplifier's changes make ramp_gen's datasheet stale too
-    assert "blocks/rrio_amp/xschem" in design_paths("ramp_gen")
+    assert {"blocks/rrio_amp/xschem/rrio_amp.sch", "blocks/rrio_amp/mag"} <= set(design_paths("ramp_gen"))
+    assert "blocks/rrio_amp/xschem/tb_startup.sch" not in design_paths("ramp_gen")    # its benches are not
 
 
 # ---------------------------------------------------------------------------------- strict both ways
@@ -230,7 +231,7 @@ def test_release_is_refused_while_the_list_holds_an_item_not_out_of_reach():
     p = subprocess.run([sys.executable, "-m", "urvik.cli", "release", tag], cwd=ROOT, capture_output=True, text=True)
     assert p.returncode == 2
     err = [l for l in p.stderr.splitlines() if l.startswith("urvik: error:")]
-    assert len(err) == 1 and "release refused" in err[0], p.stderr
+    assert len(err) == 1 and "release refused" in err[0] and "not declared out of reach" in err[0], p.stderr
     assert _git("tag", "-l", tag) == ""
 
 

@@ -4,6 +4,7 @@ non-zero exit; nothing partial is passed off as whole."""
 from __future__ import annotations
 
 import argparse
+import signal
 import errno
 import sys
 from pathlib import Path
@@ -234,7 +235,13 @@ def build_parser() -> argparse.ArgumentParser:
     return p
 
 
+def _terminate(signum, frame):
+    # SIGTERM (a CI cancel, `kill`) stops a run as Ctrl-C does: queued runs dropped, ngspice killed
+    raise KeyboardInterrupt
+
+
 def main(argv: list[str] | None = None) -> int:
+    signal.signal(signal.SIGTERM, _terminate)
     args = build_parser().parse_args(argv)
     try:
         return args.func(args)

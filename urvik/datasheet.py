@@ -35,9 +35,10 @@ def design_paths(block: str) -> list[str]:
     from .signoff import used_blocks
     script = BLOCKS / block / "mag" / f"{block}.tcl"
     own = [f"blocks/{block}/{f}" for f in DESIGN_FILES if (BLOCKS / block / f).exists()]
-    # of a placed block, its circuit and layout (its own benches and table do not move our figures)
+    # of a placed block, its circuit (schematic, symbol) and layout; its benches and table do not
+    # move our figures
     placed = [f"blocks/{b}/{f}" for b in (used_blocks(script) if script.is_file() else [])
-              for f in ("xschem", "mag") if (BLOCKS / b / f).exists()]
+              for f in (f"xschem/{b}.sch", f"xschem/{b}.sym", "mag") if (BLOCKS / b / f).exists()]
     return own + placed
 
 

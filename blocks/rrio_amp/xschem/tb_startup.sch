@@ -101,7 +101,9 @@ op
 let vfinal = v(out)
 let iq_op_ua = (vddm#branch + vibm#branch)*1e6
 echo URVIK vfinal=$&vfinal iq_op_ua=$&iq_op_ua
-tran 2n 6u
+* max step 10 ns: with the default (6 us / 50) the settled circuit stopped with 'timestep too small'
+* on VIN's branch near 5.6 us at ff 27 C 3.6 V and ss 125 C 3.6 V
+tran 2n 6u 0 10n
 meas tran idd_on avg vddm#branch from=5u to=6u
 meas tran iib_on avg vibm#branch from=5u to=6u
 let iq_tran_ua = (idd_on + iib_on)*1e6

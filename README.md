@@ -6,33 +6,61 @@ every figure held against a written specification, layout sign-off and a generat
 
 ```sh
 make datasheet   # the main job: set up, characterise every block, write its datasheet
-make test        # the test suite (fast tier + tool-backed tier); CI runs this
+make test        # the test suite (fast tier + tool-backed tier); CI runs this; ends by printing the unmet list
 ```
 
 Both set themselves up on a fresh machine: a project-local `.venv` (Python 3.11; numpy,
 matplotlib, PyYAML, rich, pytest) and a check that ngspice, xschem, magic, netgen, klayout and
 `$PDK_ROOT/sky130A` are there, failing with one line that names what is missing. `make help`
 lists the other targets (`spec`, `hand`, `check`, `benchmark`, `drc`, `lvs`, `pex`, `signoff`,
-`faults`, `layout-tcl`, `test-fast`, `clean`); `JOBS=N` limits parallel runs,
+`faults`, `layout-tcl`, `unmet`, `release`, `test-fast`, `clean`); `JOBS=N` limits parallel runs,
 `CORNERS=ci|full|<names>` picks the corner set, `VIEW=layout` runs `make check` on the R+C
 extracted layout instead of the schematic.
 
 `make datasheet` runs the hand analysis, then every bench over full PVT (tt ss ff sf fs x
 -40/27/125 C x 3.0/3.3/3.6 V) plus Monte Carlo twice, on the schematic netlist and on the R+C
 extracted layout (built from its Magic script, LVS-matched first), holds each row of the frozen
-table against its limit and writes the datasheet with both columns side by side. `make test`
-runs the fast tier, then: the layout built from its script with zero errors on both DRC decks,
-a unique LVS match and an extracted netlist; the benches and the spec check at the CI corners
-(tt_27C_3v3, ss_125C_3v0, ff_m40C_3v6 and a 100-sample fixed-seed Monte Carlo) on the schematic
-and on the extracted layout; the benches against an ideal amplifier with known answers; and
-every planted fault (`make faults`). The spec check reports failing rows; `make test` requires
-every row of rrio_amp to pass at the CI corners, on the schematic and after extraction. For ramp_gen the corner sets add the kit's passive corners ll/hh/hl/lh
-(R and C low/high, which alone move its slope), and `make test` runs its check at its CI corners
-(the three above plus ll_m40C_3v0 and hh_125C_3v0) on the schematic, with the area from its
-layout, and requires every row to pass; its layout (rrio_amp placed as its own cell) is signed
-off in `make test` like the amplifier's, but its post-layout check (6 minutes on 3 cores) is not
-part of it. The sign-off and post-layout targets run on the blocks that have a layout
-(`LAYOUT_BLOCKS`), the planted faults on rrio_amp (`FAULT_BLOCKS`: the faults are the amplifier's).
+table against its limit and writes the datasheet with both columns side by side, the commit it
+was made from and its figures as data (`datasheet/data.json`). The committed datasheets ran the
+post-layout view at the CI corners only (`urvik datasheet <block> --layout-corners ci`): the full
+post-layout run is an item of the unmet list. `make test` runs the fast tier, then: the layout
+built from its script with zero errors on both DRC decks, a unique LVS match and an extracted
+netlist; the benches and the spec check at the CI corners (tt_27C_3v3, ss_125C_3v0, ff_m40C_3v6
+and a 100-sample fixed-seed Monte Carlo) on the schematic and on the extracted layout; the
+benches against behavioural amplifiers with known answers; and every planted fault (`make
+faults`). Every row must pass at the CI corners, on the schematic and after extraction, or be in
+the unmet list. For ramp_gen the corner sets add the kit's passive corners ll/hh/hl/lh (R and C
+low/high, which alone move its slope), and `make test` runs its check at its CI corners (the
+three above plus ll_m40C_3v0 and hh_125C_3v0) on the schematic, with the area from its layout;
+its layout (rrio_amp placed as its own cell) is signed off in `make test` like the amplifier's,
+but its post-layout check (6 minutes on 3 cores) is not part of it. The sign-off and post-layout
+targets run on the blocks that have a layout (`LAYOUT_BLOCKS`: a `mag/<b>.tcl`), the planted
+faults on the blocks that define them (`FAULT_BLOCKS`: a `faults.py`).
+
+## What is not met or not built: the unmet list
+
+`unmet.yaml` holds every figure not yet met and every part of the brief not yet built or shown,
+one entry each: block, kind (`view`, `row`, `mismatch`, `crosscheck`, `faults`, `hand`), the row
+or part, the view, what is missing, the best measured figure with its corner, view and commit,
+and the attempts made. `make test` prints it at the end of every run ("unmet: none" when it is
+empty) and fails when it is not true to the repository's data, both ways: an open item without
+an entry, an entry that is met or built now (stale), or a best figure that is not the committed
+datasheet's. What is open is worked out, not written by hand (`urvik/unmet.py`): from the
+datasheets' data (which views ran over which corner set, each row's status, which rows saw
+mismatch), the blocks' folders (`faults.py`), the tests marked `@pytest.mark.crosscheck(block,
+row)` (a reported figure held against an independent simulation or closed form) and the hand
+reports. `urvik unmet --update` rewrites the generated parts and keeps what people wrote
+(missing, attempts). An entry may be declared out of reach (`out_of_reach:` with the analysis)
+only after three recorded attempts; it stays listed with its best figure. `make release TAG=<name>`
+tags the commit with its datasheets and is refused while any entry is not declared out of reach,
+while the list is not true to the data, or while a datasheet is older than its block's design
+files. No test is skipped or expected to fail: what is not met is in this list instead.
+
+A row that a bench could not measure at some corner is NOT MEASURED, never a pass on the other
+corners: a gain margin where the phase never reaches -180 deg in the sweep, a DC gain where the
+loop gain is not flat at the sweep's start, an output still moving at the end of the start-up
+window (no settling time, no quiescent current), a common mode whose loop-gain run failed (the
+others keep their figures). The datasheet and `urvik check` print the reason.
 
 ## Blocks
 
@@ -77,14 +105,16 @@ about 70 points), which on the extracted netlist costs several minutes per corne
 ```
 Makefile                 the user's interface (make help)
 pyproject.toml           the urvik package and its few dependencies
+unmet.yaml               the unmet list: what is not met or not built (make test prints it)
 .ci/run                  CI: make test
 urvik/                   shared by every block
-  cli.py                 `urvik env|spec|hand|milestone|check|datasheet|benchmark|run|drc|lvs|pex|signoff|faults`
+  cli.py                 `urvik env|spec|hand|milestone|check|datasheet|benchmark|run|drc|lvs|pex|signoff|faults|unmet|release`
   ngspice.py             batch runs, one folder each under build/, parallel, timeouts, error reading
   bench.py               xschem batch netlisting of benches, (bench x corner) jobs, per-bench reducers
   dut.py                 the device under test: netlist + subcircuit + pin map -> urvik_dut wrapper
-  check.py               worst value per row over corners, margin, PASS/FAIL, JSON under build/
-  faults.py              planted faults on copies under build/: schematic kinds, and the whole suite
+  check.py               worst value per row over corners, margin, PASS/FAIL/NOT MEASURED, JSON under build/
+  unmet.py               the unmet list: what is open, worked out from the data; strict both ways; release gate
+  faults.py              plants a block's faults (its faults.py) on copies under build/, and the whole suite
   layout_faults.py       layout faults (short, open, spacing, resize) at seeded places of a built layout
   signoff.py             layout build, Magic and KLayout DRC, netgen LVS (read from its report), R+C PEX, area
   layoutgen.py           netlist-driven layout: kit device generators in rows, channel routing -> Magic Tcl
@@ -92,7 +122,7 @@ urvik/                   shared by every block
   spec.py                spec.yaml loading and validation, limits and margins
   milestone.py           milestone1.md: written once, then holds spec.yaml frozen
   handcalc.py            hand-analysis math: Pelgrom, loop metrics, eqs. (4)-(7) and the model with C1
-  hand.py, datasheet.py  drivers: per-block hand analysis, datasheet writer (plots, per-corner tables)
+  hand.py, datasheet.py  drivers: per-block hand analysis, datasheet writer (plots, per-corner tables, commit)
   tools.py, report.py    tool/kit checks with version lines; atomic file writes
 blocks/rrio_amp/
   spec.yaml              the specification table (data): brief figure, limit, unit, condition, reason
@@ -102,10 +132,12 @@ blocks/rrio_amp/
   xschem/                rrio_amp.sch/.sym (the amplifier), tb_*.sch (the benches), dut_amp.sym,
                          xschemrc (the kit's set-up plus this folder)
   benches.py             which bench measures which rows, at which corners, with which parameters
+  faults.py              the planted schematic faults: which devices, how far, which row must fail
   plots.py               the datasheet's plots, from the benches' wrdata files
   mag/                   rrio_amp.tcl (Magic script that draws the layout; generated from the schematic
-                         by gen_layout.py, which holds the row plan), rrio_amp.mag (its top cell)
-  datasheet/             the datasheet's PNG plots (generated)
+                         by gen_layout.py, which holds the row plan), rrio_amp.mag (its top cell,
+                         refreshed only by `make layout-tcl`; a test holds it equal to a fresh build)
+  datasheet/             the datasheet's PNG plots and data.json (its figures and commit; generated)
   hand_report.md         generated hand analysis, per corner, with the planted-fault prediction
   design.md              design reasoning
   datasheet.md           generated
@@ -115,9 +147,10 @@ blocks/ramp_gen/         the same layout of files (mag/ramp_gen.tcl places rrio_
                          DNL/INL of every code, missing codes
   xschem/tb_ramp.sch     one conversion per corner (ramp at every clock edge, major codes, reset, start-up,
                          currents); ramp.txt, the waveform the behavioural converter reads
-tests/                   test_*.py; cases/ holds inputs the project wrote (decks, malformed specs,
-                         netgen/KLayout report samples, a small .mag)
-build/                   everything generated (git-ignored)
+tests/                   test_*.py; cases/ holds inputs the project wrote (decks, behavioural amplifiers
+                         with known answers, malformed specs, netgen/KLayout report samples, a small .mag);
+                         a session guard fails the run if any test changed a tracked file
+build/                   everything generated (git-ignored; URVIK_BUILD=<folder> puts it elsewhere)
 ```
 
 ## Running a deck by hand
@@ -126,11 +159,20 @@ build/                   everything generated (git-ignored)
 `build/runs/<deck>/<corner>/` with `corner.spice` (the kit's combined library section,
 temperature, `vdd`), `params.spice`, `dut.spice` and `.spiceinit`; `cd` there and
 `ngspice <deck>` to open it interactively. Every bench run leaves such a folder under
-`build/rrio_amp/runs/<bench>/<corner>_<bench>/`. To open a bench in xschem:
+`build/rrio_amp/runs/<bench>/<corner>_<bench>/`. Every run has a folder of its own (a corner
+named twice runs once; two identical jobs get `<corner>` and `<corner>_2`). Ctrl-C kills the
+running ngspice and starts no queued one; a killed run leaves no log or result that reads as
+whole. `URVIK_BUILD=<folder>` moves build/ (a read-only checkout; an unwritable build folder is
+one line, not a traceback). To open a bench in xschem:
 `cd blocks/rrio_amp/xschem && xschem tb_loopgain.sch`.
 
 ## Another team's amplifier
 
 The benches instantiate `urvik_dut` with the pins VDD VSS INP INN OUT EN IBIAS; `urvik.dut.Dut`
 wraps any netlist's subcircuit onto them through a pin map (see `tests/test_benches.py`, which
-characterises an ideal amplifier whose ports are named and ordered differently).
+characterises an ideal amplifier whose ports are named and ordered differently). The map says
+everything, no adapter subcircuit: a kit pin mapped to `None` is absent (an amplifier without EN
+or IBIAS; the bench's source then drives nothing), a list ties several of the amplifier's ports
+to one kit pin (`{"VSS": ["vneg", "pd"]}`: a power-down pin held at VSS), and a map that puts two
+kit pins on one port is refused. A check of another netlist reports no row that belongs to our
+layout (the area).
