@@ -66,8 +66,8 @@ others keep their figures). The datasheet and `urvik check` print the reason.
 
 | block | what | status | datasheet |
 |---|---|---|---|
-| rrio_amp | rail-to-rail I/O class-AB amplifier, common-gate compensation (one MIM Cc) | spec frozen (milestone 1); schematic, benches, layout (DRC 0 on both decks, LVS match, 0.0297 mm2) and planted faults done; every row passes over full PVT + Monte Carlo at schematic level and after extraction at the CI corners; outside the CI set the extracted layout still misses phase margin at 12 of 45 corners (56.75 deg worst, sf/-40 C/3.0 V) and gain margin at two (9.2 dB, ss/-40 C/3.0 V) (hand run; see design.md: where the margin goes) | [datasheet](blocks/rrio_amp/datasheet.md), [design](blocks/rrio_amp/design.md), [hand analysis](blocks/rrio_amp/hand_report.md), [milestone 1](blocks/rrio_amp/milestone1.md) |
-| ramp_gen | ramp of an 8-bit single-slope ADC: VBE/R bias (pnp_05v5, res_xhigh_po) charging a MIM capacitor, reset/start, buffered by rrio_amp; DNL/INL of every code from a behavioural converter driven by the simulated ramp | spec frozen (milestone 1); schematic, ramp bench and behavioural converter done; layout (rrio_amp placed as its own cell; DRC 0 on both decks, LVS match, 0.0584 mm2); full PVT (81 corners) and post-layout at the CI corners: every row passes | [datasheet](blocks/ramp_gen/datasheet.md), [design](blocks/ramp_gen/design.md), [hand analysis](blocks/ramp_gen/hand_report.md), [milestone 1](blocks/ramp_gen/milestone1.md) |
+| rrio_amp | rail-to-rail I/O class-AB amplifier, common-gate compensation (one MIM Cc) | spec frozen (milestone 1); schematic, benches, layout (DRC 0 on both decks, LVS match, 0.02993 mm2) and planted faults done. Datasheet of commit 811c8b1: all 20 rows pass over full PVT + Monte Carlo offset on the schematic (PM 65.8 deg, GM 10.4 dB, Iq 147.3 uA, offset 4.64 mV worst) and after extraction at the CI corners (PM 64.6 deg, GM 11.4 dB). Not shown yet: post-layout over full PVT + Monte Carlo, Monte Carlo of the other rows, several cross-checks (`unmet.yaml`) | [datasheet](blocks/rrio_amp/datasheet.md), [design](blocks/rrio_amp/design.md), [hand analysis](blocks/rrio_amp/hand_report.md), [milestone 1](blocks/rrio_amp/milestone1.md) |
+| ramp_gen | ramp of an 8-bit single-slope ADC: VBE/R bias (pnp_05v5, res_xhigh_po) charging a MIM capacitor, reset/start, buffered by rrio_amp; DNL/INL of every code from a behavioural converter driven by the simulated ramp | spec frozen (milestone 1); schematic, ramp bench and behavioural converter done; layout (rrio_amp placed as its own cell; DRC 0 on both decks, LVS match, 0.0587 mm2). Datasheet of commit f65e995: all 15 rows pass over full PVT (81 corners) on the schematic and after extraction at its CI corners. Not shown yet: post-layout over full PVT, Monte Carlo, planted faults, cross-checks (`unmet.yaml`) | [datasheet](blocks/ramp_gen/datasheet.md), [design](blocks/ramp_gen/design.md), [hand analysis](blocks/ramp_gen/hand_report.md), [milestone 1](blocks/ramp_gen/milestone1.md) |
 
 ## Speed
 
@@ -76,14 +76,15 @@ Every bench batches its analyses in one ngspice start (the loop-gain bench runs 
 go in parallel over the cores with a progress bar. ngspice is run single-threaded with a passive
 OpenMP wait policy: its OpenMP threads otherwise spin against each other when several runs share
 few cores (two runs on two cores went from 10 s to 6 minutes each). `make benchmark` times a
-corner set. The datasheet's last run (second design iteration): **schematic, full PVT + Monte
-Carlo, 363 ngspice starts: 618 s wall on 6 cores**; a start costs 3.4 s of library load, so 62 %
-of the 3257 s of ngspice time went into analyses. The R+C extracted layout (about 2100 R and 1400
-C) simulates 3-5x slower than the schematic: its CI-corner run took 357 s wall on 6 cores. A full
-post-layout PVT + Monte Carlo datasheet run was tried on 2026-12-16: 69 of its 363 starts (loop gain,
-then CM sweep at 1.3 starts per minute) were done after ~18 minutes on 6 cores, with the swing and Monte Carlo benches still ahead, i.e. several hours; it was stopped, so
-the committed datasheet's post-layout column is at the CI corners and the 45-corner post-layout
-loop-gain and start-up figures are in design.md.
+corner set. The committed rrio_amp datasheet's run (commit 811c8b1, 8 cores): **schematic, full
+PVT + Monte Carlo, 363 ngspice starts: 414 s wall**, 2920 s of ngspice time of which 54 % went into
+analyses (a start costs 3.7 s of library load); **post-layout at the CI corners, 25 starts: 476 s
+wall**, 1887 s of ngspice time: the R+C extracted layout (about 2100 R and 1400 C) simulates 3-5x
+slower than the schematic. ramp_gen's (commit f65e995, 4 cores, beside the amplifier's run):
+schematic 81 corners 138 s, post-layout CI corners 149 s. A full post-layout PVT + Monte Carlo
+datasheet run was tried on 2026-12-16: 69 of its 363 starts were done after ~18 minutes on 6 cores,
+with the swing and Monte Carlo benches still ahead, i.e. several hours; it was stopped, so the
+committed datasheets' post-layout columns are at the CI corners (an item of the unmet list).
 
 CI (`.ci/run` = `make test`, fresh clone, `CI=true`, `taskset -c 0,1`, measured 2026-12-16 on
 commit 43343c4: **143 tests, all passed, 2904 s (48 min)**; the other six cores were busy with

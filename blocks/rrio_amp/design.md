@@ -144,7 +144,7 @@ Explored on netlist variants at the ten critical corners, then confirmed over fu
   at sf/-40 C). The schematic now draws the layout's fingers, so the schematic view simulates the
   devices that are built.
 
-## Fourth iteration: margins after extraction over full PVT
+## Fourth iteration (history, hand runs at the time): margins after extraction over full PVT
 
 The 3rd iteration met every row at schematic level but, after R+C extraction, missed phase margin
 at 12 of 45 corners (56.75 deg worst, sf/-40 C/3.0 V) and gain margin at two (9.2 dB). Extraction
@@ -190,21 +190,30 @@ costs 4.0-5.5 deg of PM at every corner and up to 2 dB of GM at -40 C/3.0 V (it 
 
 ## Status against the frozen table
 
-**Schematic, full PVT (45 corners) + Monte Carlo offset: all 20 rows pass** (datasheet.md): DC gain
-86.3 dB (sf/125 C/3.0 V), UGB 11.0 MHz (fs/125 C/3.0 V), PM 62.0 deg (sf/-40 C/3.0 V), GM 10.2 dB
-(ss/125 C/3.6 V), UGB at the range ends 6.26 MHz, Iq 148.1 uA (sf/125 C/3.6 V), enable 1.61 us,
-swing 92.4 %, offset 4.15 mV 3 sigma, area 0.0297 mm2 (bounding box; 0.00035 mm2 to spare).
+From the committed datasheet (commit 811c8b1, `urvik datasheet rrio_amp --layout-corners ci`; the
+4th-iteration design, with the benches of issue 12: phase margin held at mid-range and both ends
+of the input range, offset as |mean| + 3 sigma, start-up from VSS with the final value and Iq from
+the enabled operating point).
 
-**Post-layout: at the CI corners every row passes** (datasheet, extraction with the MIM-overlap
-fix below: PM 61.2 deg, GM 10.5 dB, range-end UGB 6.31 MHz, all at ss/125 C/3.0 V). **Not over full
-PVT:** the loop-gain and start-up benches on the extracted netlist over all 45 corners (a hand run,
-8 min on 8 cores; the full post-layout datasheet run was started and stopped, see README) miss PM
-at 12 corners: 56.75 (sf/-40 C/3.0 V), 57.0 (ss/-40 C/3.0), 57.7 (fs/125 C/3.0), 58.0 (fs/-40 C/3.0),
-58.1 (tt/-40 C/3.0), 58.4 (ff/-40 C/3.0), 58.9 (fs/125 C/3.3), 59.3 (fs/27 C/3.0), 59.6 (ss/27 C/3.0),
-59.7 (fs/125 C/3.6), 59.9 (fs/-40 C/3.3), 59.98 deg (tt/27 C/3.0); GM at ss/-40 C/3.0 V 9.2 and
-sf/-40 C/3.0 V 9.6 dB. DC gain (86.2 dB), UGB (10.9 MHz), range-end UGB (6.18 MHz), Iq (148.1 uA,
-sf/125 C/3.6 V), enable (1.72 us) and the disabled current hold at every corner. This is issue 4's
-open item; the next section says where the margin goes and what was tried.
+**Schematic, full PVT (45 corners) + Monte Carlo offset: all 20 rows pass.** DC gain 87.6 dB
+(sf/125 C/3.0 V; 64.9 dB at the range ends, which no row limits), UGB 11.2 MHz (fs/125 C/3.3 V),
+PM 65.8 deg (ff/125 C/3.0 V, at a range end; 66.1 deg worst at mid-range, sf/-40 C/3.0 V), GM
+10.4 dB (ss/125 C/3.6 V), UGB at the range ends 6.25 MHz (fs/125 C/3.0 V), Iq 147.3 uA
+(sf/125 C/3.6 V), enable 1.58 us (ss/125 C/3.0 V), swing 91.0 % (sf/125 C/3.0 V), offset 4.64 mV
+(|mean| 0.41 + 3 x 1.41 mV, ss_mm/125 C/3.0 V, 60 samples), area 0.02993 mm2 (bounding box;
+0.00007 mm2 to spare).
+
+**Post-layout (R+C extraction, LVS-matched) at the CI corners: all 20 rows pass.** PM 64.6 deg,
+GM 11.4 dB, range-end UGB 6.29 MHz, Iq 136.0 uA, enable 1.68 us (all at ss/125 C/3.0 V), offset
+4.68 mV (tt_mm, 100 samples).
+
+**Not shown yet** (each an entry of `unmet.yaml`): the post-layout view over full PVT + Monte
+Carlo (the datasheet's post-layout column is at the CI corners only; sf/-40 C/3.0 V and
+ss/-40 C/3.0 V, where the extracted layout's PM and GM were lowest in the 3rd iteration's hand
+runs below, are not among them); Monte Carlo of every row but the offset (outside the project,
+issue 13 measured the quiescent current over mismatch above 150 uA at mean + 3 sigma); an
+independent cross-check of several reported figures; a hand prediction for the planted
+common-gate fault.
 
 **Extraction trap found on the way** (urvik/signoff.py `fix_coupling_double_count`): Magic's
 extresist adds each coupling capacitor of a net to the net's capacitance to substrate and
@@ -214,7 +223,7 @@ where the .ext file gives 3.7 fF substrate + 39.5 fF coupling). The kit now scal
 net's ground capacitors back to its substrate capacitance; it moved the post-layout PM by +5 deg
 and GM by +1.5 dB at the critical corners of the 2nd iteration.
 
-## Post-layout: where the margin went in the 3rd iteration (hand runs on its extracted netlist)
+## Post-layout: where the margin went in the 3rd iteration (history: hand runs on its extracted netlist)
 
 All figures below are loop-gain/start-up runs of the R+C extracted netlist (or of netlist variants
 of it and of the schematic), at 3.0 V where the rows bind; the datasheet gives the full run.
