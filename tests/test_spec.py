@@ -103,3 +103,14 @@ def test_limit_semantics():
     assert le.passes(5) and not le.passes(5.1) and le.margin(4) == 1
     assert not ge.passes(float("nan"))
     assert ge.worst([61, 70, 65]) == 61 and le.worst([1, 3, 2]) == 3
+
+
+def test_a_table_without_its_milestone_record_is_not_checked(monkeypatch, tmp_path):
+    """The freeze check never quietly does nothing: no milestone1.md, no spec check (it stops
+    before any simulation)."""
+    import urvik.milestone as ms
+    from urvik.check import run_check
+    monkeypatch.setattr(ms, "milestone_path", lambda block: tmp_path / "milestone1.md")
+    with pytest.raises(SpecError, match="milestone record not found"):
+        run_check("rrio_amp", "ci", tmp_path, progress=False)
+    assert not (tmp_path / "rrio_amp").exists()

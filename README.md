@@ -86,17 +86,19 @@ datasheet run was tried on 2026-12-16: 69 of its 363 starts were done after ~18 
 with the swing and Monte Carlo benches still ahead, i.e. several hours; it was stopped, so the
 committed datasheets' post-layout columns are at the CI corners (an item of the unmet list).
 
-CI (`.ci/run` = `make test`, fresh clone, `CI=true`, `taskset -c 0,1`, measured 2026-12-16 on
-commit 43343c4: **143 tests, all passed, 2904 s (48 min)**; the other six cores were busy with
-design runs, so the times are an upper bound; `make test` prints the time per test module):
+CI (`.ci/run` = `make test`, fresh clone, empty HOME, `CI=true`, `taskset -c 0,1`, measured
+2026-12-17 on commit fd923de: **209 tests, all passed, 1586 s of tests, 26.7 min in all** with
+set-up and the unmet list printed at the end; the other six cores were partly busy, so the times
+are an upper bound; `make test` prints the time per test module):
 
 | test module (what it runs) | 2 cores |
 |---|---|
-| test_benches: rrio_amp's benches and spec check at the CI corners on the schematic and on the R+C extracted layout (layout built, DRC, LVS, PEX first), the ideal-amplifier benches | 2301 s |
-| test_faults: 15 planted faults (3 schematic kinds, 4 layout kinds x 3 seeded places) | 301 s |
-| test_ramp_tools: ramp_gen's spec check at its five CI corners, hand analysis, CLI | 137 s |
-| test_hand_rrio, test_ramp_signoff, test_ngspice, test_signoff, CLI, fast tier | about 165 s |
-| **total** (with set-up) | **2904 s (48 min)**, within the 60-minute budget |
+| test_benches: rrio_amp's benches and spec check at the CI corners on the schematic and on the R+C extracted layout (layout built, DRC, LVS, PEX first), the ideal-amplifier benches | 1217 s |
+| test_faults: 15 planted faults (3 schematic kinds, 4 layout kinds x 3 seeded places) | 162 s |
+| test_ramp_tools: ramp_gen's spec check at its five CI corners, hand analysis, CLI | 62 s |
+| test_bench_honesty: the benches on behavioural amplifiers that fail to settle, never cross 0 dB or -180 deg, fail at one common mode | 31 s |
+| test_ngspice, test_hand_rrio, test_ramp_signoff, test_signoff, test_area_crosscheck, test_cli, test_dut, test_cg_bias, fast tier | about 115 s |
+| **total** (with set-up) | **26.7 min**, within the 60-minute budget |
 
 The layout view dominates: the swing bench steps 20 mV within 0.5 V of each rail (gap-free,
 about 70 points), which on the extracted netlist costs several minutes per corner.
