@@ -6,7 +6,7 @@ import math
 import pytest
 
 from urvik import BLOCKS, BUILD, spec
-from urvik.bench import Bench, BenchRun, Outcome, not_measured, worst_of
+from urvik.bench import Bench, BenchRun, NotMeasured, Outcome, worst_of
 from urvik.check import evaluate
 from urvik.corners import parse
 
@@ -24,7 +24,7 @@ def rows(res):
 
 def test_a_not_measured_corner_makes_the_row_not_measured_with_its_reason():
     out = Outcome(runs=[run("tt_27C_3v3", gain_margin_db=12.0),
-                        run("ss_125C_3v0", gain_margin_db=not_measured("phase stays above -180 deg"))])
+                        run("ss_125C_3v0", gain_margin_db=NotMeasured("phase stays above -180 deg"))])
     gm = rows(evaluate(S, out, "ci"))["gain_margin_db"]
     assert gm.status == "NOT MEASURED" and gm.worst == 12.0 and gm.corner == "tt_27C_3v3"
     assert gm.unmeasured == {"ss_125C_3v0": "phase stays above -180 deg"} and "above -180" in gm.note
@@ -36,7 +36,7 @@ def test_a_plain_nan_is_not_measured_too():
 
 
 def test_a_failing_figure_beats_a_missing_one():
-    out = Outcome(runs=[run("tt_27C_3v3", pm_deg=59.0), run("ss_125C_3v0", pm_deg=not_measured("x"))])
+    out = Outcome(runs=[run("tt_27C_3v3", pm_deg=59.0), run("ss_125C_3v0", pm_deg=NotMeasured("x"))])
     assert rows(evaluate(S, out, "ci"))["pm_deg"].status == "FAIL"
 
 
@@ -69,7 +69,7 @@ def test_values_beside_a_row():
 
 
 def test_worst_of_keeps_a_nan_wherever_it_is():
-    nm = not_measured("why")
+    nm = NotMeasured("why")
     assert math.isnan(worst_of([5.0, nm])) and math.isnan(worst_of([nm, 5.0]))
     assert worst_of([5.0, 3.0]) == 3.0 and worst_of([5.0, 3.0], max) == 5.0
     assert worst_of([5.0, nm]).why == "why"

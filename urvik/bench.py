@@ -64,10 +64,6 @@ class NotMeasured(float):
         return f"NotMeasured({self.why!r})"
 
 
-def not_measured(why: str) -> NotMeasured:
-    return NotMeasured(why)
-
-
 def worst_of(values, pick=min):
     """min/max over values that keeps a NaN (or NotMeasured) instead of skipping it: Python's
     min(5, nan) is 5 but min(nan, 5) is nan, so a plain min() depends on the order."""
