@@ -4,8 +4,8 @@ non-zero exit; nothing partial is passed off as whole."""
 from __future__ import annotations
 
 import argparse
-import signal
 import errno
+import signal
 import sys
 from pathlib import Path
 
@@ -144,9 +144,8 @@ def cmd_unmet(args) -> int:
 def cmd_release(args) -> int:
     """Tag a release with the datasheets it ships; refused while the unmet list holds an item not
     declared out of reach, while the list is not true to the data, or while a datasheet is stale."""
-    import subprocess
-    from . import ROOT, unmet
-    from .datasheet import staleness
+    from . import unmet
+    from .datasheet import _git, staleness
     entries = unmet.load()
     wrong = unmet.problems(entries, unmet.open_items())
     if wrong:
@@ -158,16 +157,12 @@ def cmd_release(args) -> int:
     stale = [why for b in unmet.blocks() if (why := staleness(b))]
     if stale:
         raise UrvikError(f"release refused: {stale[0]}")
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    if dirty:
+    if _git("status", "--porcelain", "--untracked-files=no").strip():
         raise UrvikError("release refused: uncommitted changes to tracked files")
     sheets = [f"blocks/{b}/datasheet.md" for b in unmet.blocks()]
     msg = f"URVIK {args.tag}\n\nDatasheets:\n" + "".join(f"- {s}\n" for s in sheets) + \
         "\nUnmet (out of reach):\n" + "".join(f"- {e.key}: {e.best}\n" for e in entries)
-    proc = subprocess.run(["git", "tag", "-a", args.tag, "-m", msg], cwd=ROOT, capture_output=True, text=True)
-    if proc.returncode != 0:
-        raise UrvikError(f"git tag {args.tag}: {proc.stderr.strip()}")
+    _git("tag", "-a", args.tag, "-m", msg)
     print(f"released {args.tag}: {', '.join(sheets)}")
     return 0
 
