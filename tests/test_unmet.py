@@ -192,11 +192,44 @@ def test_open_items_from_the_data(tmp_path):
     assert "amp/mismatch/ugb_mhz/schematic" in keys                          # PVT only
     assert "amp/mismatch/offset_3sigma_mv/schematic" not in keys             # it saw mismatch
     assert "amp/mismatch/area_mm2/schematic" not in keys                     # geometry: no mismatch
-    assert not any(k.startswith("amp/mismatch/") and k.endswith("/layout") for k in keys)   # in the view item
+    assert "amp/mismatch/ugb_mhz/layout" in keys                             # no Monte Carlo in that view
     assert "amp/crosscheck/ugb_mhz" not in keys and "amp/crosscheck/pm_deg" in keys
     assert "amp/faults/planted faults" in keys
     assert "amp/hand/fault prediction" in keys
     assert "commit 0123456" in items["amp/row/pm_deg/schematic"].best
+
+
+def _mm(name, status="PASS", n=200, required=200, stat=12.0):
+    return {"name": name, "unit": "MHz", "limit": ">= 10", "corner": "fs_mm_125C_3v3", "required": required, "n": n,
+            "mean": 13.5, "sigma": 0.5, "stat": stat, "ci": [stat - 0.2, stat + 0.2], "worst": 11.9,
+            "worst_seed": 20261290, "margin": stat - 10, "status": status, "note": "", "failing_seeds": [],
+            "unmeasured_seeds": {}, "samples": []}
+
+
+@pytest.mark.parametrize("m, expect", [
+    (_mm("ugb_mhz"), None),                                                   # held over mismatch: nothing open
+    (_mm("ugb_mhz", "FAIL", stat=9.9), "fail over mismatch"),
+    (_mm("ugb_mhz", "NOT MEASURED"), "not measured over mismatch"),
+    (_mm("ugb_mhz", n=199), "199 Monte Carlo samples where the rule asks for 200"),   # one sample short
+])
+def test_a_row_over_mismatch_is_open_unless_it_passes_with_its_samples(tmp_path, m, expect):
+    data = {"commit": "0123456789abcdef", "date": "2026-12-17", "views": {
+        "schematic": {"corners": "full", "rows": _rows(), "mismatch": {"rows": [m]}}}}
+    root, tests = _block(tmp_path, data)
+    items = unmet.open_items(root, tests)
+    it = items.get("amp/mismatch/ugb_mhz/schematic")
+    if expect is None:
+        assert it is None
+        assert "amp/mismatch/dc_gain_db/schematic" in items          # a row the run did not sample stays open
+    else:
+        assert it is not None and expect in it.missing
+        assert f"{_fmt(m['stat'])} MHz = mean 13.5 - 3 x sigma 0.5 over {m['n']} samples at fs_mm_125C_3v3" in it.best
+        assert "worst sample 11.9 (seed 20261290)" in it.best
+
+
+def _fmt(v):
+    from urvik.check import fmt
+    return fmt(v)
 
 
 def test_a_block_with_everything_built_and_met_has_only_its_crosschecks_open(tmp_path):

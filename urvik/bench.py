@@ -86,13 +86,14 @@ class BenchRun:
     records: list[dict]
     workdir: Path
     elapsed_s: float
+    seed: int | None = None          # Monte Carlo sample (its mismatch draw), None for a PVT run
 
 
 @dataclass
 class Outcome:
     runs: list[BenchRun] = field(default_factory=list)
     failures: list[str] = field(default_factory=list)
-    failed: list[tuple[str, str]] = field(default_factory=list)     # (bench, corner) of each failed run
+    failed: list[tuple] = field(default_factory=list)   # (bench, corner[, seed]) of each failed run
     wall_s: float = 0.0
     sim_s: float = 0.0
 
@@ -150,35 +151,58 @@ def _pieces(failures, owner: dict, which: str) -> list[tuple[Job, Bench, int, di
         if len(parts) < 2:
             continue
         for i, variables in enumerate(parts):
-            piece = Job(job.deck, job.corner, job.params, tag=f"{b.name}_piece{i}", variables=variables, dut=job.dut)
+            piece = Job(job.deck, job.corner, job.params, tag=f"{b.name}_piece{i}", variables=variables, dut=job.dut,
+                        seed=job.seed)
             out.append((piece, b, i, variables))
     return out
 
 
 def run_benches(block: str, which: str, build: Path, n_jobs: int | None = None, only: list[str] | None = None,
                 dut: Dut | None = None, progress: bool = True, timeout_s: float = 900.0) -> Outcome:
-    """Every (bench, corner) run of the block, one ngspice start each. A run that fails is listed
-    in `failures`/`failed`; if its bench has a `split`, its pieces are then re-run one by one (each
-    in its own run folder, <corner>_<bench>_piece<i>) and the bench's reducer gets what the pieces
-    that worked measured, with a {"failed": ...} record for each piece that did not."""
+    """Every (bench, corner) run of the block over the corner set `which`, one ngspice start each,
+    and the block's rows that compare corners (`across_corners`). See run_plan."""
     mod = load_block(block)
-    block_dir = BLOCKS / block
     benches = [b for b in mod.BENCHES if not only or b.name in only]
     if only:
         unknown = set(only) - {b.name for b in mod.BENCHES}
         if unknown:
             raise UrvikError(f"unknown bench(es) {', '.join(sorted(unknown))} for {block}")
+    plan = [(b, c, None) for b in benches for c in b.corners(which)]
+    out = run_plan(block, plan, build, which, n_jobs=n_jobs, dut=dut, progress=progress, timeout_s=timeout_s)
+    if hasattr(mod, "across_corners") and out.runs:
+        by_corner: dict[str, dict[str, float]] = {}
+        first: dict[str, BenchRun] = {}
+        for run in out.runs:
+            by_corner.setdefault(run.corner.name, {}).update(run.values)
+            first.setdefault(run.corner.name, run)
+        try:
+            for corner, values in mod.across_corners(by_corner).items():
+                first[corner].values.update(values)
+        except (KeyError, ValueError, ZeroDivisionError) as exc:
+            out.failures.append(f"{block}: rows across corners could not be computed ({exc!r})")
+    return out
+
+
+def run_plan(block: str, plan: list[tuple[Bench, Corner, int | None]], build: Path, which: str = "",
+             n_jobs: int | None = None, dut: Dut | None = None, progress: bool = True,
+             timeout_s: float = 900.0) -> Outcome:
+    """Run (bench, corner, seed) triples, one ngspice start each (seed: a Monte Carlo sample's
+    mismatch draw, None for none). A run that fails is listed in `failures`/`failed`; if its bench
+    has a `split`, its pieces are then re-run one by one (each in its own run folder,
+    <corner>[_s<seed>]_<bench>_piece<i>) and the bench's reducer gets what the pieces that worked
+    measured, with a {"failed": ...} record for each piece that did not."""
+    mod = load_block(block)
+    block_dir = BLOCKS / block
     dut = dut or dut_of(block, build, mod)
     decks = {}
-    for b in benches:
+    for b, _, _ in plan:
         if b.schematic not in decks:
             decks[b.schematic] = xschem_netlist(block_dir, b.schematic, build / "netlist")
     jobs, owner = [], {}
-    for b in benches:
-        for c in b.corners(which):
-            job = Job(decks[b.schematic], c, b.params(c), tag=b.name, variables=b.variables(c, which), dut=dut)
-            jobs.append(job)
-            owner[id(job)] = b
+    for b, c, seed in plan:
+        job = Job(decks[b.schematic], c, b.params(c), tag=b.name, variables=b.variables(c, which), dut=dut, seed=seed)
+        jobs.append(job)
+        owner[id(job)] = b
     out = Outcome()
     t0 = time.monotonic()
     results, failures = run_many(jobs, build / "runs", n_jobs=n_jobs, timeout_s=timeout_s, progress=progress)
@@ -187,27 +211,28 @@ def run_benches(block: str, which: str, build: Path, n_jobs: int | None = None, 
                                               timeout_s=timeout_s, progress=progress) if pieces else ([], []))
     out.wall_s = time.monotonic() - t0
 
-    def reduced(b: Bench, corner: Corner, records: list[dict], workdir: Path, elapsed: float) -> None:
+    def reduced(b: Bench, job: Job, records: list[dict], workdir: Path, elapsed: float) -> None:
         try:
-            values = _reduce(b, corner, records, workdir)
+            values = _reduce(b, job.corner, records, workdir)
         except (KeyError, ValueError, ZeroDivisionError, OSError) as exc:
-            out.failures.append(f"{b.name} @ {corner.name}: results could not be read ({exc!r})")
-            out.failed.append((b.name, corner.name))
+            where = job.corner.name + (f" seed {job.seed}" if job.seed is not None else "")
+            out.failures.append(f"{b.name} @ {where}: results could not be read ({exc!r})")
+            out.failed.append(_failed_key(b.name, job))
             return
-        out.runs.append(BenchRun(b, corner, values, records, workdir, elapsed))
+        out.runs.append(BenchRun(b, job.corner, values, records, workdir, elapsed, job.seed))
 
     for res in results:
         out.sim_s += res.elapsed_s
-        reduced(owner[id(res.job)], res.job.corner, res.records, res.workdir, res.elapsed_s)
+        reduced(owner[id(res.job)], res.job, res.records, res.workdir, res.elapsed_s)
     out.failures += [str(f) for f in failures]
-    out.failed += [(owner[id(f.job)].name, f.job.corner.name) for f in failures if getattr(f, "job", None)]
+    out.failed += [_failed_key(owner[id(f.job)].name, f.job) for f in failures if getattr(f, "job", None)]
     # a split run: merge its pieces (in piece order) into one run of the bench at that corner
     done = {id(r.job): r for r in piece_results}
     bad = {id(f.job): f for f in piece_failures if getattr(f, "job", None) is not None}
-    merged: dict[tuple[str, str], list] = {}
+    merged: dict[tuple, list] = {}
     for piece, b, i, variables in pieces:
-        merged.setdefault((b.name, piece.corner.name), []).append((piece, b, variables))
-    for (name, corner_name), parts in merged.items():
+        merged.setdefault((b.name, piece.corner.name, piece.seed), []).append((piece, b, variables))
+    for parts in merged.values():
         records, workdirs, elapsed = [], [], 0.0
         for piece, b, variables in parts:
             if id(piece) in done:
@@ -222,18 +247,11 @@ def run_benches(block: str, which: str, build: Path, n_jobs: int | None = None, 
                 out.failures.append(why)
         out.sim_s += elapsed
         if workdirs:                        # at least one piece measured something
-            b, corner = parts[0][1], parts[0][0].corner
-            reduced(b, corner, records, workdirs[0], elapsed)
+            reduced(parts[0][1], parts[0][0], records, workdirs[0], elapsed)
     out.failed = list(dict.fromkeys(out.failed))
-    if hasattr(mod, "across_corners") and out.runs:
-        by_corner: dict[str, dict[str, float]] = {}
-        first: dict[str, BenchRun] = {}
-        for run in out.runs:
-            by_corner.setdefault(run.corner.name, {}).update(run.values)
-            first.setdefault(run.corner.name, run)
-        try:
-            for corner, values in mod.across_corners(by_corner).items():
-                first[corner].values.update(values)
-        except (KeyError, ValueError, ZeroDivisionError) as exc:
-            out.failures.append(f"{block}: rows across corners could not be computed ({exc!r})")
     return out
+
+
+def _failed_key(bench: str, job: Job) -> tuple:
+    """(bench, corner) of a failed run; (bench, corner, seed) for a Monte Carlo sample."""
+    return (bench, job.corner.name) if job.seed is None else (bench, job.corner.name, job.seed)

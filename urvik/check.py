@@ -48,10 +48,13 @@ class CheckResult:
     date: str
     view: str = "schematic"
     dropped: dict[str, str] = field(default_factory=dict)       # rows not reported, and why
+    mismatch: dict | None = None     # every row over device mismatch (urvik.mismatch.MismatchResult as a dict)
 
     @property
     def passed(self) -> bool:
-        return not self.failures and all(r.status == "PASS" for r in self.rows)
+        mm = (self.mismatch or {})
+        return (not self.failures and all(r.status == "PASS" for r in self.rows)
+                and all(r["status"] == "PASS" for r in mm.get("rows", [])) and not mm.get("failures"))
 
 
 # rows measured by a later stage than the benches (the layout); the note says where
@@ -112,7 +115,7 @@ def evaluate(s: spec.Spec, outcome: Outcome, which: str,
     bench_rows = {b.name: tuple(b.rows) for b in getattr(mod, "BENCHES", [])}
     for run in outcome.runs:
         bench_rows.setdefault(run.bench.name, tuple(run.bench.rows))
-    for bench_name, corner in outcome.failed:
+    for bench_name, corner, *_ in outcome.failed:
         for row in bench_rows.get(bench_name, ()):
             if row in row_names and not _finite(per_row.get(row, {}).get(corner)):
                 missing.setdefault(row, {})[corner] = f"{bench_name} run failed"
@@ -172,9 +175,14 @@ def check_json(build: Path, block: str, which: str, view: str = "schematic") -> 
 
 
 def run_check(block: str, which: str, build: Path, n_jobs: int | None = None, progress: bool = True,
-              dut=None, outcome_out: list | None = None, view: str = "schematic") -> CheckResult:
+              dut=None, outcome_out: list | None = None, view: str = "schematic", mc: bool = False,
+              mc_rows: list[str] | None = None, mc_samples: int | None = None, mc_corners_from: list[dict] | None = None,
+              schematic_mc: dict | None = None) -> CheckResult:
     """Every bench over the corner set on the schematic netlist (view 'schematic') or on the R+C
-    extracted layout (view 'layout'), plus the layout's area, against the frozen table."""
+    extracted layout (view 'layout'), plus the layout's area, against the frozen table. With `mc`,
+    then every row (or `mc_rows`) over device mismatch at its worst corner (urvik.mismatch): the
+    worst corners of this run, or of `mc_corners_from` (the rows of a full PVT run) when given;
+    `schematic_mc` (the schematic's Monte Carlo) sets the post-layout sample counts."""
     if view not in VIEWS:
         raise UrvikError(f"unknown view {view!r}: one of {', '.join(VIEWS)}")
     s = spec.load(BLOCKS / block / "spec.yaml")
@@ -192,6 +200,16 @@ def run_check(block: str, which: str, build: Path, n_jobs: int | None = None, pr
                           timeout_s=900.0 if view == "schematic" else 3600.0)
     res = evaluate(s, outcome, which, measured, drop=drop)
     res.view = view
+    if mc:
+        from . import mismatch
+        reference: dict[str, dict[str, float]] = {}
+        for run in outcome.runs:
+            reference.setdefault(run.corner.name, {}).update(run.values)
+        mres = mismatch.run(block, view, mc_corners_from or [asdict(r) for r in res.rows], runs_dir,
+                            dut=dut or pex_dut, n_jobs=n_jobs, progress=progress, rows=mc_rows, samples=mc_samples,
+                            schematic_mc=schematic_mc, reference=reference,
+                            timeout_s=900.0 if view == "schematic" else 3600.0)
+        res.mismatch = asdict(mres)
     if outcome_out is not None:
         outcome_out.append(outcome)
     write_atomic(out_json, json.dumps(asdict(res), indent=1))
@@ -223,3 +241,9 @@ def print_check(res: CheckResult) -> None:
     n_pass = sum(r.status == "PASS" for r in res.rows)
     print(f"{n_pass} of {len(res.rows)} rows pass; {len(res.failures)} runs failed; "
           f"wall {res.wall_s:.0f} s, simulation {res.sim_s:.0f} s")
+    if res.mismatch:
+        from .mismatch import MismatchResult, MismatchRow, print_result
+        mm = dict(res.mismatch)
+        mm["rows"] = [MismatchRow(**r) for r in mm["rows"]]
+        print()
+        print_result(MismatchResult(**mm))

@@ -56,8 +56,10 @@ def cmd_milestone(args) -> int:
 
 def cmd_datasheet(args) -> int:
     from .datasheet import write_datasheet
+    mc_rows = None if args.layout_mc_rows in (None, "all") else \
+        [] if args.layout_mc_rows == "none" else args.layout_mc_rows.split(",")
     path, res = write_datasheet(args.block, args.jobs, progress=not args.quiet, which=args.corners,
-                                layout_which=args.layout_corners)
+                                layout_which=args.layout_corners, layout_mc_rows=mc_rows)
     print(f"datasheet: {path}")
     return 1 if res.failures else 0
 
@@ -79,7 +81,68 @@ def cmd_benchmark(args) -> int:
     return 0
 
 
+def cmd_run_bench(args) -> int:
+    """`urvik run <block>:<bench>`: one bench of a block at the given corners (and Monte Carlo seed),
+    its result lines and the row values its reducer makes of them."""
+    from . import bench as benchmod
+    from .check import fmt, layout_view
+    block, _, name = args.deck.partition(":")
+    mod = benchmod.load_block(block)
+    b = next((x for x in mod.BENCHES if x.name == name), None)
+    if b is None:
+        raise UrvikError(f"{block} has no bench '{name}' (benches: {', '.join(x.name for x in mod.BENCHES)})")
+    dut = None
+    if args.view == "layout":
+        _, dut = layout_view(block, need_dut=True)
+    build = BUILD / block / ("run" if args.view == "schematic" else "run_layout")
+    plan = [(b, c, args.seed) for c in corners.corner_set(args.corners)]
+    out = benchmod.run_plan(block, plan, build, args.corners, n_jobs=args.jobs, dut=dut, progress=not args.quiet,
+                            timeout_s=args.timeout)
+    for run in out.runs:
+        where = run.corner.name + (f" seed {run.seed}" if run.seed is not None else "")
+        for rec in run.records:
+            print(where, " ".join(f"{k}={v}" for k, v in rec.items()))
+        print(where, "->", " ".join(f"{k}={fmt(v)}" for k, v in run.values.items()), f"(run folder {run.workdir})")
+    for f in out.failures:
+        print(f"FAILED: {f}", file=sys.stderr)
+    if out.failures:
+        raise UrvikError(f"{len(out.failures)} of {len(plan)} runs failed")
+    return 0
+
+
+def cmd_mismatch(args) -> int:
+    """Rows over mismatch at the worst corners of the committed datasheet's full PVT run."""
+    import json
+    from dataclasses import asdict
+    from . import mismatch
+    from .check import layout_view
+    from .datasheet import data_path
+    path = data_path(args.block)
+    if not path.is_file():
+        raise UrvikError(f"{path}: no datasheet data to take the worst corners from (run `urvik datasheet {args.block}`)")
+    views = json.loads(path.read_text())["views"]
+    src = views.get(args.view) if views.get(args.view, {}).get("corners") == "full" else views.get("schematic")
+    if not src or src.get("corners") != "full":
+        raise UrvikError(f"{path}: no full PVT run to take the worst corners from")
+    dut = None
+    if args.view == "layout":
+        _, dut = layout_view(args.block, need_dut=True)
+    rows = args.rows.split(",") if args.rows else None
+    res = mismatch.run(args.block, args.view, src["rows"], BUILD / args.block / f"mismatch_{args.view}", dut=dut,
+                       n_jobs=args.jobs, progress=not args.quiet, rows=rows, samples=args.samples,
+                       schematic_mc=views.get("schematic", {}).get("mismatch"))
+    mismatch.print_result(res)
+    (BUILD / args.block).mkdir(parents=True, exist_ok=True)
+    (BUILD / args.block / f"mismatch_{args.view}.json").write_text(json.dumps(asdict(res), indent=1))
+    ok = all(r.status == "PASS" for r in res.rows) and not res.failures
+    return 0 if ok else 1
+
+
 def cmd_run(args) -> int:
+    if ":" in args.deck and not Path(args.deck).exists():
+        return cmd_run_bench(args)
+    if args.view != "schematic":
+        raise UrvikError("--view applies to a block's bench (<block>:<bench>), not to a deck")
     deck = Path(args.deck)
     params = {}
     for item in args.param or []:
@@ -90,7 +153,7 @@ def cmd_run(args) -> int:
             params[key] = float(val)
         except ValueError:
             params[key] = val
-    jobs = [ngspice.Job(deck, c, params) for c in corners.corner_set(args.corners)]
+    jobs = [ngspice.Job(deck, c, params, seed=args.seed) for c in corners.corner_set(args.corners)]
     results, failures = ngspice.run_many(jobs, BUILD / "runs", n_jobs=args.jobs, timeout_s=args.timeout,
                                          progress=not args.quiet)
     for res in results:
@@ -212,13 +275,27 @@ def build_parser() -> argparse.ArgumentParser:
         else:
             sp.add_argument("--layout-corners", default=None,
                             help="corner set of the post-layout view (default: the same as --corners)")
+            sp.add_argument("--layout-mc-rows", default=None,
+                            help="rows sampled over mismatch post-layout: all (default), none, or row1,row2")
         sp.set_defaults(func=func)
-    sp = sub.add_parser("run", help="run one ngspice deck over corners and print its URVIK result lines")
-    sp.add_argument("deck")
+    sp = sub.add_parser("run", help="run one ngspice deck, or a block's bench (<block>:<bench>), over corners "
+                                    "and print its URVIK result lines (and the bench's row values)")
+    sp.add_argument("deck", help="a deck file, or <block>:<bench>, e.g. rrio_amp:startup")
     sp.add_argument("--corners", default="tt_27C_3v3", help="ci, full, or names like tt_27C_3v3,ss_125C_3v0")
+    sp.add_argument("--seed", type=int, default=None,
+                    help="Monte Carlo sample: the mismatch draw of a *_mm corner (.option seed), as the datasheet names it")
+    sp.add_argument("--view", choices=("schematic", "layout"), default="schematic",
+                    help="for <block>:<bench>: schematic netlist or the R+C extracted layout")
     sp.add_argument("--param", action="append", help="name=value, written to params.spice")
     sp.add_argument("--timeout", type=float, default=ngspice.DEFAULT_TIMEOUT_S, help="seconds per run")
     sp.set_defaults(func=cmd_run)
+    sp = sub.add_parser("mismatch", help="rows over device mismatch at the worst corners of the committed "
+                                         "datasheet's full PVT run (the datasheet runs this for every row)")
+    sp.add_argument("block")
+    sp.add_argument("--view", choices=("schematic", "layout"), default="schematic")
+    sp.add_argument("--rows", default=None, help="row1,row2 (default: every row)")
+    sp.add_argument("--samples", type=int, default=None, help="samples per row (default: the spec's rule)")
+    sp.set_defaults(func=cmd_mismatch)
     add_signoff_commands(sub)
     sp = sub.add_parser("unmet", help="print the unmet list; fail if it is not true to the repository's data")
     sp.add_argument("--update", action="store_true",

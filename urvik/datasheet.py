@@ -136,11 +136,103 @@ def _per_corner(outcome, view: str, groups: dict[str, list[str]] | None = None) 
     return lines
 
 
+def rerun_command(block: str, bench: str, corner: str, seed: int, view: str) -> str:
+    return f"urvik run {block}:{bench} --corners {corner} --seed {seed}" + (" --view layout" if view == "layout" else "")
+
+
+def _least_margin(rows: list[dict], n: int) -> list[dict]:
+    """The n sampled rows nearest to failing, by margin relative to the limit (NaN-free rows)."""
+    from .mismatch import relative_margin_pct
+    from .spec import Limit
+    done = [r for r in rows if r.get("stat") is not None]
+    return sorted(done, key=lambda r: relative_margin_pct(Limit.parse(r["limit"], r["name"]), r["margin"]))[:n]
+
+
+def _mm_status(mm: dict | None) -> str:
+    if not mm:
+        return ", no Monte Carlo"
+    rows = mm["rows"]
+    short = sum(r["n"] < r["required"] for r in rows)
+    return (f", over mismatch {sum(r['status'] == 'PASS' for r in rows)} of {len(rows)} sampled rows pass"
+            + (f" ({short} with fewer samples than the rule asks)" if short else ""))
+
+
+def mismatch_plot(mm: dict, view: str, out_dir: Path, n: int = 4) -> Path | None:
+    """Histograms of the rows with the least margin over mismatch: the samples, the limit, the mean
+    and the mean -/+ k sigma statistic."""
+    rows = _least_margin(mm.get("rows", []), n)
+    if not rows:
+        return None
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    k = mm["rule"]["k_sigma"]
+    fig, axes = plt.subplots(1, len(rows), figsize=(4.2 * len(rows), 3.4), squeeze=False)
+    for ax, r in zip(axes[0], rows):
+        vals = [v for _, v in r["samples"]]
+        lim = float(r["limit"].split()[-1])
+        ax.hist(vals, bins=min(30, max(8, len(vals) // 6)), color="tab:blue", alpha=0.75, label=f"{r['n']} samples")
+        ax.axvline(lim, color="tab:red", lw=2, label=f"limit {r['limit']}")
+        ax.axvline(r["mean"], color="k", lw=1, ls="--", label=f"mean {fmt(r['mean'])}")
+        ax.axvline(r["stat"], color="tab:orange", lw=2, ls="-.", label=f"mean {'-' if r['limit'].startswith('>') else '+'} "
+                   f"{k:g} sigma {fmt(r['stat'])}")
+        ax.set_title(f"{r['name']} @ {r['corner']}\n{r['status']}, margin {fmt(r['margin'])} {r['unit']}", fontsize=9)
+        ax.set_xlabel(r["unit"])
+        ax.set_ylabel("samples")
+        ax.legend(fontsize=7)
+    fig.suptitle(f"Monte Carlo ({view}): the {len(rows)} rows with the least margin", fontsize=10)
+    fig.tight_layout()
+    path = out_dir / f"mismatch_{view}.png"
+    fig.savefig(path, dpi=90)
+    plt.close(fig)
+    return path
+
+
+def mismatch_lines(block: str, view: str, mm: dict | None, bench_of: dict[str, str]) -> list[str]:
+    """The datasheet's mismatch table of one view, the rows not sampled, and a rerun command for
+    every failing sample."""
+    if not mm:
+        return [f"### Over mismatch ({view})", "", "No Monte Carlo of this view in this run.", ""]
+    k = mm["rule"]["k_sigma"]
+    lines = [f"### Over mismatch ({view})", "",
+             f"Statistic: mean {'-/+'} {k:g} sigma (- for a >= limit, + for <=), with its "
+             f"{mm['rule']['confidence']:.0%} interval; seeds {mm['rule']['seed']} + i. Wall {mm['wall_s']:.0f} s, "
+             f"ngspice time {mm['sim_s']:.0f} s.", "",
+             f"| row | corner | samples | mean | sigma | mean -/+ {k:g} sigma | {mm['rule']['confidence']:.0%} interval | "
+             "worst sample (seed) | limit | margin | result |", "|---" * 11 + "|"]
+    for r in mm["rows"]:
+        n = f"{r['n']}" + (f" of {r['required']} required" if r["n"] < r["required"] else "")
+        if r["stat"] is None:
+            lines.append(f"| {r['name']} | {r['corner']} | {n} | - | - | - | - | - | {r['limit']} | - | {r['status']}: {r['note']} |")
+            continue
+        lines.append(f"| {r['name']} | {r['corner']} | {n} | {fmt(r['mean'])} | {fmt(r['sigma'])} | {fmt(r['stat'])} | "
+                     f"{fmt(r['ci'][0])} .. {fmt(r['ci'][1])} | {fmt(r['worst'])} ({r['worst_seed']}) | {r['limit']} | "
+                     f"{fmt(r['margin'])} | {r['status']}" + (f": {r['note']}" if r["note"] else "") + " |")
+    if mm.get("skipped"):
+        lines += [""] + [f"- {name}: not sampled, {why}" for name, why in mm["skipped"].items()]
+    fails = [(r, sd) for r in mm["rows"] for sd in r["failing_seeds"]]
+    if fails:
+        lines += ["", f"Samples past the limit ({len(fails)}); each reruns by hand with the command beside it:", ""]
+        for r, sd in fails[:12]:
+            value = dict((a, b) for a, b in r["samples"]).get(sd)
+            lines.append(f"- {r['name']} = {fmt(value)} {r['unit']} (seed {sd}): "
+                         f"`{rerun_command(block, bench_of.get(r['name'], '?'), r['corner'], sd, view)}`")
+        if len(fails) > 12:
+            lines.append(f"- ... and {len(fails) - 12} more (every seed in datasheet/data.json)")
+    if mm.get("failures"):
+        lines += ["", f"Monte Carlo runs that did not complete ({view}):", ""] + [f"- {f}" for f in mm["failures"][:12]]
+    return lines + [""]
+
+
 def write_datasheet(block: str, n_jobs: int | None, progress: bool = True, which: str = "full",
-                    layout_which: str | None = None) -> tuple[Path, CheckResult]:
+                    layout_which: str | None = None, layout_mc_rows: list[str] | None = None,
+                    mc: bool = True) -> tuple[Path, CheckResult]:
     """Schematic and (where the block has a layout script) post-layout runs, side by side; the
-    post-layout view over `layout_which` (default: the same set). Returns the datasheet path and the
-    post-layout result (the schematic one if no layout)."""
+    post-layout view over `layout_which` (default: the same set). Each view is then sampled over
+    device mismatch (`mc`): every row at its worst corner of the schematic's run (of the layout's
+    own when it ran the same set), post-layout only the rows `layout_mc_rows` when given (the
+    others stay in the unmet list). Returns the datasheet path and the post-layout result (the
+    schematic one if no layout)."""
     s = spec.load(BLOCKS / block / "spec.yaml")     # run_check holds it to milestone1.md
     versions = tools.check_all()
     commit, dirty = source_commit(block)
@@ -150,8 +242,12 @@ def write_datasheet(block: str, n_jobs: int | None, progress: bool = True, which
     for view in views:
         box: list = []
         sets = {"schematic": which, "layout": layout_which or which}
+        sch = results.get("schematic")
+        from_sch = view == "layout" and sets["layout"] != which and sch is not None
         results[view] = run_check(block, sets[view], BUILD, n_jobs=n_jobs, progress=progress, outcome_out=box,
-                                  view=view)
+                                  view=view, mc=mc, mc_rows=layout_mc_rows if view == "layout" else None,
+                                  mc_corners_from=[asdict(r) for r in sch.rows] if from_sch else None,
+                                  schematic_mc=sch.mismatch if sch is not None else None)
         outcomes[view] = box[0]
         print_check(results[view])
     res, outcome = results["schematic"], outcomes["schematic"]
@@ -167,7 +263,8 @@ def write_datasheet(block: str, n_jobs: int | None, progress: bool = True, which
     now = dt.datetime.now(dt.timezone.utc)
     status = "; ".join(f"{sum(r.status == 'PASS' for r in results[v].rows)} of {len(results[v].rows)} rows pass "
                        f"{'at schematic level' if v == 'schematic' else 'after extraction (post-layout)'}"
-                       + (f" ({len(results[v].failures)} runs failed)" if results[v].failures else "") for v in views)
+                       + (f" ({len(results[v].failures)} runs failed)" if results[v].failures else "")
+                       + _mm_status(results[v].mismatch) for v in views)
     lines = [f"# {block} datasheet", "",
              f"Generated by `urvik datasheet {block}` on {now:%Y-%m-%d %H:%M UTC} from commit {commit[:12]}"
              + (" **with uncommitted changes to the design files (not a record of any commit)**" if dirty else "")
@@ -200,6 +297,14 @@ def write_datasheet(block: str, n_jobs: int | None, progress: bool = True, which
     for v in views:
         if results[v].failures:
             lines += ["", f"Runs that did not complete ({v}):", ""] + [f"- {f}" for f in results[v].failures]
+    bench_names = {row: b.name for b in load_block(block).BENCHES for row in b.rows}
+    if mc:
+        lines += ["", "## Over device mismatch", "", s.mismatch["rule"] if s.mismatch else "", ""]
+        for v in views:
+            lines += mismatch_lines(block, v, results[v].mismatch, bench_names)
+            png = mismatch_plot(results[v].mismatch or {}, v, plots_dir)
+            if png:
+                lines += [f"![Monte Carlo {v}]({png.relative_to(BLOCKS / block)})", ""]
     if made:
         lines += ["", f"## Plots ({plot_view}, {results[plot_view].corners} corners)", ""]
         for title, path in made:

@@ -4,6 +4,7 @@ A bench deck is an ordinary ngspice deck. It pulls in three files that the kit w
 run folder, so the folder can be re-run by hand with `ngspice -b <deck>`:
 
 * `corner.spice` - `.lib <PDK_ROOT>/.../combined/sky130.lib.spice <section>`, `.temp`, `.param vdd=`
+  (and `.option seed=<n>` for a Monte Carlo sample: its mismatch draw)
 * `params.spice` - the bench's `.param` values for this run
 * `dut.spice`    - `.include` of the device under test's netlist (when the bench has one)
 
@@ -65,10 +66,19 @@ class Job:
     tag: str = ""
     variables: dict[str, str | int | float] = field(default_factory=dict)
     dut: "Dut | None" = None
+    # Monte Carlo sample: the mismatch draw of a *_mm corner, fixed by `.option seed=<seed>` in
+    # corner.spice (the same seed gives the same draw, in this run and in a re-run by hand)
+    seed: int | None = None
+
+    def __post_init__(self):
+        if self.seed is not None and not self.corner.mismatch:
+            raise SimulationError(f"{self.deck.name}: a seed draws device mismatch, but corner {self.corner.name} has "
+                                  "none (give a *_mm corner, e.g. tt_mm_27C_3v3)")
 
     @property
     def label(self) -> str:
-        return f"{self.deck.name} @ {self.corner.name}" + (f" [{self.tag}]" if self.tag else "")
+        return (f"{self.deck.name} @ {self.corner.name}" + (f" seed {self.seed}" if self.seed is not None else "")
+                + (f" [{self.tag}]" if self.tag else ""))
 
 
 @dataclass
@@ -123,7 +133,8 @@ def prepare(job: Job, workdir: Path) -> Path:
         workdir / "corner.spice",
         f"* corner {c.name} (written by urvik)\n"
         f".lib {tools.sky130_lib()} {c.lib_section}\n"
-        f".temp {c.temp_c:g}\n"
+        + (f".option seed={job.seed}\n" if job.seed is not None else "")
+        + f".temp {c.temp_c:g}\n"
         f".param vdd={c.vdd_v:g}\n",
     )
     _write_atomic(
@@ -252,7 +263,7 @@ def workdirs(jobs: list[Job], root: Path) -> list[Path]:
     used: set[Path] = set()
     out = []
     for job in jobs:
-        base = job.corner.name + (f"_{job.tag}" if job.tag else "")
+        base = job.corner.name + (f"_s{job.seed}" if job.seed is not None else "") + (f"_{job.tag}" if job.tag else "")
         folder, n = root / job.deck.stem / base, 1
         while folder in used:
             n += 1

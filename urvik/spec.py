@@ -11,6 +11,8 @@ A table has `block`, `conditions` (the fixed conditions of every row) and `rows`
       hand: dc_gain_db            # the hand-analysis figure that backs it (or null)
       decision: confirmed         # confirmed | revised | added
       reason: ...                 # why; required unless confirmed
+
+and `mismatch`, the rule by which every row is held over device mismatch (urvik/mismatch.py).
 """
 
 from __future__ import annotations
@@ -77,6 +79,7 @@ class Spec:
     path: Path
     conditions: dict
     rows: tuple[Row, ...]
+    mismatch: dict | None = None      # the Monte Carlo rule (urvik.mismatch.Rule reads and checks it)
 
     def row(self, name: str) -> Row:
         for r in self.rows:
@@ -139,4 +142,10 @@ def load(path: Path) -> Spec:
                 raise SpecError(f"{where}: '{key}' must be a non-empty string")
         rows.append(Row(name, raw["quantity"], raw["condition"], brief, limit, raw["unit"],
                         raw["hand"], raw["decision"], str(raw["reason"] or "")))
-    return Spec(str(data["block"]), path, data["conditions"], tuple(rows))
+    unknown = sorted(set(data) - {"block", "conditions", "rows", "mismatch"})
+    if unknown:
+        raise SpecError(f"{path}: unknown top-level key(s) {', '.join(unknown)}")
+    mm = data.get("mismatch")
+    if mm is not None and not isinstance(mm, dict):
+        raise SpecError(f"{path}: 'mismatch' must be a mapping (the Monte Carlo rule)")
+    return Spec(str(data["block"]), path, data["conditions"], tuple(rows), mm)

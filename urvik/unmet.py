@@ -38,7 +38,7 @@ MIN_ATTEMPTS = 3
 KINDS = {
     "view": "a view not yet run over full PVT + Monte Carlo for the datasheet",
     "row": "a row that fails or is not measured in the datasheet's run",
-    "mismatch": "a row not yet held over device mismatch (Monte Carlo)",
+    "mismatch": "a row not yet held over device mismatch (Monte Carlo at its worst corner), or one that fails there",
     "crosscheck": "a reported figure without an independent cross-check (a test against a second simulation or a closed form)",
     "faults": "a block without planted faults",
     "hand": "a prediction the hand analysis does not make",
@@ -137,6 +137,16 @@ def _row_figure(r: dict) -> str:
     return text
 
 
+def _mm_figure(m: dict) -> str:
+    """A row over mismatch: its statistic, the samples behind it and the worst sample."""
+    if m.get("stat") is None:
+        return f"no statistic at {m['corner']} ({m.get('note') or 'not measured'})"
+    sign = "-" if str(m["limit"]).startswith(">") else "+"
+    return (f"{_fmt(m['stat'])} {m['unit']} = mean {_fmt(m['mean'])} {sign} 3 x sigma {_fmt(m['sigma'])} over {m['n']} "
+            f"samples at {m['corner']} (limit {m['limit']}, margin {_fmt(m['margin'])}); worst sample "
+            f"{_fmt(m['worst'])} (seed {m['worst_seed']})" + (f"; {m['note']}" if m.get("note") else ""))
+
+
 def hand_gaps(block: str, root: Path = BLOCKS) -> list[str]:
     """Predictions the committed hand report says it could not make ('**Prediction:** none ...')."""
     path = root / block / "hand_report.md"
@@ -179,13 +189,23 @@ def open_items(root: Path = BLOCKS, tests: Path = TESTS) -> dict[str, Item]:
                     items.append(Item(block, "row", r["name"], view,
                                       f"{r['status'].lower()} over the '{res['corners']}' corner set",
                                       f"{_row_figure(r)} ({_where(data, view)})"))
-            if res["corners"] == FULL_SET:
-                for r in rows.values():
-                    if r["name"] in LAYOUT_ROWS or any(_is_mismatch_corner(c) for c in r.get("per_corner", {})):
-                        continue
+            mm = {r["name"]: r for r in (res.get("mismatch") or {}).get("rows", [])}
+            for r in rows.values():
+                if r["name"] in LAYOUT_ROWS or any(_is_mismatch_corner(c) for c in r.get("per_corner", {})):
+                    continue            # the layout's own figure, or a Monte Carlo figure already
+                m = mm.get(r["name"])
+                if m is None:
                     items.append(Item(block, "mismatch", r["name"], view,
-                                      "no Monte Carlo: the row is held over PVT only",
+                                      f"no Monte Carlo in the datasheet's {view} view: the row is held over PVT only",
                                       f"PVT only: {_row_figure(r)} ({_where(data, view)})"))
+                elif m["status"] != "PASS":
+                    items.append(Item(block, "mismatch", r["name"], view,
+                                      f"{m['status'].lower()} over mismatch at its worst corner",
+                                      f"{_mm_figure(m)} ({_where(data, view)})"))
+                elif m["n"] < m["required"]:
+                    items.append(Item(block, "mismatch", r["name"], view,
+                                      f"{m['n']} Monte Carlo samples where the rule asks for {m['required']}",
+                                      f"{_mm_figure(m)} ({_where(data, view)})"))
         sch = {r["name"]: r for r in views.get("schematic", {}).get("rows", [])}
         for row in s.rows:
             if row.name in checked.get(block, set()):

@@ -26,6 +26,7 @@ T_WAIT = 8e-6             # start-up allowance before RST falls (start-up limit 
 T_AFTER = 4e-6            # observed after RST rises (reset limit 2 us)
 STEPS_PER_LSB = 64        # input sweep of the behavioural converter
 NOMINAL = "tt_27C_3v3"
+NOM = parse(NOMINAL)
 
 #: The passive corners that move R1 and C1 (the slope): ll = highest slope (with -40 C: the
 #: highest end), hh = lowest slope (with 125 C: the smallest LSB and the lowest start).
@@ -94,7 +95,7 @@ def reduce_ramp(c: Corner, recs, workdir: Path):
         "w_code254_lsb": v["w254"], "t_err64_clk": v["terr64_clk"], "t_err128_clk": v["terr128_clk"],
         "t_err192_clk": v["terr192_clk"],
     }
-    if c.name == NOMINAL:
+    if (c.process, c.temp_c, c.vdd_v) == (NOM.process, NOM.temp_c, NOM.vdd_v):   # with or without mismatch
         out["slope_nom_err_pct"] = abs(out["slope_vs_design_pct"])
     if c.temp_c == 27:
         out["idis_27c_na"] = v["idis_na"]
