@@ -195,7 +195,7 @@ def test_post_layout_sample_counts_follow_the_schematic_margin():
     assert p.required["pm_deg"] == RULE.samples["layout_tight"]
     assert p.required["swing_pct_vdd"] == RULE.samples["layout_tight"]     # no schematic figure: tight
     short = mismatch.plan("rrio_amp", "schematic", _pvt_rows(), rows=["iq_ua"], samples=RULE.samples["ci"])
-    assert list(short.groups) == [("startup", "sf_mm_125C_3v6")] and short.groups[("startup", "sf_mm_125C_3v6")]["n"] == 20
+    assert list(short.groups) == [("startup", "sf_mm_125C_3v6")] and short.groups[("startup", "sf_mm_125C_3v6")]["n"] == RULE.samples["ci"]
     assert short.required["iq_ua"] == 200                                  # the rule's count, not the short run's
     with pytest.raises(Exception, match="no row nosuch"):
         mismatch.plan("rrio_amp", "schematic", _pvt_rows(), rows=["nosuch"])
@@ -225,3 +225,15 @@ def test_datasheet_mismatch_table_names_each_failing_seed_with_its_rerun_command
     assert "| ugb_mhz | fs_mm_125C_3v3 | 4 |" in text and "FAIL" in text and "PASS" in text
     png = mismatch_plot(mm, "schematic", tmp_path)
     assert png is not None and png.stat().st_size > 5000
+
+
+def test_cli_refuses_an_unknown_bench_and_too_few_samples():
+    import subprocess
+    import sys
+    from urvik import ROOT
+    p = subprocess.run([sys.executable, "-m", "urvik.cli", "run", "rrio_amp:nobench", "--seed", "1"], cwd=ROOT,
+                       capture_output=True, text=True)
+    assert p.returncode != 0 and "has no bench 'nobench'" in p.stderr and len(p.stderr.strip().splitlines()) == 1
+    p = subprocess.run([sys.executable, "-m", "urvik.cli", "mismatch", "rrio_amp", "--samples", "1"], cwd=ROOT,
+                       capture_output=True, text=True)
+    assert p.returncode == 2 and "at least 2 samples" in p.stderr

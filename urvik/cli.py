@@ -20,6 +20,16 @@ def _jobs(value: str) -> int:
     return n
 
 
+def _samples(value: str) -> int:
+    try:
+        n = int(value)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"--samples takes a whole number, not {value!r}") from None
+    if n < 2:
+        raise argparse.ArgumentTypeError("--samples: a spread needs at least 2 samples")
+    return n
+
+
 def cmd_env(args) -> int:
     for line in tools.check_all():
         print(line)
@@ -294,7 +304,7 @@ def build_parser() -> argparse.ArgumentParser:
     sp.add_argument("block")
     sp.add_argument("--view", choices=("schematic", "layout"), default="schematic")
     sp.add_argument("--rows", default=None, help="row1,row2 (default: every row)")
-    sp.add_argument("--samples", type=int, default=None, help="samples per row (default: the spec's rule)")
+    sp.add_argument("--samples", type=_samples, default=None, help="samples per row (default: the spec's rule)")
     sp.set_defaults(func=cmd_mismatch)
     add_signoff_commands(sub)
     sp = sub.add_parser("unmet", help="print the unmet list; fail if it is not true to the repository's data")

@@ -330,9 +330,23 @@ def run(block: str, view: str, pvt_rows: list[dict], build, dut=None, n_jobs: in
         print(f"{block}: Monte Carlo ({view}) of {sum(len(g['rows']) for g in p.groups.values())} rows: "
               + ", ".join(f"{b} @ {c} x {g['n']}" for (b, c), g in p.groups.items()), flush=True)
     t0 = time.monotonic()
+    across = getattr(mod, "across_corners", None)
+    if across is not None and reference is None and triples:
+        # rows that compare corners need their reference corners (ramp_gen: the slope at tt/27 C/3.3 V)
+        # from the same netlist: run them once, without mismatch
+        from .corners import parse
+        refs = [(b, parse(c), None) for b in {g["bench"].name: g["bench"] for g in p.groups.values()}.values()
+                for c in getattr(mod, "ACROSS_REFERENCE", ())]
+        ref_out = run_plan(block, refs, build / "mc_reference", "mc", n_jobs=n_jobs, dut=dut, progress=progress,
+                           timeout_s=timeout_s) if refs else Outcome()
+        if ref_out.failures:
+            raise UrvikError(f"{block}: the reference run for rows across corners failed: {ref_out.failures[0]}")
+        reference = {}
+        for r in ref_out.runs:
+            reference.setdefault(r.corner.name, {}).update(r.values)
     outcome = run_plan(block, triples, build / "mc", "mc", n_jobs=n_jobs, dut=dut, progress=progress,
                        timeout_s=timeout_s) if triples else Outcome()
-    res_rows = evaluate(s, rule, p, outcome, reference, getattr(mod, "across_corners", None))
+    res_rows = evaluate(s, rule, p, outcome, reference, across)
     return MismatchResult(block, view, {"rule": rule.text, "k_sigma": rule.k_sigma, "confidence": rule.confidence,
                                         "seed": rule.seed, "samples": rule.samples,
                                         "tight_margin_pct": rule.tight_margin_pct},

@@ -107,6 +107,10 @@ def reduce_ramp(c: Corner, recs, workdir: Path):
     return out
 
 
+#: the corners across_corners compares with (a Monte Carlo sample of slope_spread_pct is set beside them)
+ACROSS_REFERENCE = (NOMINAL,)
+
+
 def across_corners(values: dict[str, dict[str, float]]) -> dict[str, dict[str, float]]:
     """Rows that compare corners: the slope's spread against the nominal corner's slope."""
     nom = values.get(NOMINAL, {}).get("slope_v_per_us")
