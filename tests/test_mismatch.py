@@ -237,3 +237,82 @@ def test_cli_refuses_an_unknown_bench_and_too_few_samples():
     p = subprocess.run([sys.executable, "-m", "urvik.cli", "mismatch", "rrio_amp", "--samples", "1"], cwd=ROOT,
                        capture_output=True, text=True)
     assert p.returncode == 2 and "at least 2 samples" in p.stderr
+
+
+# ------------------------------------------------------------------------------------ batches
+
+DECK = """* bench
+V1 a 0 1
+.control
+op
+echo URVIK v=1
+wrdata out.txt v(a)
+echo URVIK_DONE
+quit
+.endc
+.end
+"""
+
+
+def test_a_batch_runs_the_control_block_once_per_seed_in_its_own_folder():
+    from urvik.ngspice import batch_deck
+    text = batch_deck(DECK, (5, 6, 7))
+    assert text.count(".control") == 1 and text.count("URVIK_DONE") == 1 and text.count("quit") == 1
+    loop = text[text.index(".control"):]
+    assert "foreach urvik_sample 5 6 7\n  setseed $urvik_sample\n  reset\n  cd s$urvik_sample\n" in loop
+    assert loop.index("reset") < loop.index("cd s$urvik_sample") < loop.index("op\n") < loop.index("destroy all") \
+        < loop.index("cd ..") < loop.index("end\necho URVIK_DONE")
+    assert text.startswith("* bench\nV1 a 0 1\n") and text.rstrip().endswith(".end")
+
+
+@pytest.mark.parametrize("deck, msg", [
+    (DECK.replace(".end\n", ".control\nop\n.endc\n.end\n"), "2 .control blocks"),
+    (DECK.replace("quit\n", ""), "does not end with"),
+])
+def test_a_deck_that_cannot_be_batched_is_refused(deck, msg):
+    from urvik.ngspice import batch_deck
+    with pytest.raises(SimulationError, match=msg):
+        batch_deck(deck, (1, 2))
+
+
+def test_batch_output_is_split_per_seed_and_a_sample_without_lines_fails():
+    from urvik.ngspice import split_samples
+    out = "URVIK_SAMPLE seed=5\nURVIK v=1\nURVIK w=2\nURVIK_SAMPLE seed=6\nURVIK v=3\nURVIK_DONE\n"
+    assert split_samples(out, (5, 6), "d") == {5: [{"v": 1.0}, {"w": 2.0}], 6: [{"v": 3.0}]}
+    with pytest.raises(SimulationError, match="no result line for seed"):
+        split_samples(out, (5, 6, 7), "d")
+
+
+def test_a_failed_batch_reruns_each_sample_alone(monkeypatch, tmp_path):
+    """One sample's failed analysis fails its whole start: its samples then run one by one, the
+    good ones keep their figures and the failure names its seed."""
+    from urvik import bench
+    from urvik.ngspice import Result
+    calls = []
+
+    def fake_run_many(jobs, root, n_jobs=None, timeout_s=0, progress=False):
+        calls.append([(j.seed, j.seeds) for j in jobs])
+        results, failures = [], []
+        for j in jobs:
+            if j.seeds:
+                e = SimulationError(f"{j.label}: ngspice: Timestep too small")
+                e.job = j
+                failures.append(e)
+            elif j.seed == 12:
+                e = SimulationError(f"{j.label}: ngspice: Timestep too small")
+                e.job = j
+                failures.append(e)
+            else:
+                results.append(Result(j, [{"x": float(j.seed)}], tmp_path, 1.0))
+        return results, failures
+
+    b = Bench("lg", "x.sch", ("ugb_mhz",), lambda w: [], reduce=lambda c, recs: {"ugb_mhz": recs[0]["x"]})
+    monkeypatch.setattr(bench, "run_many", fake_run_many)
+    monkeypatch.setattr(bench, "load_block", lambda block: None)
+    monkeypatch.setattr(bench, "xschem_netlist", lambda *a, **k: tmp_path / "d.spice")
+    c = parse("tt_mm_27C_3v3")
+    out = bench.run_plan("rrio_amp", [(b, c, sd) for sd in (10, 11, 12, 13)], tmp_path, n_jobs=1, dut=object())
+    assert calls[0] == [(None, (10, 11)), (None, (12, 13))]             # two starts a core at least
+    assert sorted(sd for sd, _ in calls[1]) == [10, 11, 12, 13]          # then each sample alone
+    assert sorted(r.seed for r in out.runs) == [10, 11, 13]
+    assert out.failed == [("lg", "tt_mm_27C_3v3", 12)] and "seed 12" in out.failures[0]

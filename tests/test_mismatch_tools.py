@@ -83,3 +83,19 @@ def test_urvik_run_with_a_named_seed_reruns_that_sample():
     line = next(l for l in p.stdout.splitlines() if "->" in l)
     got = float(line.split(f"{r['name']}=")[1].split()[0])
     assert got == pytest.approx(value, rel=1e-3)
+
+
+def test_a_sample_in_a_batch_is_the_sample_of_its_seed_alone(tmp_path):
+    """`setseed` + `reset` inside a batch draws what `.option seed` draws in a fresh start."""
+    mod = load_block("rrio_amp")
+    b = next(x for x in mod.BENCHES if x.name == "startup")
+    c = parse("sf_mm_125C_3v6")
+    batch = run_plan("rrio_amp", [(b, c, sd) for sd in (20261216, 20261217, 20261218)], tmp_path / "batch", n_jobs=1,
+                     progress=False)
+    alone = run_plan("rrio_amp", [(b, c, 20261217)], tmp_path / "alone", n_jobs=1, progress=False)
+    assert not batch.failures and not alone.failures
+    got = {r.seed: r.values for r in batch.runs}
+    assert set(got) == {20261216, 20261217, 20261218}
+    assert got[20261217]["iq_ua"] == alone.runs[0].values["iq_ua"]
+    assert got[20261217]["t_enable_settled_us"] == alone.runs[0].values["t_enable_settled_us"]   # from its own startup.txt
+    assert got[20261216]["iq_ua"] != got[20261217]["iq_ua"]

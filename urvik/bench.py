@@ -28,7 +28,7 @@ from . import BLOCKS, tools
 from .corners import Corner, corner_set
 from .dut import Dut
 from .errors import SimulationError, UrvikError
-from .ngspice import Job, Result, run_many
+from .ngspice import Job, Result, default_jobs, run_many
 
 
 @dataclass
@@ -72,6 +72,11 @@ def worst_of(values, pick=min):
         if v != v:
             return v
     return pick(values)
+
+
+#: Monte Carlo samples per ngspice start (a count: the library loads once per batch, and a batch
+#: whose run fails is re-run sample by sample)
+MC_BATCH = 20
 
 
 def pvt(which: str) -> list[Corner]:
@@ -199,31 +204,68 @@ def run_plan(block: str, plan: list[tuple[Bench, Corner, int | None]], build: Pa
         if b.schematic not in decks:
             decks[b.schematic] = xschem_netlist(block_dir, b.schematic, build / "netlist")
     jobs, owner = [], {}
+    batches: dict[tuple[str, str], list] = {}
     for b, c, seed in plan:
-        job = Job(decks[b.schematic], c, b.params(c), tag=b.name, variables=b.variables(c, which), dut=dut, seed=seed)
-        jobs.append(job)
-        owner[id(job)] = b
+        if seed is None:
+            job = Job(decks[b.schematic], c, b.params(c), tag=b.name, variables=b.variables(c, which), dut=dut)
+            jobs.append(job)
+            owner[id(job)] = b
+        else:
+            batches.setdefault((b.name, c.name), []).append((b, c, seed))
+    # at most MC_BATCH samples a start, fewer when that leaves cores idle (two starts per core at
+    # least); a sample's figures do not depend on the batch it ran in
+    n_samples = sum(len(g) for g in batches.values())
+    size = max(1, min(MC_BATCH, -(-n_samples // (2 * (n_jobs or default_jobs())))))
+    for group in batches.values():
+        b, c = group[0][0], group[0][1]
+        for i in range(0, len(group), size):
+            seeds = tuple(sd for _, _, sd in group[i:i + size])
+            job = Job(decks[b.schematic], c, b.params(c), tag=b.name, variables=b.variables(c, which), dut=dut,
+                      **({"seed": seeds[0]} if len(seeds) == 1 else {"seeds": seeds}))
+            jobs.append(job)
+            owner[id(job)] = b
     out = Outcome()
     t0 = time.monotonic()
     results, failures = run_many(jobs, build / "runs", n_jobs=n_jobs, timeout_s=timeout_s, progress=progress)
+    # a batch of samples that failed (one sample's analysis failing fails the start): each of its
+    # samples again on its own, so the others keep their figures and the failure names its seed
+    retry = []
+    for f in list(failures):
+        job = getattr(f, "job", None)
+        if job is not None and job.seeds:
+            failures.remove(f)
+            for sd in job.seeds:
+                single = Job(job.deck, job.corner, job.params, tag=job.tag, variables=job.variables, dut=job.dut, seed=sd)
+                owner[id(single)] = owner[id(job)]
+                retry.append(single)
+    if retry:
+        more, more_failures = run_many(retry, build / "runs", n_jobs=n_jobs, timeout_s=timeout_s, progress=progress)
+        results += more
+        failures += more_failures
     pieces = _pieces(failures, owner, which)
     piece_results, piece_failures = (run_many([p[0] for p in pieces], build / "runs", n_jobs=n_jobs,
                                               timeout_s=timeout_s, progress=progress) if pieces else ([], []))
     out.wall_s = time.monotonic() - t0
 
-    def reduced(b: Bench, job: Job, records: list[dict], workdir: Path, elapsed: float) -> None:
+    def reduced(b: Bench, job: Job, records: list[dict], workdir: Path, elapsed: float, seed: int | None = None) -> None:
+        seed = job.seed if seed is None else seed
         try:
             values = _reduce(b, job.corner, records, workdir)
         except (KeyError, ValueError, ZeroDivisionError, OSError) as exc:
-            where = job.corner.name + (f" seed {job.seed}" if job.seed is not None else "")
+            where = job.corner.name + (f" seed {seed}" if seed is not None else "")
             out.failures.append(f"{b.name} @ {where}: results could not be read ({exc!r})")
-            out.failed.append(_failed_key(b.name, job))
+            out.failed.append((b.name, job.corner.name) if seed is None else (b.name, job.corner.name, seed))
             return
-        out.runs.append(BenchRun(b, job.corner, values, records, workdir, elapsed, job.seed))
+        out.runs.append(BenchRun(b, job.corner, values, records, workdir, elapsed, seed))
 
     for res in results:
         out.sim_s += res.elapsed_s
-        reduced(owner[id(res.job)], res.job, res.records, res.workdir, res.elapsed_s)
+        if res.by_seed is not None:           # a batch: each sample reduced on its own, in its own folder
+            for sd in res.job.seeds:
+                reduced(owner[id(res.job)], res.job, res.by_seed[sd], res.workdir / f"s{sd}",
+                        res.elapsed_s / len(res.job.seeds), sd)
+        else:
+            reduced(owner[id(res.job)], res.job, res.records, res.workdir, res.elapsed_s)
     out.failures += [str(f) for f in failures]
     out.failed += [_failed_key(owner[id(f.job)].name, f.job) for f in failures if getattr(f, "job", None)]
     # a split run: merge its pieces (in piece order) into one run of the bench at that corner

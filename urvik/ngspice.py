@@ -69,16 +69,23 @@ class Job:
     # Monte Carlo sample: the mismatch draw of a *_mm corner, fixed by `.option seed=<seed>` in
     # corner.spice (the same seed gives the same draw, in this run and in a re-run by hand)
     seed: int | None = None
+    # several Monte Carlo samples in one ngspice start (the library is loaded once): the deck's
+    # .control block runs once per seed after `setseed <seed>` and `reset` (which draws the same
+    # devices as `.option seed=<seed>` in a fresh start), each in its own folder s<seed>/
+    seeds: tuple[int, ...] | None = None
 
     def __post_init__(self):
-        if self.seed is not None and not self.corner.mismatch:
+        if (self.seed is not None or self.seeds) and not self.corner.mismatch:
             raise SimulationError(f"{self.deck.name}: a seed draws device mismatch, but corner {self.corner.name} has "
                                   "none (give a *_mm corner, e.g. tt_mm_27C_3v3)")
+        if self.seed is not None and self.seeds:
+            raise SimulationError(f"{self.deck.name}: one seed or a batch of seeds, not both")
 
     @property
     def label(self) -> str:
-        return (f"{self.deck.name} @ {self.corner.name}" + (f" seed {self.seed}" if self.seed is not None else "")
-                + (f" [{self.tag}]" if self.tag else ""))
+        where = f" seed {self.seed}" if self.seed is not None else \
+            f" seeds {self.seeds[0]}..{self.seeds[-1]}" if self.seeds else ""
+        return f"{self.deck.name} @ {self.corner.name}{where}" + (f" [{self.tag}]" if self.tag else "")
 
 
 @dataclass
@@ -87,6 +94,7 @@ class Result:
     records: list[dict[str, float | str]]
     workdir: Path
     elapsed_s: float
+    by_seed: dict[int, list[dict[str, float | str]]] | None = None    # a batch of samples: each one's records
 
     def first(self) -> dict[str, float | str]:
         return self.records[0]
@@ -113,6 +121,47 @@ def parse_records(stdout: str) -> list[dict[str, float | str]]:
             rec[key] = _value(val)
         records.append(rec)
     return records
+
+
+_CONTROL = re.compile(r"^\.control\s*$(.*?)^\.endc\s*$", re.MULTILINE | re.DOTALL | re.IGNORECASE)
+_TAIL = re.compile(r"^\s*echo URVIK_DONE\s*\n\s*quit\s*\n?\Z", re.MULTILINE)
+
+
+def batch_deck(text: str, seeds: tuple[int, ...], name: str = "deck") -> str:
+    """The deck with its one .control block run once per seed: `setseed`, `reset` (a new draw, the
+    same as `.option seed` in a fresh start), `cd s<seed>` (the sample's files land in its folder),
+    one `URVIK_SAMPLE seed=<n>` line, the block's body, `destroy all`; URVIK_DONE after the last."""
+    blocks = _CONTROL.findall(text)
+    if len(blocks) != 1:
+        raise SimulationError(f"{name}: cannot batch Monte Carlo samples: {len(blocks)} .control blocks (one needed)")
+    body = blocks[0]
+    tail = _TAIL.search(body)
+    if not tail:
+        raise SimulationError(f"{name}: cannot batch Monte Carlo samples: its .control block does not end with "
+                              "`echo URVIK_DONE` and `quit`")
+    body = body[:tail.start()]
+    loop = (".control\n"
+            f"foreach urvik_sample {' '.join(str(x) for x in seeds)}\n"
+            "  setseed $urvik_sample\n  reset\n  cd s$urvik_sample\n  echo URVIK_SAMPLE seed=$urvik_sample\n"
+            + body + "  destroy all\n  cd ..\nend\necho URVIK_DONE\nquit\n.endc\n")
+    m = _CONTROL.search(text)
+    return text[:m.start()] + loop + text[m.end():]
+
+
+def split_samples(stdout: str, seeds: tuple[int, ...], label: str) -> dict[int, list[dict]]:
+    """A batch's result lines per sample (after each `URVIK_SAMPLE seed=<n>` line)."""
+    out: dict[int, list[dict]] = {}
+    current = None
+    for line in stdout.splitlines():
+        if line.startswith("URVIK_SAMPLE seed="):
+            current = int(line.split("=", 1)[1])
+            out[current] = []
+        elif line.startswith("URVIK ") and current is not None:
+            out[current] += parse_records(line)
+    lacking = [sd for sd in seeds if not out.get(sd)]
+    if lacking:
+        raise SimulationError(f"{label}: no result line for seed(s) {', '.join(map(str, lacking[:5]))}")
+    return out
 
 
 def _write_atomic(path: Path, text: str) -> None:
@@ -149,7 +198,12 @@ def prepare(job: Job, workdir: Path) -> Path:
     init += "".join(f"set {k}={v}\n" for k, v in job.variables.items())
     _write_atomic(workdir / ".spiceinit", init)
     deck = workdir / job.deck.name
-    shutil.copyfile(job.deck, deck)
+    if job.seeds:
+        _write_atomic(deck, batch_deck(job.deck.read_text(), job.seeds, job.deck.name))
+        for sd in job.seeds:
+            (workdir / f"s{sd}").mkdir()
+    else:
+        shutil.copyfile(job.deck, deck)
     return deck
 
 
@@ -245,7 +299,8 @@ def run(job: Job, workdir: Path, timeout_s: float = DEFAULT_TIMEOUT_S, _batch: _
         empty = [k for k, v in rec.items() if v == ""]
         if empty:
             raise SimulationError(f"{job.label}: no value for {', '.join(empty)} (a measurement failed)")
-    return Result(job, records, workdir, elapsed)
+    by_seed = split_samples(proc.stdout, job.seeds, job.label) if job.seeds else None
+    return Result(job, records, workdir, elapsed, by_seed)
 
 
 def default_jobs() -> int:
@@ -263,7 +318,8 @@ def workdirs(jobs: list[Job], root: Path) -> list[Path]:
     used: set[Path] = set()
     out = []
     for job in jobs:
-        base = job.corner.name + (f"_s{job.seed}" if job.seed is not None else "") + (f"_{job.tag}" if job.tag else "")
+        base = job.corner.name + (f"_s{job.seed}" if job.seed is not None else "") \
+            + (f"_s{job.seeds[0]}-{job.seeds[-1]}" if job.seeds else "") + (f"_{job.tag}" if job.tag else "")
         folder, n = root / job.deck.stem / base, 1
         while folder in used:
             n += 1
