@@ -14,7 +14,7 @@ LAYOUT_BLOCKS := $(foreach b,$(BLOCKS),$(if $(wildcard blocks/$(b)/mag/$(b).tcl)
 FAULT_BLOCKS  := $(foreach b,$(BLOCKS),$(if $(wildcard blocks/$(b)/faults.py),$(b)))
 J       := $(if $(JOBS),-j $(JOBS),)
 
-.PHONY: help setup env spec hand check datasheet benchmark test test-fast clean drc lvs pex signoff layout-tcl faults unmet release
+.PHONY: help setup env spec hand check mismatch datasheet benchmark test test-fast clean drc lvs pex signoff layout-tcl faults unmet release
 
 help:  ## list the targets
 	@grep -hE '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 14
@@ -38,6 +38,10 @@ hand: env  ## hand analysis of every block (figures per corner, hand_report.md)
 
 check: env  ## spec check at the CI corners (CORNERS=full: full PVT + MC; VIEW=layout: extracted layout)
 	@for b in $(BLOCKS); do $(URVIK) $(J) check $$b --corners $(or $(CORNERS),ci) --view $(or $(VIEW),schematic) || exit $$?; done
+
+mismatch: env  ## every row over mismatch at its worst corner of the committed datasheet (SAMPLES=n, ROWS=a,b, VIEW=layout)
+	@for b in $(BLOCKS); do $(URVIK) $(J) mismatch $$b --view $(or $(VIEW),schematic) $(if $(SAMPLES),--samples $(SAMPLES),) \
+	  $(if $(ROWS),--rows $(ROWS),) || exit $$?; done
 
 benchmark: env  ## full-PVT wall time and the share of ngspice time spent in analyses
 	@for b in $(BLOCKS); do $(URVIK) $(J) benchmark $$b --corners $(or $(CORNERS),full) || exit $$?; done

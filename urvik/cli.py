@@ -69,7 +69,8 @@ def cmd_datasheet(args) -> int:
     mc_rows = None if args.layout_mc_rows in (None, "all") else \
         [] if args.layout_mc_rows == "none" else args.layout_mc_rows.split(",")
     path, res = write_datasheet(args.block, args.jobs, progress=not args.quiet, which=args.corners,
-                                layout_which=args.layout_corners, layout_mc_rows=mc_rows)
+                                layout_which=args.layout_corners, layout_mc_rows=mc_rows,
+                                layout_mc_samples=args.layout_mc_samples)
     print(f"datasheet: {path}")
     return 1 if res.failures else 0
 
@@ -287,6 +288,8 @@ def build_parser() -> argparse.ArgumentParser:
                             help="corner set of the post-layout view (default: the same as --corners)")
             sp.add_argument("--layout-mc-rows", default=None,
                             help="rows sampled over mismatch post-layout: all (default), none, or row1,row2")
+            sp.add_argument("--layout-mc-samples", type=_samples, default=None,
+                            help="post-layout samples per row (default: the spec's rule; fewer stay in the unmet list)")
         sp.set_defaults(func=func)
     sp = sub.add_parser("run", help="run one ngspice deck, or a block's bench (<block>:<bench>), over corners "
                                     "and print its URVIK result lines (and the bench's row values)")

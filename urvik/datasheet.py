@@ -226,12 +226,13 @@ def mismatch_lines(block: str, view: str, mm: dict | None, bench_of: dict[str, s
 
 def write_datasheet(block: str, n_jobs: int | None, progress: bool = True, which: str = "full",
                     layout_which: str | None = None, layout_mc_rows: list[str] | None = None,
-                    mc: bool = True) -> tuple[Path, CheckResult]:
+                    mc: bool = True, layout_mc_samples: int | None = None) -> tuple[Path, CheckResult]:
     """Schematic and (where the block has a layout script) post-layout runs, side by side; the
     post-layout view over `layout_which` (default: the same set). Each view is then sampled over
     device mismatch (`mc`): every row at its worst corner of the schematic's run (of the layout's
-    own when it ran the same set), post-layout only the rows `layout_mc_rows` when given (the
-    others stay in the unmet list). Returns the datasheet path and the post-layout result (the
+    own when it ran the same set), post-layout only the rows `layout_mc_rows` when given and with
+    `layout_mc_samples` samples when given (rows left out or short of the rule's count stay in the
+    unmet list). Returns the datasheet path and the post-layout result (the
     schematic one if no layout)."""
     s = spec.load(BLOCKS / block / "spec.yaml")     # run_check holds it to milestone1.md
     versions = tools.check_all()
@@ -245,7 +246,9 @@ def write_datasheet(block: str, n_jobs: int | None, progress: bool = True, which
         sch = results.get("schematic")
         from_sch = view == "layout" and sets["layout"] != which and sch is not None
         results[view] = run_check(block, sets[view], BUILD, n_jobs=n_jobs, progress=progress, outcome_out=box,
-                                  view=view, mc=mc, mc_rows=layout_mc_rows if view == "layout" else None,
+                                  view=view, mc=mc and (view == "schematic" or layout_mc_rows != []),
+                                  mc_rows=layout_mc_rows if view == "layout" else None,
+                                  mc_samples=layout_mc_samples if view == "layout" else None,
                                   mc_corners_from=[asdict(r) for r in sch.rows] if from_sch else None,
                                   schematic_mc=sch.mismatch if sch is not None else None)
         outcomes[view] = box[0]
