@@ -21,15 +21,17 @@ def _data(block):
 
 def binding_rows(block: str) -> list[dict]:
     """Rows of the committed schematic Monte Carlo that bind: under the rule's tight margin (the
-    rows the post-layout view samples most), failing or not measured."""
+    rows the post-layout view samples most), failing or not measured; at least the row with the
+    least margin."""
     s = spec.load(BLOCKS / block / "spec.yaml")
     rule = mismatch.Rule.of(s)
-    out = []
-    for r in (_data(block)["schematic"].get("mismatch") or {}).get("rows", []):
-        tight = r["margin"] is None or mismatch.relative_margin_pct(s.row(r["name"]).limit, r["margin"]) < rule.tight_margin_pct
-        if tight or r["status"] != "PASS":
-            out.append(r)
-    return out
+    rows = (_data(block)["schematic"].get("mismatch") or {}).get("rows", [])
+    assert rows, f"{block}: the committed datasheet has no schematic Monte Carlo"
+
+    def rel(r):
+        return -1e9 if r["margin"] is None else mismatch.relative_margin_pct(s.row(r["name"]).limit, r["margin"])
+    out = [r for r in rows if rel(r) < rule.tight_margin_pct or r["status"] != "PASS"]
+    return out or [min(rows, key=rel)]
 
 
 def test_the_same_seed_draws_the_same_devices_and_another_seed_others(tmp_path):
@@ -50,8 +52,6 @@ def test_the_same_seed_draws_the_same_devices_and_another_seed_others(tmp_path):
 def test_ci_short_run_at_the_binding_rows_reproduces_the_datasheet_samples(tmp_path, block):
     rule = mismatch.Rule.of(spec.load(BLOCKS / block / "spec.yaml"))
     rows = binding_rows(block)
-    if not rows:
-        pytest.skip(f"{block}: the committed datasheet has no schematic Monte Carlo row that binds")
     views = _data(block)
     res = mismatch.run(block, "schematic", views["schematic"]["rows"], tmp_path, n_jobs=None, progress=False,
                        rows=[r["name"] for r in rows], samples=rule.samples["ci"])
@@ -71,8 +71,6 @@ def test_ci_short_run_at_the_binding_rows_reproduces_the_datasheet_samples(tmp_p
 def test_urvik_run_with_a_named_seed_reruns_that_sample():
     """The datasheet names a failing sample's seed with its command: that command gives its figure."""
     rows = [r for r in binding_rows("rrio_amp") if r["name"] == "iq_ua"] or binding_rows("rrio_amp")
-    if not rows:
-        pytest.skip("no binding row in the committed datasheet")
     r = rows[0]
     seed, value = (r["failing_seeds"][:1] and [next(x for x in r["samples"] if x[0] == r["failing_seeds"][0])]
                    or [r["samples"][0]])[0]

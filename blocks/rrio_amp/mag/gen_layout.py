@@ -31,7 +31,7 @@ PLAN = Plan(
     rows=[
         # pfets, body VDD: output pfet, GP pull-up, floating source M15, cascodes M7/M8, folding sources M5/M6
         # M15 sits in its own nwell (body GP), so at the row's end: 2.6 um keeps it 2 um from the VDD nwell
-        Row(["M15", "M23", "MPD3", "M8", "M7", "M5_a", "M6_a", "M6_b", "M5_b", "M5_c", "M6_c", "M6_d", "M5_d"], gap=0.4,
+        Row(["M15", "M23", "MPD3", "M8", "M7", "M5_a", "M6_a", "M6_b", "M5_b", "M5_c", "M6_c", "M6_d", "M5_d", "M18", "M18B"], gap=0.4,
             gaps={"M23": 2.6}),
         # nfets under them (routed up into the same channel): output nfet, GN pull-down, floating
         # source M16, CG device M26, cascodes M12/M11, class-AB M14; M25 (own nwell) and Cc; nfet input pair
@@ -39,10 +39,10 @@ PLAN = Plan(
             gaps={"M24": 2.6, "M26": 1.5, "CC": 0.6, "M27": 0.6}, up=True, align="left"),
         # pfets routed up into a channel of their own right under row 1 (short FNL/FNR/L2 trunks):
         # input pair M3/M4 with its tail M28, M13, class-AB bias, enables; MG3 in its own nwell
-        Row(["M17", "M28", "M3_a", "M4_a", "M4_b", "M3_b", "M13", "M18", "MCP", "MEP", "MPD2", "MPD7", "MPD9",
+        Row(["M17", "M28", "M3_a", "M4_a", "M4_b", "M3_b", "M13", "MCP", "MEP", "MPD2", "MPD7", "MPD9",
              "MDCP", "MG3"], gaps={"MG3": 2.6, "M28": 2.6}, up=True),   # M17 at the row's start: own nwell (body PAB1)
         # nfet bias mirrors and enables, MRG (sets VCGP)
-        Row(["M19", "M20", "MG2", "MCN", "MSIB", "MEN", "MPD1", "MPD5", "MPD6", "MPD8",
+        Row(["M19", "M20", "M20B", "MG2", "MCN", "MSIB", "MEN", "MPD1", "MPD5", "MPD6", "MPD8",
              "MBN", "MBN2", "MCP1", "M22", "MDCN", "MRG"]),
         # pfet bias mirrors (L = 15 um), routed up into the channel of the nfet mirrors
         Row(["MBP", "MCN1", "M21", "MG1"], up=True),

@@ -294,7 +294,7 @@ N 20 230 60 230 {lab=VSS}
 C {lab_pin.sym} 60 230 2 0 {name=l52 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 230 0 0 {name=MBN2
 L=20
-W=20
+W=14
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -316,7 +316,7 @@ N 280 230 320 230 {lab=VSS}
 C {lab_pin.sym} 320 230 2 0 {name=l56 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 230 0 0 {name=MBP
 L=15
-W=62.5
+W=43.76
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -449,7 +449,7 @@ N 20 460 60 460 {lab=VDD}
 C {lab_pin.sym} 60 460 2 0 {name=l80 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 460 0 0 {name=M19
 L=1
-W=2.6
+W=3.47
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -471,7 +471,7 @@ N 280 460 320 460 {lab=VSS}
 C {lab_pin.sym} 320 460 2 0 {name=l84 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 460 0 0 {name=M20
 L=0.5
-W=1.18
+W=2.82
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -485,8 +485,8 @@ spiceprefix=X
 }
 N 540 430 540 410 {lab=NAB1}
 C {lab_pin.sym} 540 410 3 0 {name=l85 sig_type=std_logic lab=NAB1}
-N 540 490 540 510 {lab=VSS}
-C {lab_pin.sym} 540 510 1 0 {name=l86 sig_type=std_logic lab=VSS}
+N 540 490 540 510 {lab=NAB1S}
+C {lab_pin.sym} 540 510 1 0 {name=l86 sig_type=std_logic lab=NAB1S}
 N 500 460 470 460 {lab=NAB1}
 C {lab_pin.sym} 470 460 0 0 {name=l87 sig_type=std_logic lab=NAB1}
 N 540 460 580 460 {lab=VSS}
@@ -515,7 +515,7 @@ N 800 460 840 460 {lab=VSS}
 C {lab_pin.sym} 840 460 2 0 {name=l92 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 460 0 0 {name=M17
 L=1
-W=7.02
+W=9.36
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -537,7 +537,7 @@ N 1060 460 1100 460 {lab=PAB1}
 C {lab_pin.sym} 1100 460 2 0 {name=l96 sig_type=std_logic lab=PAB1}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 460 0 0 {name=M18
 L=0.5
-W=1.16
+W=4.4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -551,8 +551,8 @@ spiceprefix=X
 }
 N 1320 430 1320 410 {lab=VDD}
 C {lab_pin.sym} 1320 410 3 0 {name=l97 sig_type=std_logic lab=VDD}
-N 1320 490 1320 510 {lab=PAB1}
-C {lab_pin.sym} 1320 510 1 0 {name=l98 sig_type=std_logic lab=PAB1}
+N 1320 490 1320 510 {lab=PAB1S}
+C {lab_pin.sym} 1320 510 1 0 {name=l98 sig_type=std_logic lab=PAB1S}
 N 1280 460 1250 460 {lab=PAB1}
 C {lab_pin.sym} 1250 460 0 0 {name=l99 sig_type=std_logic lab=PAB1}
 N 1320 460 1360 460 {lab=VDD}
@@ -560,7 +560,7 @@ C {lab_pin.sym} 1360 460 2 0 {name=l100 sig_type=std_logic lab=VDD}
 T {common-gate bias: replicas of M26/M25 (half width) set their series current; MRG (triode nfet, gate VCGN) sets VCGP, low when cold, high when hot} -40 600 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 690 0 0 {name=MG1
 L=15
-W=39.57
+W=37.59
 nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -759,7 +759,7 @@ N 1320 920 1360 920 {lab=VDD}
 C {lab_pin.sym} 1360 920 2 0 {name=l136 sig_type=std_logic lab=VDD}
 T {summing stage: folded cascode M5-M12, floating current source M13/M14} -40 1060 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1150 0 0 {name=M5
-L=12
+L=10.9
 W=101.92
 nf=4
 mult=1
@@ -781,7 +781,7 @@ C {lab_pin.sym} -50 1150 0 0 {name=l139 sig_type=std_logic lab=VBP}
 N 20 1150 60 1150 {lab=VDD}
 C {lab_pin.sym} 60 1150 2 0 {name=l140 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 260 1150 0 0 {name=M6
-L=12
+L=10.9
 W=101.92
 nf=4
 mult=1
@@ -892,8 +892,8 @@ N 1320 1150 1360 1150 {lab=VSS}
 C {lab_pin.sym} 1360 1150 2 0 {name=l160 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1560 1150 0 0 {name=M11
 L=1
-W=36
-nf=2
+W=72
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -914,8 +914,8 @@ N 1580 1150 1620 1150 {lab=VSS}
 C {lab_pin.sym} 1620 1150 2 0 {name=l164 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1820 1150 0 0 {name=M12
 L=1
-W=36
-nf=2
+W=72
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -981,7 +981,7 @@ C {lab_pin.sym} 2400 1150 2 0 {name=l176 sig_type=std_logic lab=VSS}
 T {class-AB control M15/M16, common-gate compensation M25/M26 with ONE Cc, output M23/M24} -40 1290 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1380 0 0 {name=M15
 L=1
-W=4.16
+W=8.32
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1003,7 +1003,7 @@ N 20 1380 60 1380 {lab=GP}
 C {lab_pin.sym} 60 1380 2 0 {name=l180 sig_type=std_logic lab=GP}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 1380 0 0 {name=M16
 L=1
-W=2.4
+W=4.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1091,7 +1091,7 @@ N 1060 1380 1100 1380 {lab=VDD}
 C {lab_pin.sym} 1100 1380 2 0 {name=l196 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 1380 0 0 {name=M24
 L=0.5
-W=14.7
+W=13.2
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1196,3 +1196,47 @@ C {ipin.sym} -400 200 0 0 {name=p6 lab=EN sim_pinnumber=6}
 N -400 200 -360 200 {lab=EN}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=IBIAS sim_pinnumber=7}
 N -400 240 -360 240 {lab=IBIAS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 3100 0 0 {name=M18B
+L=0.5
+W=4.4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+N 1320 3070 1320 3050 {lab=PAB1S}
+C {lab_pin.sym} 1320 3050 3 0 {name=lM18b1 sig_type=std_logic lab=PAB1S}
+N 1320 3130 1320 3150 {lab=PAB1}
+C {lab_pin.sym} 1320 3150 1 0 {name=lM18b2 sig_type=std_logic lab=PAB1}
+N 1280 3100 1250 3100 {lab=PAB1}
+C {lab_pin.sym} 1250 3100 0 0 {name=lM18b3 sig_type=std_logic lab=PAB1}
+N 1320 3100 1360 3100 {lab=VDD}
+C {lab_pin.sym} 1360 3100 2 0 {name=lM18b4 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 3100 0 0 {name=M20B
+L=0.5
+W=2.82
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 540 3070 540 3050 {lab=NAB1S}
+C {lab_pin.sym} 540 3050 3 0 {name=lM20b1 sig_type=std_logic lab=NAB1S}
+N 540 3130 540 3150 {lab=VSS}
+C {lab_pin.sym} 540 3150 1 0 {name=lM20b2 sig_type=std_logic lab=VSS}
+N 500 3100 470 3100 {lab=NAB1}
+C {lab_pin.sym} 470 3100 0 0 {name=lM20b3 sig_type=std_logic lab=NAB1}
+N 540 3100 580 3100 {lab=VSS}
+C {lab_pin.sym} 580 3100 2 0 {name=lM20b4 sig_type=std_logic lab=VSS}

@@ -62,6 +62,33 @@ loop gain is not flat at the sweep's start, an output still moving at the end of
 window (no settling time, no quiescent current), a common mode whose loop-gain run failed (the
 others keep their figures). The datasheet and `urvik check` print the reason.
 
+## Every row over mismatch
+
+The field's test is "meets its spec over corners AND mismatch". Each block's `spec.yaml` states
+the rule (`mismatch:`, read by `urvik/mismatch.py`; the limits never change): every row is sampled
+with the kit's mismatch models (`<process>_mm`) at the corner where the full PVT run found it
+worst, at that corner's temperature and supply; sample *i* draws its devices with seed
+20261216 + *i*. Held against the limit is mean - 3 sigma for a lower limit and mean + 3 sigma for
+an upper one, with its 95 % confidence interval (normal theory) and the worst sample with its
+seed. Samples: 200 a row on the schematic; on the extracted layout 200 for the rows whose
+schematic 3-sigma margin is under 10 % and 50 for the others. A sample without a figure makes the
+row NOT MEASURED. Rows that are a Monte Carlo figure themselves (the offset) and the area are not
+sampled again.
+
+- `make datasheet` samples every row of both views after the PVT run and writes a mismatch table
+  per view (row, corner, mean, sigma, 3-sigma value, interval, worst sample and seed, margin,
+  result), histograms of the rows with the least margin, and a command for every sample past the
+  limit; `urvik run rrio_amp:startup --corners sf_mm_125C_3v6 --seed 20261220` reruns a sample by
+  hand, to the same figure (`.option seed`).
+- Samples run in batches of up to 20 per ngspice start (`setseed` and `reset` per sample, each in
+  its own folder): the library loads once per batch; a batch whose run fails is re-run sample by
+  sample, and a sample's figures do not depend on its batch (a test holds them equal).
+- `make mismatch [SAMPLES=n ROWS=a,b VIEW=layout]` samples rows at the worst corners of the
+  committed datasheet. CI runs 8 samples of every row that binds (schematic margin under 10 %,
+  or failing) and holds each one equal to the datasheet's sample of the same seed.
+- The extracted layout runs with ngspice's KLU solver (`.option klu`): same figures to 1e-4 (a
+  test), 2-2.5 times faster.
+
 ## Blocks
 
 | block | what | status | datasheet |
