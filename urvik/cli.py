@@ -70,7 +70,7 @@ def cmd_datasheet(args) -> int:
         [] if args.layout_mc_rows == "none" else args.layout_mc_rows.split(",")
     path, res = write_datasheet(args.block, args.jobs, progress=not args.quiet, which=args.corners,
                                 layout_which=args.layout_corners, layout_mc_rows=mc_rows,
-                                layout_mc_samples=args.layout_mc_samples)
+                                layout_mc_samples=args.layout_mc_samples, mc_samples=args.mc_samples)
     print(f"datasheet: {path}")
     return 1 if res.failures else 0
 
@@ -288,6 +288,8 @@ def build_parser() -> argparse.ArgumentParser:
                             help="corner set of the post-layout view (default: the same as --corners)")
             sp.add_argument("--layout-mc-rows", default=None,
                             help="rows sampled over mismatch post-layout: all (default), none, or row1,row2")
+            sp.add_argument("--mc-samples", type=_samples, default=None,
+                            help="schematic samples per row (default: the spec's rule; fewer stay in the unmet list)")
             sp.add_argument("--layout-mc-samples", type=_samples, default=None,
                             help="post-layout samples per row (default: the spec's rule; fewer stay in the unmet list)")
         sp.set_defaults(func=func)

@@ -226,7 +226,8 @@ def mismatch_lines(block: str, view: str, mm: dict | None, bench_of: dict[str, s
 
 def write_datasheet(block: str, n_jobs: int | None, progress: bool = True, which: str = "full",
                     layout_which: str | None = None, layout_mc_rows: list[str] | None = None,
-                    mc: bool = True, layout_mc_samples: int | None = None) -> tuple[Path, CheckResult]:
+                    mc: bool = True, layout_mc_samples: int | None = None,
+                    mc_samples: int | None = None) -> tuple[Path, CheckResult]:
     """Schematic and (where the block has a layout script) post-layout runs, side by side; the
     post-layout view over `layout_which` (default: the same set). Each view is then sampled over
     device mismatch (`mc`): every row at its worst corner of the schematic's run (of the layout's
@@ -248,7 +249,7 @@ def write_datasheet(block: str, n_jobs: int | None, progress: bool = True, which
         results[view] = run_check(block, sets[view], BUILD, n_jobs=n_jobs, progress=progress, outcome_out=box,
                                   view=view, mc=mc and (view == "schematic" or layout_mc_rows != []),
                                   mc_rows=layout_mc_rows if view == "layout" else None,
-                                  mc_samples=layout_mc_samples if view == "layout" else None,
+                                  mc_samples=layout_mc_samples if view == "layout" else mc_samples,
                                   mc_corners_from=[asdict(r) for r in sch.rows] if from_sch else None,
                                   schematic_mc=sch.mismatch if sch is not None else None)
         outcomes[view] = box[0]

@@ -263,6 +263,8 @@ def run(job: Job, workdir: Path, timeout_s: float = DEFAULT_TIMEOUT_S, _batch: _
     t0 = time.monotonic()
     argv = ["ngspice", "-b", deck.name]
     proc = _batch.start(argv, workdir) if _batch is not None else _popen(argv, workdir)
+    # a batch of Monte Carlo samples runs the deck once per sample: its allowance is one run's per sample
+    timeout_s = timeout_s * (len(job.seeds) if job.seeds else 1)
     try:
         stdout, stderr = proc.communicate(timeout=timeout_s)
     except subprocess.TimeoutExpired:
