@@ -135,22 +135,3 @@ def test_check_fails_on_a_failing_row_and_on_a_failed_run():
     res2 = evaluate(s, Outcome(runs=[good], failures=["tb @ ff: timed out"]), "ci")
     assert {x.name: x for x in res2.rows}["pm_deg"].status == "PASS" and not res2.passed
 
-
-def test_klu_gives_the_extracted_layout_the_default_solvers_figures(tmp_path):
-    """The extracted netlist runs with `.option klu` (signoff.pex_dut): the loop gain and the
-    start-up at the worst-PM corner of the schematic's full run equal the default solver's to
-    1e-4 (a different answer would be a solver problem, not a faster run)."""
-    import dataclasses
-    from urvik import signoff
-    from urvik.check import layout_view
-    _, dut = layout_view("rrio_amp", need_dut=True)
-    assert dut.options == signoff.KLU == ("klu",) and ".option klu\n" in dut.wrapper()
-    plain = dataclasses.replace(dut, options=())
-    got = {}
-    for name, d in (("klu", dut), ("default", plain)):
-        o = bench.run_benches("rrio_amp", "ss_125C_3v0", tmp_path / name, only=["loopgain", "startup"], dut=d,
-                              progress=False, timeout_s=3600)
-        assert not o.failures, o.failures
-        got[name] = {k: v for r in o.runs for k, v in r.values.items()}
-    for k in ("dc_gain_db", "ugb_mhz", "pm_deg", "gain_margin_db", "ugb_cm_ends_mhz", "iq_ua", "t_enable_settled_us"):
-        assert got["klu"][k] == pytest.approx(got["default"][k], rel=1e-4), k

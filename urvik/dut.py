@@ -32,9 +32,6 @@ class Dut:
     subckt: str
     pins: tuple[str, ...]                                  # the kit's pin names, in bench order
     pinmap: dict[str, str | list[str] | None] = field(default_factory=dict)   # kit pin -> DUT port(s), None: absent
-    # ngspice options the netlist wants (the extracted layout: `klu`, the sparse solver that pays on
-    # thousands of R and C); written beside its .include, so a run folder reruns by hand the same way
-    options: tuple[str, ...] = ()
 
     def ports(self) -> list[str]:
         """The DUT subcircuit's ports, in its own order (continuation lines followed)."""
@@ -74,8 +71,7 @@ class Dut:
         unmapped = [p for p in ports if p not in conn]
         if unmapped:
             raise UrvikError(f"{self.netlist}: ports {' '.join(unmapped)} of {self.subckt} are not in the pin map")
-        return ("".join(f".option {o}\n" for o in self.options)
-                + f".include {self.netlist.resolve()}\n"
+        return (f".include {self.netlist.resolve()}\n"
                 f".subckt urvik_dut {' '.join(self.pins)}\n"
                 f"XDUT {' '.join(conn[p] for p in ports)} {self.subckt}\n"
                 ".ends urvik_dut\n")

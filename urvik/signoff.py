@@ -541,16 +541,11 @@ def fix_mim_overlap(lines: list[str], contact_um2: dict[tuple[float, float], flo
 
 
 def pex_dut(block: str):
-    """The extracted netlist as a bench DUT (urvik.dut.Dut), solved with ngspice's KLU sparse solver:
-    on rrio_amp's 2,100 R and 1,400 C it runs the loop-gain bench 2.4x and the swing bench 2x faster
-    with the same figures (a test holds them equal to the default solver's)."""
+    """The extracted netlist as a bench DUT (urvik.dut.Dut). Not with `.option klu`: its loop-gain and
+    start-up figures equal the default solver's, but ngspice 45 refuses a noise analysis under KLU."""
     from .dut import Dut
     pins = symbol_pins(block)
-    return Dut(outdir(block) / f"{block}_pex.spice", block, tuple(pins), options=KLU)
-
-
-#: solver options of the extracted netlist (pex_dut)
-KLU = ("klu",)
+    return Dut(outdir(block) / f"{block}_pex.spice", block, tuple(pins))
 
 
 # ------------------------------------------------------------------------------------------ area, all

@@ -21,9 +21,12 @@ extracted layout instead of the schematic.
 -40/27/125 C x 3.0/3.3/3.6 V) plus Monte Carlo twice, on the schematic netlist and on the R+C
 extracted layout (built from its Magic script, LVS-matched first), holds each row of the frozen
 table against its limit and writes the datasheet with both columns side by side, the commit it
-was made from and its figures as data (`datasheet/data.json`). The committed datasheets ran the
-post-layout view at the CI corners only (`urvik datasheet <block> --layout-corners ci`): the full
-post-layout run is an item of the unmet list. `make test` runs the fast tier, then: the layout
+was made from and its figures as data (`datasheet/data.json`), then samples every row over
+mismatch in both views (below). The committed datasheets ran the post-layout view at the CI corners
+only, and fewer samples than the rule (rrio_amp: `--layout-corners ci --layout-mc-samples 50`
+over 16 rows, 25 min schematic PVT + 72 min schematic Monte Carlo + 54 min post-layout on 8 cores;
+ramp_gen: `--layout-corners ci --layout-mc-rows none --mc-samples 30`, 53 min on 2 cores, both runs sharing the machine): what
+they leave out is in the unmet list. `make test` runs the fast tier, then: the layout
 built from its script with zero errors on both DRC decks, a unique LVS match and an extracted
 netlist; the benches and the spec check at the CI corners (tt_27C_3v3, ss_125C_3v0, ff_m40C_3v6
 and a 100-sample fixed-seed Monte Carlo) on the schematic and on the extracted layout; the
@@ -86,15 +89,16 @@ sampled again.
 - `make mismatch [SAMPLES=n ROWS=a,b VIEW=layout]` samples rows at the worst corners of the
   committed datasheet. CI runs 8 samples of every row that binds (schematic margin under 10 %,
   or failing) and holds each one equal to the datasheet's sample of the same seed.
-- The extracted layout runs with ngspice's KLU solver (`.option klu`): same figures to 1e-4 (a
-  test), 2-2.5 times faster.
+- The committed rrio_amp datasheet's post-layout column ran with ngspice's KLU solver (`.option
+  klu`; loop gain and start-up equal to the default solver's to 1e-4, 2-2.5 times faster), which
+  refuses noise analysis: its post-layout noise rows are not measured. The kit no longer sets it.
 
 ## Blocks
 
 | block | what | status | datasheet |
 |---|---|---|---|
-| rrio_amp | rail-to-rail I/O class-AB amplifier, common-gate compensation (one MIM Cc) | spec frozen (milestone 1); schematic, benches, layout (DRC 0 on both decks, LVS match, 0.02993 mm2) and planted faults done. Datasheet of commit 811c8b1: all 20 rows pass over full PVT + Monte Carlo offset on the schematic (PM 65.8 deg, GM 10.4 dB, Iq 147.3 uA, offset 4.64 mV worst) and after extraction at the CI corners (PM 64.6 deg, GM 11.4 dB). Not shown yet: post-layout over full PVT + Monte Carlo, Monte Carlo of the other rows, several cross-checks (`unmet.yaml`) | [datasheet](blocks/rrio_amp/datasheet.md), [design](blocks/rrio_amp/design.md), [hand analysis](blocks/rrio_amp/hand_report.md), [milestone 1](blocks/rrio_amp/milestone1.md) |
-| ramp_gen | ramp of an 8-bit single-slope ADC: VBE/R bias (pnp_05v5, res_xhigh_po) charging a MIM capacitor, reset/start, buffered by rrio_amp; DNL/INL of every code from a behavioural converter driven by the simulated ramp | spec frozen (milestone 1); schematic, ramp bench and behavioural converter done; layout (rrio_amp placed as its own cell; DRC 0 on both decks, LVS match, 0.0587 mm2). Datasheet of commit f65e995: all 15 rows pass over full PVT (81 corners) on the schematic and after extraction at its CI corners. Not shown yet: post-layout over full PVT, Monte Carlo, planted faults, cross-checks (`unmet.yaml`) | [datasheet](blocks/ramp_gen/datasheet.md), [design](blocks/ramp_gen/design.md), [hand analysis](blocks/ramp_gen/hand_report.md), [milestone 1](blocks/ramp_gen/milestone1.md) |
+| rrio_amp | rail-to-rail I/O class-AB amplifier, common-gate compensation (one MIM Cc) | spec frozen (milestone 1); schematic, benches, layout (DRC 0 on both decks, LVS match, 0.02977 mm2) and planted faults done. Datasheet of commit eefc870 (5th iteration): all 20 rows pass over full PVT on the schematic; over mismatch (200 samples a row at its worst corner) 15 of 18 pass: Iq 155.6 uA, GM 9.76 dB and PSRR at DC 57.0 dB (mean -/+ 3 sigma) fail. After extraction at the CI corners 17 of 20 pass (GM 9.43 dB fails, noise not measured); over mismatch (50 samples) PM 57.1 deg, GM, Iq and enable fail. Not shown yet: post-layout full PVT, 200 post-layout samples, several cross-checks (`unmet.yaml`) | [datasheet](blocks/rrio_amp/datasheet.md), [design](blocks/rrio_amp/design.md), [hand analysis](blocks/rrio_amp/hand_report.md), [milestone 1](blocks/rrio_amp/milestone1.md) |
+| ramp_gen | ramp of an 8-bit single-slope ADC: VBE/R bias (pnp_05v5, res_xhigh_po) charging a MIM capacitor, reset/start, buffered by rrio_amp; DNL/INL of every code from a behavioural converter driven by the simulated ramp | spec frozen (milestone 1); schematic, ramp bench and behavioural converter done; layout (rrio_amp placed as its own cell; DRC 0 on both decks, LVS match, 0.0584 mm2). Datasheet of commit 4653971: all 15 rows pass over full PVT (81 corners) on the schematic and after extraction at its CI corners; over mismatch (30 samples a row, the rule asks 200) 13 of 14 pass, the slope spread fails (69.5 % against 65). Not shown yet: post-layout over full PVT and mismatch, planted faults, cross-checks (`unmet.yaml`) | [datasheet](blocks/ramp_gen/datasheet.md), [design](blocks/ramp_gen/design.md), [hand analysis](blocks/ramp_gen/hand_report.md), [milestone 1](blocks/ramp_gen/milestone1.md) |
 
 ## Speed
 

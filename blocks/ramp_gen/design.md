@@ -87,20 +87,20 @@ measurements: `datasheet.md`.
   highest end) and hh_125C_3v0 (lowest slope, smallest LSB, lowest start); full = 45 MOS corners
   plus the 4 passive corners x 3 temperatures x 3 supplies (81 runs, about 5 minutes on 3 cores).
 
-## Measured (schematic, full PVT: 81 corners, datasheet.md of commit f65e995)
+## Measured (schematic, full PVT: 81 corners, datasheet.md of commit 4653971)
 
 | row | worst | corner | limit |
 |---|---|---|---|
 | ramp start | 0.471 V | sf 125 C 3.6 V | >= 0.3 |
 | ramp end | 2.378 V | ll -40 C 3.6 V | <= 2.7 |
-| slope vs design (tt 27 C 3.3 V) | 1.83 % | | <= 10 |
+| slope vs design (tt 27 C 3.3 V) | 1.84 % | | <= 10 |
 | slope spread | 59.1 % | ll -40 C 3.6 V | <= 65 |
-| ramp INL (ngspice) / converter INL | 0.440 / 0.446 LSB | ll -40 C 3.0 V | <= 1 |
-| steps at the major codes / converter DNL | 0.086 / 0.096 LSB | hh 125 C 3.6 V | <= 0.5 |
+| ramp INL (ngspice) / converter INL | 0.439 / 0.439 LSB | ll -40 C 3.0 V | <= 1 |
+| steps at the major codes / converter DNL | 0.087 (hh 125 C 3.0 V) / 0.081 LSB | hh 125 C 3.6 V | <= 0.5 |
 | missing codes | 0 | every corner | 0 |
-| reset / start-up | 0.96 / 2.40 us | hh / hl 125 C 3.0 V | <= 2 / <= 5 |
-| IDD generator / with the buffer (conversion average) | 19.4 / 202 uA | lh / ll -40 C 3.6 V | <= 25 / <= 250 |
-| disabled, 27 C | 0.22 nA | sf 3.6 V | <= 100 |
+| reset / start-up | 0.96 / 2.37 us | hh / hl 125 C 3.0 V | <= 2 / <= 5 |
+| IDD generator / with the buffer (conversion average) | 19.4 / 203 uA | lh / ll -40 C 3.6 V | <= 25 / <= 250 |
+| disabled, 27 C | 0.23 nA | sf 3.6 V | <= 100 |
 
 The buffer's current follows the ramp's level (its class-AB output stage and the input pairs'
 hand-over): in one run at lh -40 C 3.3 V it went from 149 uA at the start to 186 uA at the
@@ -140,13 +140,13 @@ builds it under build/ramp_gen/signoff/, after running rrio_amp's own script the
   starts, the core's current dipped 11 % and took a microsecond to recover: after extraction the
   first codes narrowed and INL reached 1.13 LSB at hh 125 C (DNL 0.86). The reset devices now stand
   together at one end; RST to G or VBP is below 1 fF and the rows pass again.
-- **Measured**: 168.1 x 349.3 um = 0.0587 mm2 (limit 0.06; rrio_amp is 0.0299 of it, C1's array
+- **Measured**: 167.2 x 349.3 um = 0.0584 mm2 (limit 0.06; rrio_amp is 0.0298 of it, C1's array
   0.0142); Magic drc(full) 0, KLayout deck 0; netgen: circuits match uniquely, no property
-  errors (27 devices at the top, the buffer 54/54); R+C extraction 174 devices, about 4000 R and
-  2100 C.
-- **Post-layout at the CI corners** (the committed datasheet, commit f65e995, 149 s on 4 cores):
-  every row passes. Against the schematic: slope error at tt 3.0 % (1.8 %), reset 1.15 us at
-  hh 125 C (0.96), start-up 3.21 us (2.40), DNL 0.03 LSB, INL 0.47 LSB (ll -40 C, as in the
+  errors (27 devices at the top, the buffer 56/56); R+C extraction 181 devices, about 4100 R and
+  2200 C.
+- **Post-layout at the CI corners** (the committed datasheet, commit 4653971, 380 s on 2 cores):
+  every row passes. Against the schematic: slope error at tt 3.0 % (1.8 %), reset 1.17 us at
+  hh 125 C (0.96), start-up 3.16 us (2.37), DNL 0.05 LSB, INL 0.46 LSB (ll -40 C, as in the
   schematic). Before the MIM fix below the slope error was 7.0 %, 4.4 % of it 1.13 pF that the
   extraction put between VC and E2:
   Magic counts the metal4-metal3 overlap (84 aF/um2) across C1's MIM area in addition to the MIM
@@ -167,19 +167,27 @@ builds it under build/ramp_gen/signoff/, after running rrio_amp's own script the
 
 ## Status and what is left
 
-- Schematic level, full PVT (81 corners): every row of the frozen table passes, the area from the
-  layout's bounding box (0.0587 mm2; hand estimate 0.051). Post-layout at the CI corners: every
-  row passes (see Layout). What is not yet shown is in the unmet list (`unmet.yaml`): the
-  post-layout view over full PVT (see Layout for the disabled-current operating point), Monte Carlo
-  of every row, planted faults, and an independent cross-check of every figure but the area.
-- The layout is generated against rrio_amp's committed (4th-iteration) layout; `make layout-tcl`
+- From the committed datasheet (commit 4653971, `urvik datasheet ramp_gen --layout-corners ci
+  --layout-mc-rows none --mc-samples 30`), with the 5th-iteration amplifier as its buffer.
+  Schematic level, full PVT (81 corners): every row of the frozen table passes, the area from the
+  layout's bounding box (0.0584 mm2; hand estimate 0.051). Post-layout at the CI corners: every
+  row passes (see Layout).
+- Over mismatch (schematic, 30 samples a row at its worst PVT corner, mean -/+ 3 sigma; the rule
+  asks for 200): 13 of 14 sampled rows pass. The slope spread fails: at ll_mm/-40 C/3.6 V its mean
+  is 59.7 % with a sigma of 3.3 %, so mean + 3 sigma is 69.5 % against 65 % (worst sample 64.8 %).
+  The kit's mismatch moves MOSFET thresholds only, so the slope's spread is the mirror that copies
+  IU into C1 and the buffer's offset; at tt the slope itself moves with sigma 1.7 % (slope vs
+  design 7.1 % at 3 sigma, limit 10). The spread is measured against the nominal slope without
+  mismatch, as the row's condition reads. Bigger mirror devices are the next step.
+- What is not yet shown is in the unmet list (`unmet.yaml`): the post-layout view over full PVT
+  (see Layout for the disabled-current operating point), the rule's 200 samples a row on the
+  schematic and any Monte Carlo of the extracted layout, planted faults, and an independent
+  cross-check of every figure but the area.
+- The layout is generated against rrio_amp's committed (5th-iteration) layout; `make layout-tcl`
   regenerates it after any change of the amplifier's layout, and a test fails on a stale script.
-  The committed datasheet (schematic full PVT, post-layout CI corners, commit f65e995) was run on
-  this amplifier.
-- Not modelled or not run: mismatch (Monte Carlo; the ramp's linearity is a single-device property,
-  the slope's mismatch is a gain error), supply ramp-up with EN already high, the comparator's own
-  input behaviour (its offset and delay are parameters of the behavioural converter, zero in the
-  check).
+- Not modelled or not run: mismatch of the pnp and the poly resistor (the kit's mismatch sections
+  move MOSFET thresholds only), supply ramp-up with EN already high, the comparator's own input
+  behaviour (its offset and delay are parameters of the behavioural converter, zero in the check).
 - The buffer is rrio_amp as it stands in the tree: its input pairs set part of the ramp's INL and
   the slope's 1.8 % offset, and its IBIAS current sets the reset and start-up times. A resized
   rrio_amp changes these numbers; re-run `urvik check ramp_gen`.

@@ -17,7 +17,9 @@ the hand analysis now and by the schematic later); the figures quoted here come 
   through the floating current source M13/M14 onto node L2, the sinks' gate (low-voltage cascode
   mirror); the right branch carries the gate nodes GP (M23) and GN (M24).
 - **Class-AB control.** M15 (pMOS, GP -> GN) and M16 (nMOS, GP -> GN), gates VABP/VABN from the
-  diode stacks M17/M18 and M19/M20 (replicas of M15/M23 and M16/M24, fed by M22 and M21): two
+  diode stacks M17/M18 and M19/M20 (replicas of M15/M23 and M16/M24, fed by M22 and M21; since
+  the 5th iteration the output replicas M18 and M20 are each two L = 0.5 devices in series,
+  M18/M18B and M20/M20B, for four times the area of one): two
   translinear loops set the output devices' quiescent current (~55 uA typical; replica ratios in the
   sizing table).
 - **Common-gate compensation.** M26 (nMOS, drain GP, source CX) and M25 (pMOS, source CX, drain
@@ -80,12 +82,12 @@ the loop the benches decide, and the CG-shrink fault reports no hand prediction.
 | in_n | M1, M2 | 100/2 | 5.3 uA | weak inversion for gm/I; W*L = 200 um2 for 0.58 mV sigma(VT) each |
 | in_p | M3, M4 | 200/2 | 5.7 uA | pfet A_VT is 12 mV*um (vs 8.2): twice the area for the same sigma |
 | tail_n, tail_p | M27, M28 | 21.5/20, 72/15 (nf 3) | 10.7, 11.3 uA | same L as the bias diodes they mirror; 10.7/11.3 uA (6 at first, 9.5 in the 3rd iteration) go with the larger Cc of the 4th iteration: the UGB at the range ends stays >= 6 MHz |
-| src_p | M5, M6 | 101.92/12 (nf 4) | 20.0 uA | fold (5.3 uA) + branch (14.7 uA); 94 um in the 3rd iteration, +8.4 % with the CG current (4th); 118/15 measured the same loop but 29.5 um fingers failed latch-up spacing (LU.3) and the layout outgrew 0.03 mm2; L = 12 also cuts the VBP line's charge: enable-to-settled 1.85 -> 1.62 us worst |
+| src_p | M5, M6 | 101.92/10.9 (nf 4) | 21.8 uA | 5th iteration: L 12 -> 10.9 (+9 % current into the summing branches, so Isum is a larger share of it and the CG current's error moves the output current less); fold (5.3 uA) + branch (14.7 uA); 94 um in the 3rd iteration, +8.4 % with the CG current (4th); 118/15 measured the same loop but 29.5 um fingers failed latch-up spacing (LU.3) and the layout outgrew 0.03 mm2; L = 12 also cuts the VBP line's charge: enable-to-settled 1.85 -> 1.62 us worst |
 | snk_n | M9, M10 | 19.44/8.75 | 20.3 uA | the mirror (L = 9 until the 4th iteration; 8.75 with the same W/L: +0.6 deg, -0.4 dB): its gate-node pole (L2) must sit near the UGB: L = 8 -> 9 gained ~1.5 dB GM for ~1 deg PM and cut the offset (4.65 -> 4.40 mV); L = 20 (first sizing) halved the UGB, L = 12 cost 2 MHz of UGB |
-| cas_p, cas_n | M7, M8 / M11, M12 | 48/1, 36/1 | 14.7 uA | cascodes, wide for low VDSAT; M7/M8 60 -> 48 um (4th iteration: less C at GP and FPL/FPR); M11/M12 at 0.8x cost 1 % of swing at sf/125 C and stayed at 36; M11/M12 24 -> 36 um (3rd iteration): GN may rise further before M12 leaves saturation, output swing at sf/125 C/3.0 V 89.9 -> 91.1 %. Gate bias MCN 0.75/9 (VCN up): the sinks ran in triode at ss/-40 C/3.0 V; MCP 0.75/5 (L = 3 put M7/M8 in triode at fs/125 C). Cascode bias branches 5 -> 2.5 -> 1.25 uA (MCN1 7.81/15, MCP1 2.5/20; MCN and MCP twice as long for the same gate voltages) to free Iq for the output stage |
-| ab_p, ab_n | M15 / M16 | 4.16/1, 2.4/1 | 1-3 uA | class-AB control; class-AB bias M21/M22 at 2.16 uA (13.49/15, 4.32/20) with replicas M17 7.02/1, M19 2.6/1, M18 1.16/0.5, M20 1.18/0.5. 4th iteration: M15/M16 and their replicas at about half width (less C at GP and GN), the bias 14 % lower and the output replicas narrower (the output current at its new design point, below); M15/M17 at 0.4x cost 1 % of swing at sf/125 C, so they stayed at 0.52x. M15 and M17 stand in their own n-wells (bodies GP and PAB1): with the body at VDD, M17's 0.39 V of body effect put M22 in triode at sf/-40 C/3.0 V (VABP 0.22 V) and the output current fell to 37 uA there. M16 4 -> 6 um: swing +1.2 % at sf/125 C/3.0 V |
+| cas_p, cas_n | M7, M8 / M11, M12 | 48/1, 72/1 (nf 4) | 14.7 uA | cascodes, wide for low VDSAT; M11/M12 36 -> 72 um in the 5th iteration (low-side swing +1.2 % per 50 % of width, at no Iq); M7/M8 60 -> 48 um (4th iteration: less C at GP and FPL/FPR); M11/M12 at 0.8x cost 1 % of swing at sf/125 C and stayed at 36; M11/M12 24 -> 36 um (3rd iteration): GN may rise further before M12 leaves saturation, output swing at sf/125 C/3.0 V 89.9 -> 91.1 %. Gate bias MCN 0.75/9 (VCN up): the sinks ran in triode at ss/-40 C/3.0 V; MCP 0.75/5 (L = 3 put M7/M8 in triode at fs/125 C). Cascode bias branches 5 -> 2.5 -> 1.25 uA (MCN1 7.81/15, MCP1 2.5/20; MCN and MCP twice as long for the same gate voltages) to free Iq for the output stage |
+| ab_p, ab_n | M15 / M16 | 8.32/1, 4.8/1 | 1-3 uA | class-AB control; class-AB bias M21/M22 at 2.16 uA (13.49/15, 4.32/20) with replicas M17 9.36/1, M19 3.47/1, M18 2 x 4.4/0.5, M20 2 x 2.82/0.5 in series (5th iteration: the single 1.16/0.5 and 1.18/0.5 replicas set half of Iq's spread over mismatch; M15/M17 and M16/M19 wider for the swing the larger Isum had cost). 4th iteration: M15/M16 and their replicas at about half width (less C at GP and GN), the bias 14 % lower and the output replicas narrower (the output current at its new design point, below); M15/M17 at 0.4x cost 1 % of swing at sf/125 C, so they stayed at 0.52x. M15 and M17 stand in their own n-wells (bodies GP and PAB1): with the body at VDD, M17's 0.39 V of body effect put M22 in triode at sf/-40 C/3.0 V (VABP 0.22 V) and the output current fell to 37 uA there. M16 4 -> 6 um: swing +1.2 % at sf/125 C/3.0 V |
 | cg_p, cg_n | M25 / M26 | 78.4/1 (nf 8), 41.72/1 (nf 4) | 11.8 uA | 4th iteration: 0.7 and 0.75 x the width at +13 % current (MG1 39.57/15, replicas MG3 39.2/1, MG2 20.86/1): the same gm_cg for less C at CX, GP and GN. 3rd iteration: twice the width at the same current (replicas MG3 56/1, MG2 28/1 doubled with them): more gm_cg per uA. MG1 31.25 -> 34.4 um (x1.1, 5.5 uA): DC gain +2 dB and GM +0.7 dB at sf/125 C (M15/M16 carry less, so the GP-GN conductance falls). More current (MG1 x1.4) starved M15/M16 (PM 17 deg); x2.5 width worse. MRG (CG bias, above) sets VCGP |
-| out_p, out_n | M23 / M24 | 44.08/0.5 (nf 4), 14.7/0.5 | 41-58 uA | 4th iteration: 0.7 x the width again, at 50 uA typical (55.9 before): C1 at GP/GN down 30 %, which the PM gains more from than it loses with the current; swing 91.0 % at sf/125 C/3.0 V. L = 0.5: C1 at GP/GN small. The output-side pole gm_out/C1 sets the PM: halving the current measured PM 54 -> 29 deg, x1.5 -> 60 deg. 0.7 x the 2nd iteration's widths (replicas M18/M20 scaled with them) at the same current: same PM, DC gain +2.9 dB, ends +0.1 MHz, Iq -2.5 uA (the output current's spread over PVT shrinks) |
+| out_p, out_n | M23 / M24 | 44.08/0.5 (nf 4), 13.2/0.5 (nf 2) | 42-55 uA | 5th iteration: M24 14.7 -> 13.2 with its replica M20 (low-side swing +0.9 %). 4th iteration: 0.7 x the width again, at 50 uA typical (55.9 before): C1 at GP/GN down 30 %, which the PM gains more from than it loses with the current; swing 91.0 % at sf/125 C/3.0 V. L = 0.5: C1 at GP/GN small. The output-side pole gm_out/C1 sets the PM: halving the current measured PM 54 -> 29 deg, x1.5 -> 60 deg. 0.7 x the 2nd iteration's widths (replicas M18/M20 scaled with them) at the same current: same PM, DC gain +2.9 dB, ends +0.1 MHz, Iq -2.5 uA (the output current's spread over PVT shrinks) |
 | Cc | MIM | 35.87 x 27 | - | ~1.95 pF (+14 % in the 4th iteration): every 6 % of area buys ~2.2 deg PM for 0.3 MHz at the range ends, paid back by the tails. Not square: its height sets the second row's height, and 29.1 -> 31.4 um square grew the layout to 0.0301 mm2; 27 um high and 35.87 wide it fits the row's spare width |
 | dec_cg | MDCN, MDCP | 6.51/10 nfet, 40/10 pfet | - | MDCN 10 -> 6.51 um in the 4th iteration (-0.3 dB GM, +0.3 deg PM per half of it);  MOS caps VCGN->VSS and VCGP->VDD: the CG gate lines must be AC grounds at 40 MHz; they moved the GM from 4.8 to 9.6-10.3 dB. 20/10 or 40/10 on VCGN (charged by MG1's 5 uA) slowed the enable to 1.95-2.27 us (not drawn in sizing.yaml: no hand-analysis role) |
 
@@ -188,32 +190,91 @@ costs 4.0-5.5 deg of PM at every corner and up to 2 dB of GM at -40 C/3.0 V (it 
   single time point caught the trapezoidal rule's current ringing, +-1.5 uA against an operating
   point, which is more than the row's margin.
 
+## Fifth iteration (issue 13): every row over mismatch
+
+**What mismatch did to the 4th-iteration design** (history: `urvik mismatch rrio_amp --samples 20`
+at commit 413d8c0 on the design of 82f0613, each row at its worst PVT corner's `_mm` section;
+mean / sigma / mean -/+ 3 sigma). Iq 149.8 / 7.56 / **172.5 uA** (sf_mm/125 C/3.6 V); swing 90.92 /
+0.90 / **88.2 %** (sf_mm/125 C/3.0 V); GM 10.31 / 0.285 / **9.46 dB** (ss_mm/125 C/3.6 V); PM 65.7 /
+1.46 / 61.3 deg (ff_mm/125 C/3.0 V, at a range end); CMRR at DC 89.1 / 9.5 / 60.5 dB and PSRR at DC
+90.5 / 8.3 / 65.6 dB (random mismatch gives these dB figures a long upper tail, which the sigma of
+the dB values carries into the statistic); every other row had a margin of more than 30 % of its
+limit at 3 sigma or, for the UGBs and DC gain, a sigma under 1.5 %.
+
+**Where Iq's spread came from** (history: one device's threshold moved at a time by a series gate
+source, +-0.5 mV, at sf/125 C/3.6 V; contribution = |dIq/dVT| x the kit's sigma_VT = A / sqrt(W L),
+A = 8.2 mV um nfet, 12 mV um pfet). The output replica diodes M18 (1.16/0.5 um, sigma_VT 15.8 mV:
+4.3 uA, 34 % of the variance) and M20 (1.18/0.5: 2.65 uA, 13 %) enter the translinear loops that
+set the output current directly; the common-gate group MG3, MG2, M25, M26 (3.0, 2.3, 2.1, 1.6 uA;
+38 % together) sets the CG current, and the class-AB devices carry only Isum = summing branch - CG
+current (14.75 - 12.33 = 2.4 uA), so every 0.1 uA of CG error moves the output current by several
+uA. Root-sum-square 7.43 uA against the Monte Carlo's 8.08 (200 samples): the loop's curvature adds
+the rest. The phase margin's sigma (1.05 deg at sf/-40 C/3.0 V) comes from the same replicas
+(M18 0.77, M20 0.45 deg), the gain margin's from the CG group.
+
+**Attempts** (schematic; history, runs on netlist variants; MC = mean + 3 sigma of Iq, 40-200
+samples):
+
+| attempt | change | Iq MC | PVT and other rows |
+|---|---|---|---|
+| c3 | M18, M20 as two series L = 0.5 devices, 4x the area each | 163.3 (sigma 5.76) | all rows kept; PM +0.3, GM +0.3 |
+| c12 | c3-like stacks, folding sources L 12 -> 10.9 (Isum +9 %), MG1 -5 %, sinks 18.33/8.25 | 145.8 (3.65) | swing 86.3 % at sf/125 C/3.0 V: fails |
+| c15 | c12 with M15/M16 1.5x wider, sinks as drawn | 145.2 at sf/125 C (3.25) | swing 88.9 %: fails; its cold Iq (140.5 nominal at ff/-40 C/3.6 V) never sampled |
+| g1 (drawn) | c15 + M11/M12 72 um, M16/M19 4.8/3.47, M15/M17 8.32/9.36, M24 13.2, replica stacks 4.4/2.82, reference branch 0.7x | 157.1 at ff/-40 C/3.6 V (5.73); 144.4 at sf/125 C | every PVT row passes (swing 91.9 %, PM 65.1, GM 10.6); swing 90.7 and GM 10.06 at 3 sigma |
+| h2 | g1 + M16 14.4/2 um | 147.0 at ff/-40 C | PM -3 to -4 deg (62.2 at sf/-40 C/3.0 V): rejected |
+| h1 | h2 + M21 14.84 um | 152.1 | PM 63.0: rejected |
+
+Also tried: the VBP reference branch at a quarter of its current (frees 7 uA; the enable time
+becomes 3.5 us), replicas at L = 1 or stacked CG replicas (the output or CG current runs away).
+
+**What binds now (g1).** The stacked replicas track the L = 0.5 output devices less well over
+temperature: from 27 to -40 C the output current rises 7.4 % (1.3 % with a single M20), and at
+-40 C it rises 20 % from 3.0 to 3.6 V (the output devices' drain sensitivity at VDD/2 against
+diode-connected replicas). So Iq's worst corner moved from sf/125 C/3.6 V to ff and ss at -40 C/
+3.6 V, where the sensitivities are 1.3-1.5x those at 27 C; the n-side loop (M20's two devices,
+M19, M16, M24) carries 55 % of that variance, the CG group 26 %. The one lever that improves both
+the cold trend and the spread, a longer M16, puts its gate area on GP/GN and costs 3-4 deg of PM.
+Next to try: M16 at L 1.25-1.5 with M21 holding the hot output current, and 3 % more Cc (+1.1 deg)
+spent on a 5 % lower class-AB bias (-6 uA everywhere); a bias that holds gm over temperature
+(design.md, post-layout section (b)) would lower the cold output current and UGB together.
+
 ## Status against the frozen table
 
-From the committed datasheet (commit 811c8b1, `urvik datasheet rrio_amp --layout-corners ci`; the
-4th-iteration design, with the benches of issue 12: phase margin held at mid-range and both ends
-of the input range, offset as |mean| + 3 sigma, start-up from VSS with the final value and Iq from
-the enabled operating point).
+From the committed datasheet (commit eefc870, `urvik datasheet rrio_amp --layout-corners ci
+--layout-mc-rows <16 rows> --layout-mc-samples 50`; the 5th-iteration design, g1 above). Every
+figure below is that run's.
 
-**Schematic, full PVT (45 corners) + Monte Carlo offset: all 20 rows pass.** DC gain 87.6 dB
-(sf/125 C/3.0 V; 64.9 dB at the range ends, which no row limits), UGB 11.2 MHz (fs/125 C/3.3 V),
-PM 65.8 deg (ff/125 C/3.0 V, at a range end; 66.1 deg worst at mid-range, sf/-40 C/3.0 V), GM
-10.4 dB (ss/125 C/3.6 V), UGB at the range ends 6.25 MHz (fs/125 C/3.0 V), Iq 147.3 uA
-(sf/125 C/3.6 V), enable 1.58 us (ss/125 C/3.0 V), swing 91.0 % (sf/125 C/3.0 V), offset 4.64 mV
-(|mean| 0.41 + 3 x 1.41 mV, ss_mm/125 C/3.0 V, 60 samples), area 0.02993 mm2 (bounding box;
-0.00007 mm2 to spare).
+**Schematic, full PVT (45 corners): all 20 rows pass.** DC gain 86.3 dB (sf/125 C/3.0 V), UGB
+11.69 MHz (fs/125 C/3.0 V), PM 65.2 deg (sf/125 C/3.0 V), GM 10.52 dB (ss/27 C/3.6 V), UGB at the
+range ends 6.35 MHz (fs/125 C/3.0 V), Iq 139.6 uA (ff/-40 C/3.6 V), enable 1.86 us
+(sf/-40 C/3.6 V), swing 91.95 % (sf/125 C/3.0 V), offset 4.37 mV (ss_mm/125 C/3.0 V), area
+0.02977 mm2.
 
-**Post-layout (R+C extraction, LVS-matched) at the CI corners: all 20 rows pass.** PM 64.6 deg,
-GM 11.4 dB, range-end UGB 6.29 MHz, Iq 136.0 uA, enable 1.68 us (all at ss/125 C/3.0 V), offset
-4.68 mV (tt_mm, 100 samples).
+**Schematic over mismatch (200 samples a row at its worst corner): 15 of 18 sampled rows pass.**
+Fail: Iq 155.6 uA (140.2 + 3 x 5.13, ff_mm/-40 C/3.6 V; 2 of 200 samples above 150), GM 9.76 dB
+(10.49 - 3 x 0.245, ss_mm/27 C/3.6 V; 4 samples below 10), PSRR at DC 57.0 dB (89.2 - 3 x 10.7;
+no sample below 75.4 dB: the long upper tail of a rejection in dB). Least margin among the
+passing rows: PM 63.4 deg, swing 90.8 %, CMRR at DC 61.2 dB, range-end UGB 6.29 MHz, enable
+1.89 us.
 
-**Not shown yet** (each an entry of `unmet.yaml`): the post-layout view over full PVT + Monte
-Carlo (the datasheet's post-layout column is at the CI corners only; sf/-40 C/3.0 V and
-ss/-40 C/3.0 V, where the extracted layout's PM and GM were lowest in the 3rd iteration's hand
-runs below, are not among them); Monte Carlo of every row but the offset (outside the project,
-issue 13 measured the quiescent current over mismatch above 150 uA at mean + 3 sigma); an
-independent cross-check of several reported figures; a hand prediction for the planted
-common-gate fault.
+**Post-layout (R+C extraction, LVS-matched) at the CI corners: 17 of 20 rows pass.** GM 9.43 dB
+at ss/125 C/3.0 V fails (the 4th iteration's extracted layout had 11.4 dB there); PM 61.3 deg and
+enable 1.98 us at the same corner pass with little margin; the two noise rows are not measured
+(that run used ngspice's KLU solver, which refuses noise analysis; the kit no longer sets it).
+**Post-layout over mismatch (50 samples, 16 rows; the rule asks 200 for the tight ones):** PM
+57.1 deg (59.3 - 3 x 0.73, sf_mm/125 C/3.0 V: its mean is below 60), GM 8.65 dB, Iq 155.9 uA and
+enable 2.04 us (2.018 mean at sf_mm/-40 C/3.6 V) fail; swing 90.8 %, UGB 11.3 MHz, range-end UGB
+6.22 MHz, DC gain 83.7 dB pass.
+
+**What this iteration bought and cost.** Over mismatch on the schematic Iq went from 172.5 to
+155.6 uA, swing from 88.2 to 90.8 % (pass), GM from 9.46 to 9.76 dB. After extraction the wider
+M11/M12 and M15/M16 load GN and GP: PM and GM at ss/125 C/3.0 V fell from 64.6 / 11.4 to
+61.3 / 9.4. Neither design meets every row over mismatch after extraction; the unmet list holds
+each failing row with the attempts above.
+
+**Not shown yet** (each an entry of `unmet.yaml`): the post-layout view over full PVT; 200
+post-layout samples of the tight rows and any of THD and input range; an independent cross-check
+of several reported figures; a hand prediction for the planted common-gate fault.
 
 **Extraction trap found on the way** (urvik/signoff.py `fix_coupling_double_count`): Magic's
 extresist adds each coupling capacitor of a net to the net's capacitance to substrate and
