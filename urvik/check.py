@@ -157,7 +157,7 @@ def layout_view(block: str, need_dut: bool) -> tuple[dict[str, dict[str, float]]
             raise UrvikError(f"{block}: no layout script blocks/{block}/mag/{block}.tcl for the post-layout view")
         return {}, None
     signoff.build(block, copy_back=False)
-    box = signoff.drc_magic(block)["bbox_um"]
+    box = signoff.gds_bbox_um(block)
     measured = {"area_mm2": {"layout": (box[2] - box[0]) * (box[3] - box[1]) * 1e-6}}
     if not need_dut:
         return measured, None

@@ -551,12 +551,38 @@ def pex_dut(block: str):
 # ------------------------------------------------------------------------------------------ area, all
 
 
+_GDS_BBOX = """
+import pya
+ly = pya.Layout()
+ly.read(gds)
+tops = ly.top_cells()
+b = tops[0].dbbox()
+print("BBOX_UM", len(tops), tops[0].name, b.left, b.bottom, b.right, b.top)
+"""
+
+
+def gds_bbox_um(block: str, od: Path | None = None) -> list[float]:
+    """Bounding box of the built GDS's top cell (KLayout): the signed-off layout with every layer
+    Magic writes on output, the generated implants included (Magic's own cell box leaves out the
+    HV implant, which can stand 5 nm beyond it)."""
+    od = od or outdir(block)
+    gds = od / f"{block}.gds"
+    if not gds.is_file():
+        raise UrvikError(f"{gds}: no GDS (build the layout first)")
+    script = od / "gds_bbox.py"
+    script.write_text(_GDS_BBOX)
+    proc = _run(["klayout", "-zz", "-rd", f"gds={gds}", "-r", str(script)], od, "gds bbox")
+    line = [l for l in proc.stdout.splitlines() if l.startswith("BBOX_UM")]
+    if proc.returncode != 0 or not line:
+        raise UrvikError(f"{gds}: KLayout could not read the bounding box ({proc.stderr.strip()[-200:]})")
+    _, n_tops, name, *box = line[0].split()
+    if n_tops != "1" or name != block:
+        raise UrvikError(f"{gds}: expected one top cell {block}, found {n_tops} (first {name})")
+    return [round(float(v), 4) for v in box]
+
+
 def area(block: str, limit_mm2: float | None = None) -> dict:
-    d = drc_magic(block) if not (outdir(block) / "drc_magic.json").is_file() else \
-        json.loads((outdir(block) / "drc_magic.json").read_text())
-    if "bbox_um" not in d:
-        d = drc_magic(block)
-    x1, y1, x2, y2 = d["bbox_um"]
+    x1, y1, x2, y2 = gds_bbox_um(block)
     a = (x2 - x1) * (y2 - y1) * 1e-6
     res = {"width_um": round(x2 - x1, 3), "height_um": round(y2 - y1, 3), "area_mm2": round(a, 5),
            "passed": limit_mm2 is None or a <= limit_mm2}
