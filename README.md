@@ -134,6 +134,14 @@ are an upper bound; `make test` prints the time per test module):
 The layout view dominates: the swing bench steps 20 mV within 0.5 V of each rail (gap-free,
 about 70 points), which on the extracted netlist costs several minutes per corner.
 
+Monte Carlo of every row (committed datasheets, 2026-12-17): rrio_amp's schematic, 18 rows x 200
+samples at 17 (bench, corner) pairs, **72 min wall on 8 cores** (23,357 s of ngspice time; the
+swing bench is the largest share) after a 25-minute full-PVT run; its post-layout view, 16 rows x
+50 samples at the CI corners' worst-corner set, 42 min (ramp_gen's run shared the machine).
+ramp_gen's schematic, 14 rows x 30 samples, 27 min on 2 cores. Batching samples (20 a start)
+cut the ngspice time 2.8x against one start a sample (measured on a 20-sample run of every
+rrio_amp row: 4,784 s -> 1,710 s).
+
 ## Tree
 
 ```
