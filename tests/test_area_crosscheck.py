@@ -3,34 +3,11 @@ GDS's top-cell box (KLayout); Magic's own box of the cell (its DRC step) is the 
 GDS box holds it and exceeds it by at most the HV implant Magic generates on output (10 nm a side),
 so a wrong unit, a factor of 2 or a half-built cell shows."""
 
-import subprocess
-
 import pytest
 
-from urvik import BUILD
 from urvik.check import layout_view
 
 pytestmark = pytest.mark.tools
-
-KLAYOUT_BBOX = """
-import pya
-ly = pya.Layout()
-ly.read(gds)
-tops = ly.top_cells()
-assert len(tops) == 1, [c.name for c in tops]
-b = tops[0].dbbox()
-print("BBOX_UM", tops[0].name, b.width(), b.height())
-"""
-
-
-def klayout_bbox_um(gds, tmp_path):
-    script = tmp_path / "bbox.py"
-    script.write_text(KLAYOUT_BBOX)
-    p = subprocess.run(["klayout", "-zz", "-rd", f"gds={gds}", "-r", str(script)], capture_output=True, text=True)
-    line = [l for l in p.stdout.splitlines() if l.startswith("BBOX_UM")]
-    assert p.returncode == 0 and line, p.stderr
-    _, name, w, h = line[0].split()
-    return name, float(w), float(h)
 
 
 @pytest.mark.crosscheck("rrio_amp", "area_mm2")
@@ -40,8 +17,8 @@ def test_area_row_equals_klayouts_bounding_box(block, tmp_path):
     from urvik import signoff
     measured, _ = layout_view(block, need_dut=False)           # what the check and the datasheet report
     area_mm2 = measured["area_mm2"]["layout"]
-    name, w_um, h_um = klayout_bbox_um(BUILD / block / "signoff" / f"{block}.gds", tmp_path)
-    assert name == block
+    x1, y1, x2, y2 = signoff.gds_bbox_um(block)                # KLayout's box of the GDS (one top cell, named block)
+    w_um, h_um = x2 - x1, y2 - y1
     assert area_mm2 == pytest.approx(w_um * h_um * 1e-6, rel=1e-9, abs=1e-12)
     x1, y1, x2, y2 = signoff.drc_magic(block)["bbox_um"]       # Magic's box of the same cell
     mw, mh = x2 - x1, y2 - y1
