@@ -76,9 +76,16 @@ def test_hand_analysis_is_behind_the_frozen_table():
             frozen[cells[0]] = float(cells[2].split()[0])
     for r in s.rows:
         f = res.figure(r.hand)
-        # the milestone recorded this hand analysis; within 10 %, because some figures lean on the buffer's
-        # sizing (its input capacitance), which its own redesign may move
-        assert f.worst == pytest.approx(frozen[r.name], rel=0.1, abs=1e-3), r.name
+        # the milestone recorded the hand analysis the limits were set against. A redesign may
+        # improve a figure (issue 13's 2.5/20 mirror copies: more output resistance, slope error
+        # 0.068 -> 0.048 %) but not lose more than 10 % of it (some figures lean on the buffer's
+        # sizing, which its own redesign may move); and a figure that "improves" by more than half
+        # is a broken analysis (a zeroed or mis-scaled term), not a better circuit
+        ref = frozen[r.name]
+        slack = 0.1 * abs(ref) + 1e-3
+        assert r.limit.margin(f.worst) >= r.limit.margin(ref) - slack, (r.name, f.worst, ref)
+        if abs(ref) > 1e-3:
+            assert abs(f.worst - ref) <= 0.5 * abs(ref) + 1e-3, (r.name, f.worst, ref)
         assert r.limit.passes(f.worst), (r.name, f.worst)
     assert len(res.per_corner) == 21
 

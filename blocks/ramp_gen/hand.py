@@ -67,7 +67,9 @@ def load_sizing(path: Path = HERE / "sizing.yaml") -> dict:
 
 def deck_params(sz: dict) -> dict[str, float]:
     p = {"iu": sz["unit_ua"], "ramp_units": sz["ramp_units"], "ibias_ratio": sz["ibias_ratio"],
-         "v_ibias": sz["v_ibias"], "l_r1": sz["r1"]["l"], "w_c1": sz["c1"]["w"], "l_c1": sz["c1"]["l"]}
+         "v_ibias": sz["v_ibias"], "l_r1": sz["r1"]["l"], "w_c1": sz["c1"]["w"], "l_c1": sz["c1"]["l"],
+         # copies of the matched upper device per unit (diode MPDT) and MPB's copies
+         "m_mir": sz["mult"].get("MPDT", 1), "m_pb": sz["mult"].get("MPB", sz["ibias_ratio"])}
     for role, d in sz["devices"].items():
         p[f"w_{role}"] = d["w"]
         p[f"l_{role}"] = d["l"]
@@ -390,7 +392,7 @@ def report_sections(res: HandResult) -> list[str]:
            f"{t['iu_ua']:.3f} uA at tt 27 C (R1 = {t['r1_mohm']:.3f} MOhm), ramp current {sz['ramp_units']} IU into "
            f"C1 = {t['c1_pf']:.2f} pF ({sz['c1']['mf']} MIM units of {sz['c1']['w']:g} x {sz['c1']['l']:g} um): slope "
            f"{t['slope_v_per_us'] * 1e3:.1f} mV/us, span {t['span_v']:.3f} V from {t['ramp_start_v']:.3f} V, "
-           f"LSB {t['lsb_mv']:.2f} mV. The buffer gets {t['ibias_ua']:.1f} uA (MPB, {sz['ibias_ratio']} top devices).",
+           f"LSB {t['lsb_mv']:.2f} mV. The buffer gets {t['ibias_ua']:.1f} uA (MPB, {sz['mult'].get('MPB', sz['ibias_ratio'])} x {sz['devices']['mp_top']['w']:g}/{sz['devices']['mp_top']['l']:g}).",
            "", "## Per corner (VDD = 3.0 V)", "",
            "| corner | VEB (V) | IU (uA) | start (V) | end (V) | slope (mV/us) | vs design (%) | INL (LSB) | DNL (LSB) "
            "| end headroom (V) | reset (us) | start-up (us) | IDD gen (uA) |", "|---" * 14 + "|"]

@@ -3,9 +3,10 @@
 * - pnp (Q1/Q2 type): VEB at the unit current IU, at 2 IU and at the ramp current
 * - R1 (res_xhigh_po_0p35) as drawn, and at half its length (resistance per length -> sheet)
 * - one MIM unit of C1: capacitance from an AC current at 1 MHz
-* - the self-cascode pMOS unit as the diode that sets VBP at IU; the ramp source (ramp_units
-*   units on the same VBP) swept over its drain voltage: I(V) behind the ramp's linearity
-* - MPB (buffer bias) at the buffer's IBIAS pin voltage
+* - the self-cascode pMOS unit (m_mir copies of the matched upper device mp_mir over one mp_bot)
+*   as the diode that sets VBP at IU; the ramp source (ramp_units units on the same VBP) swept over
+*   its drain voltage: I(V) behind the ramp's linearity
+* - MPB (buffer bias, m_pb copies of mp_top) at the buffer's IBIAS pin voltage
 * - M1 at IU with its source on a pnp emitter (body effect as in the block): VGS, VDSAT
 * - MRST: on-resistance at VDS = 0 with its source at the ramp's start voltage (Q2's emitter),
 *   off-leakage at the end of the ramp
@@ -37,14 +38,14 @@ XC1 c1 0 sky130_fd_pr__cap_mim_m3_1 W={w_c1} L={l_c1} MF=1 m=1
 
 * self-cascode diode unit at IU: VBP
 ID vbp 0 {iu*1e-6}
-XDT xd vbp sup sup sky130_fd_pr__pfet_g5v0d10v5 W={w_mp_top} L={l_mp_top} nf=1
+XDT xd vbp sup sup sky130_fd_pr__pfet_g5v0d10v5 W={w_mp_mir} L={l_mp_mir} nf=1 m={m_mir}
 XDB vbp vbp xd sup sky130_fd_pr__pfet_g5v0d10v5 W={w_mp_bot} L={l_mp_bot} nf=1
 * ramp source on VBP, drain held by VDR (swept)
-XRT xr vbp sup sup sky130_fd_pr__pfet_g5v0d10v5 W={w_mp_top} L={l_mp_top} nf=1 m={ramp_units}
+XRT xr vbp sup sup sky130_fd_pr__pfet_g5v0d10v5 W={w_mp_mir} L={l_mp_mir} nf=1 m={ramp_units*m_mir}
 XRB dr vbp xr sup sky130_fd_pr__pfet_g5v0d10v5 W={w_mp_bot} L={l_mp_bot} nf=1 m={ramp_units}
 VDR dr 0 0.7
 * MPB at the buffer's IBIAS pin voltage
-XPB db vbp sup sup sky130_fd_pr__pfet_g5v0d10v5 W={w_mp_top} L={l_mp_top} nf=1 m={ibias_ratio}
+XPB db vbp sup sup sky130_fd_pr__pfet_g5v0d10v5 W={w_mp_top} L={l_mp_top} nf=1 m={m_pb}
 VDB db 0 {v_ibias}
 
 * M1 (diode) at IU on a pnp emitter

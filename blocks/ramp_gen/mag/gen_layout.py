@@ -30,22 +30,23 @@ AMP = "rrio_amp"
 # (MRST, MRD, MRN; MRP below them) stand together at the left end: RST and RSTB swing 3 V in 5 ns
 # when the ramp starts, and with MRN at the far end their tracks ran 100 um along G and VBP
 # (4.7 fF RST-G: the ramp current dipped 11 % for a microsecond, INL 1.1 LSB at hh 125 C after
-# extraction); now RST-G is below 0.1 fF. The two pnps beside the small pfets. The mirror's 24
-# upper units (W/L = 2/8: MPB x 20, MPRT x 2, MPDT, MP1T) stand in two rows as a 2-D common
-# centroid: MPB in quarters at the ends, the two ramp units crosswise, the diode MPDT and the
-# core's MP1T in the middle one above the other. M1/M2 interdigitated ABBA. rrio_amp at the
+# extraction); now RST-G is below 0.1 fF. The two pnps beside the small pfets, and one fifth of MPB
+# (the buffer's IBIAS, 10 fingers of 1.7/4) between them and MS3B. The mirror's matched upper
+# devices (2.5/20 fingers, two per unit: MPRT x 4, MPDT x 2, MP1T x 2) stand in two rows as a 2-D
+# common centroid: the two ramp halves crosswise, the diode MPDT and the core's MP1T one above the
+# other, the rest of MPB at the ends. M1/M2 interdigitated ABBA. rrio_amp at the
 # bottom, its pins rising on metal5 into the last channel; the block is as wide as rrio_amp.
 PLAN = Plan(
     rows=[
         Row(["C1", "MPRB_a", "MPDB", "MP1B", "MPRB_b", "R1"], gap=0.6, gaps={"MPRB_a": 1.0, "R1": 2.6}),
         Row(["MRST", "MRD", "MRN", "M1_a", "M2_a", "M2_b", "M1_b", "MS1", "MS2", "MS4", "MEN", "MDN"], up=True),
-        Row(["MRP", "MEP", "MDP", "MS3", "MS3B", "Q1", "Q2"], gaps={"Q1": 2.6}),
-        Row(["MPB_a", "MPRT_a", "MPDT", "MPB_b"], up=True),
-        Row(["MPB_c", "MP1T", "MPRT_b", "MPB_d"]),
+        Row(["MRP", "MEP", "MDP", "MS3", "MS3B", "MPB_a", "Q1", "Q2"], gaps={"Q1": 2.6}),
+        Row(["MPB_b", "MPRT_a", "MPDT", "MPB_c"], up=True),
+        Row(["MPB_d", "MP1T", "MPRT_b", "MPB_e"]),
         Row(["AMP"], up=True),
     ],
     nf={"M1": 2, "M2": 2},
-    split={"MPB": 4, "MPRT": 2, "MPRB": 2, "M1": 2, "M2": 2},
+    split={"MPB": 5, "MPRT": 2, "MPRB": 2, "M1": 2, "M2": 2},
     cap_array={"C1": (4, 3)},
     snake={"R1": 3},
     power=("VDD", "VSS", "VDDA"),    # 1 um supply tracks (metal3), four 1.5 um metal4 trunks where a supply spans channels

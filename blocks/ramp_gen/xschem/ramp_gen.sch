@@ -140,8 +140,8 @@ N 1320 0 1360 0 {lab=VSS}
 C {lab_pin.sym} 1360 0 2 0 {name=l24 sig_type=std_logic lab=VSS}
 T {bias core: IU = VEB(Q1)/R1. M1 (diode, on Q1's emitter) and M2 (on R1) carry the same current from the self-cascode mirror (MPDT/MPDB diode sets VBP, MP1T/MP1B feed G): VGS(M1) = VGS(M2) puts VEB across R1} -40 150 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 260 0 0 {name=MPDT
-L=8
-W=2
+L=20
+W=2.5
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -149,7 +149,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-mult=1
+mult=2
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
@@ -213,8 +213,8 @@ C {lab_pin.sym} 780 310 1 0 {name=l38 sig_type=std_logic lab=VSS}
 N 760 260 730 260 {lab=VSS}
 C {lab_pin.sym} 730 260 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 260 0 0 {name=MP1T
-L=8
-W=2
+L=20
+W=2.5
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -222,7 +222,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-mult=1
+mult=2
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
@@ -400,10 +400,10 @@ N 1020 520 990 520 {lab=ENB}
 C {lab_pin.sym} 990 520 0 0 {name=l73 sig_type=std_logic lab=ENB}
 N 1060 520 1100 520 {lab=VSS}
 C {lab_pin.sym} 1100 520 2 0 {name=l74 sig_type=std_logic lab=VSS}
-T {ramp: two units (MPRT/MPRB, m=2) charge C1, which sits on Q2's emitter (the start voltage); MRST shorts C1 while RST is high; MRD (same size, S = D = E2, gate RSTB) takes back the charge MRST lets go when it opens. MPB (20 top devices) gives the buffer its IBIAS} -40 670 0 0 0.3 0.3 {}
+T {ramp: two units (MPRT m=4: two 2.5/20 upper copies per unit, as MPDT and MP1T; MPRB m=2) charge C1, which sits on Q2's emitter (the start voltage); MRST shorts C1 while RST is high; MRD (same size, S = D = E2, gate RSTB) takes back the charge MRST lets go when it opens. MPB (10 x 1.7/4, about 20 units' current) gives the buffer its IBIAS} -40 670 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 780 0 0 {name=MPRT
-L=8
-W=2
+L=20
+W=2.5
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -411,7 +411,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-mult=2
+mult=4
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
@@ -506,8 +506,8 @@ C {lab_pin.sym} 1250 780 0 0 {name=l94 sig_type=std_logic lab=RSTB}
 N 1320 780 1360 780 {lab=VSS}
 C {lab_pin.sym} 1360 780 2 0 {name=l95 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 780 0 0 {name=MPB
-L=8
-W=2
+L=4
+W=1.7
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -515,7 +515,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-mult=20
+mult=10
 model=pfet_g5v0d10v5
 spiceprefix=X
 }

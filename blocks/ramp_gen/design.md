@@ -20,12 +20,18 @@ measurements: `datasheet.md`.
 - **R1**: one res_xhigh_po_0p35 strip, L = 179 um: 1.32 MOhm in the models (2582 Ohm per drawn
   square: the model's width reduction on 0.35 um), IU = 0.50 uA at tt 27 C. xhigh_po because
   1.3 MOhm in rpoly would be ten times the area.
-- **Mirror**: self-cascode pMOS units, an upper W/L = 2/8 device (sets the current; long for
-  output resistance and matching) under a lower 20/1 device on the same gate (cascodes it with
-  about 0.1-0.2 V of extra headroom, no cascode bias needed). Every branch is a copy of the unit;
-  the ramp source is two units (mult = 2), the buffer's IBIAS twenty upper devices (MPB,
-  10.7 uA at tt: rrio_amp's limits hold at 10 uA). Copies rather than wider devices: one W = 4
-  against two W = 2 gave 8 % less current in the kit's models (another size bin).
+- **Mirror**: self-cascode pMOS units, an upper device that sets the current (long for output
+  resistance and matching) under a lower 20/1 device on the same gate (cascodes it with about
+  0.1-0.2 V of extra headroom, no cascode bias needed). The matched upper devices (diode MPDT,
+  core MP1T, ramp source MPRT) are two 2.5/20 copies per unit (W/L 2/8 per unit, in the same
+  size bin as the 2/8 they replaced, so IU's copies did not move: 38.468 against 38.481 mV/us at
+  tt); the ramp source is two units (MPRT, 4 copies). Since issue 13 they have 6.25x the gate area
+  of a 2/8 device: their threshold mismatch set the slope's spread over mismatch (below). The
+  buffer's IBIAS comes from MPB, 10 copies of 1.7/4 (about 20 units' current: W trimmed so it
+  stays within 0 to +5 % of the old MPB's, +1.3 % at tt, +4.6 % at hh 125 C, 0 at ll -40 C;
+  rrio_amp's limits hold at 10 uA), a quarter of the gate area of the 20 x 2/8 it replaced,
+  because VBP's settling sets the start-up time (below). Copies rather than wider devices: one
+  W = 4 against two W = 2 gave 8 % less current in the kit's models (another size bin).
 - **Ramp**: 2 IU (1.0 uA) into C1 = 25.6 pF (12 MIM units of 32.5 x 32.5 um, cap_mim_m3_1):
   39 mV/us, a 1.0 V span over 256 clocks, LSB 3.9 mV at tt. C1's bottom plate sits on Q2's
   emitter (a second pnp diode carrying the ramp current), which lifts the ramp's start to VEB
@@ -132,8 +138,9 @@ builds it under build/ramp_gen/signoff/, after running rrio_amp's own script the
   `gen_layout.py --check` and the tool tests say when the script is stale.
 - **Plan**, top to bottom: C1 with the mirror's 20/1 devices and R1 in the height C1 sets; the
   nfets (M1/M2 interdigitated ABBA) rising into the channel under them; the small pfets and the
-  pnps; the mirror's 24 upper 2/8 units in two rows as a 2-D common centroid (MPB in quarters at
-  the ends, the two ramp units crosswise, MPDT over MP1T in the middle); rrio_amp at the bottom.
+  pnps with one fifth of MPB; the mirror's matched upper devices (2.5/20 copies) in two rows as a
+  2-D common centroid (the rest of MPB at the ends, the two ramp halves crosswise, MPDT over MP1T
+  in the middle); rrio_amp at the bottom.
   Supplies (VDD, VSS, VDDA) on 1 um metal3 tracks, VDD and VSS joined by four 1.5 um metal4 trunks.
 - **RST next to the bias core.** In the first plan MRN stood at the far end of the nfet row, so RST
   and RSTB ran 100 um along G and VBP: 4.7 fF from RST to G. RST falls 3 V in 5 ns when the ramp
