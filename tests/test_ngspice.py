@@ -28,6 +28,8 @@ def test_good_deck_parallel_over_corners(cases, tmp_path):
     ("deck_nonconvergent.spice", "singular matrix"),
     ("deck_no_done.spice", "without URVIK_DONE"),
     ("deck_meas_fails.spice", "tcross"),
+    # every DC method failed; ngspice's transient fallback printed a number that is no DC solution
+    ("deck_op_fallback.spice", "source stepping failed"),
 ])
 def test_failed_runs_name_deck_corner_and_message(cases, tmp_path, deck, words):
     with pytest.raises(SimulationError) as exc:

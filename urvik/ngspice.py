@@ -41,11 +41,14 @@ from .errors import SimulationError
 DEFAULT_TIMEOUT_S = 600.0
 
 # ngspice's words for a run that did not give valid results (stdout or stderr). A failed *dynamic*
-# gmin or source stepping that ngspice recovers from by another method is not one: if every method
-# fails, ngspice reports the analysis as aborted, which is caught here.
+# or true gmin stepping that ngspice recovers from by source stepping is not one. Source stepping is
+# the last of the operating-point methods: when it fails ngspice does not abort, it falls back to a
+# transient from ramped supplies ("Transient op") and reports that end state as the operating point
+# without saying it is not a DC solution (ramp_gen's extracted netlist, disabled: -53 to +57 uA
+# where the converged point gives 0.4 nA), so that failure ends the run too.
 _FATAL = re.compile(
     r"^\s*(Error\b.*|.*\bTimestep too small.*|.*\bsingular matrix.*|.*simulation\(s\) aborted.*"
-    r"|.*\bno convergence\b.*|.*\bfailed to converge.*"
+    r"|.*\bno convergence\b.*|.*\bfailed to converge.*|.*\bsource stepping failed.*"
     r"|.*\bmeas\b.*\bfailed!.*|Fatal.*)$",
     re.IGNORECASE | re.MULTILINE,
 )

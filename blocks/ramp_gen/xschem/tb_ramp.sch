@@ -55,6 +55,12 @@ C {code_shown.sym} 0 350 0 0 {name=SETUP only_toplevel=false value="* models, te
 .include dut.spice
 * the ammeters add .save lines; keep every node and branch as well
 .save all
+* 1e15 Ohm from every node to ground (1 fS: at most a few fA a node against the disabled current's
+* 0.2-0.4 nA): disabled, the extracted netlist's nodes between off devices float on gmin alone, and
+* at sf_mm 27 C 3.6 V the disabled operating point failed gmin and source stepping for 18 of 20
+* seeds (ngspice's transient-op fallback then gave -53 to +57 uA); with it the same seeds converge
+* directly (0.384 nA at seed 20261225; 0.3447 -> 0.3498 nA at a seed that converged without it)
+.option rshunt=1e15
 "}
 C {code_shown.sym} 900 350 0 0 {name=CONTROL only_toplevel=false value="
 * One URVIK line per run. Disabled current (op, EN low); then one conversion: EN rises at t_en with RST high (start-up),

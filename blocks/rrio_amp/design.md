@@ -238,6 +238,54 @@ Next to try: M16 at L 1.25-1.5 with M21 holding the hot output current, and 3 % 
 spent on a 5 % lower class-AB bias (-6 uA everywhere); a bias that holds gm over temperature
 (design.md, post-layout section (b)) would lower the cold output current and UGB together.
 
+**Attempts on g1 after its datasheet** (history: variants of g1 in scratch copies, each layout
+regenerated, DRC clean on Magic's deck, LVS match; "layout" = the R+C extracted netlist at the
+nominal corner, Iq and swing on the schematic; MC = 20 samples at the committed worst corners,
+indicative only: sigma within about +-30 %). g1 for reference: layout PM 59.33 deg (sf/125 C/3.0 V),
+GM 9.43 / 10.15 dB (ss/125 C/3.0 V, ss/27 C/3.6 V), enable 2.015 us (sf/-40 C/3.6 V), Iq 139.57 uA
+(ff/-40 C/3.6 V), swing 91.95 % (sf/125 C/3.0 V), range-end UGB 6.29 MHz.
+
+| attempt | change against g1 | layout PM / GM ss125 / GM ss27 | enable | Iq | swing | ends | area mm2 |
+|---|---|---|---|---|---|---|---|
+| a1 | class-AB bias M21/M22 +10 % | 61.42 / 9.85 / 10.28 | 2.025 | 148.42 | 92.52 | 6.37 | 0.029998 |
+| a2 | class-AB bias -10 % | 56.55 / 8.93 / 9.80 | 2.017 | 130.93 | 90.99 | 6.39 | 0.02961 |
+| b1 | MDCN 6.51 -> 10 um | 59.20 / 9.60 / 10.27 | 2.031 | 139.57 | 91.95 | 6.38 | 0.02977 |
+| b3 | MDCN 4.5 um | 59.43 / 9.28 / 10.03 | 2.017 | 139.57 | 91.95 | 6.29 | 0.02977 |
+| c2 | M11/M12 72 -> 48 um | 61.03 / 9.64 / 10.20 | 1.954 | 139.57 | 91.43 | 6.38 | 0.02977 |
+| c6 | M7/M8 48 -> 24 um | 59.57 / 9.80 / 10.36 | 2.017 | 140.25 | 90.97 | 6.21 | 0.02977 |
+| d1 | Cc 4 % wider | 61.44 / 9.48 / 10.12 | 2.023 | 139.57 | 91.95 | 6.16 | 0.03003 (fails) |
+| e3 | M16 6.0/1.25 + M21 14.84 | 58.70 / 9.48 / 10.15 | 2.012 | 136.77 | 91.87 | 6.28 | 0.03004 (fails) |
+| f1 | sinks M9/M10 20.55/9.25 | 59.13 / 10.46 / 10.99 | 2.024 | 139.57 | 91.96 | 6.16 | 0.02995 |
+| f2 | MG1 +5 % | 60.24 / 11.00 / 11.42 | 2.040 | 148.99 | 92.47 | 6.24 | 0.02983 |
+| y4 | c2 + f1 | 60.72 / 10.64 / 11.02 | 1.959 | 139.57 | 91.44 | 6.14 | 0.02995 |
+| w1 | y4 + M11/M12 3 fingers, Cc L 28, M27 22.6 | 62.17 / 10.37 / 10.63 | 1.985 | 141.41 | 91.74 | 6.09 | 0.02966 |
+| A1 | p-pair n-well (M3/M4 bodies) on TP instead of VDD | 61.88 at ss125 (+0.6) / 10.86 / - | 1.979 | 139.61 | 91.77 | 6.21 (sf125, schematic) | 0.02977 |
+
+Over mismatch: w1 gave layout PM 62.26 / 0.47 -> **60.87 deg (passes)**, GM 10.58 / 0.35 -> 9.53 dB
+(fails), Iq 142.9 / 5.60 -> 159.7 uA (fails), swing 90.63 % at 3 sigma; y4 PM 58.1, GM 9.49 (both
+fail). In short: 6 uA of Iq is worth 1.5-1.9 deg of PM through the class-AB bias (0.24-0.32 deg/uA),
+a little better through a longer M16; the CG current (MG1) buys GM, 1.3-1.6 dB per 5 %, but costs
+9 uA of Iq per 5 %; narrower n cascodes buy PM and enable time and cost swing; Cc buys PM but the
+area (0.03 mm2) and the range-end UGB (6 MHz) leave about 4 %. GP's wiring is the only
+capacitance that costs both PM (1.5 deg) and GM (1.85 dB at sf/125 C): removing each net's
+capacitance from g1's extracted netlist in turn gave GP +1.5 deg / +1.85 dB, GN +1.5 / 0,
+FNL/FNR +1.8 / -0.7, VCGN/VCGP +1.2 / -0.2, CX -0.4 / +0.8 dB.
+
+**A1: the pMOS pair's well on its tail (the root of the DC supply rejection's spread).** A
+threshold moved by 1 mV at a time (sf/125 C/3.0 V) ranks the random part of the DC supply gain:
+the two pairs M1-M4 (67 % of the variance, equal and opposite coefficients), the folding sources
+M5/M6 (17 %) and the sinks M9/M10 (17 %); their root-sum-square, 4.9e-5 V/V, is the Monte Carlo's
+5.0e-5. One mechanism: the p-pair tail M28 sits 59 mV from the triode edge (TP = Vcm + VSG of a
+pair whose |VT| body effect raises to 1.07 V with its well on VDD), so a VDD step lands on its
+VSD and the p tail current, with the p pair's gm, moves 14 %/V; the gm-weighted mix of the two
+pairs' offsets and the folding mismatch divided by the total gm then move with VDD. With the well
+on TP, |VT| is 0.93 V, M28 has 0.59 V of VSD and the current moves 3 %/V: the random part falls
+4.5x (1.1e-5 V/V). Schematic over mismatch (40 samples): PSRR at DC 87.2 / 2.2 -> 80.7 dB
+(passes; g1 57.0), GM 12.28 / 0.18 -> 11.75 dB (passes; g1 9.76), PM 64.7 deg, Iq unchanged
+(154.8 at 3 sigma, fails), swing 90.45 %; costs: UGB -0.25 MHz, the range-end UGB at
+sf/125 C/3.0 V 6.43 -> 6.21 MHz (its new worst corner). The four p-pair halves share one well
+(abutted, ABBA kept); in four wells the layout grows to 0.0307 mm2.
+
 ## Status against the frozen table
 
 From the committed datasheet (commit eefc870, `urvik datasheet rrio_amp --layout-corners ci
