@@ -25,7 +25,7 @@ was made from and its figures as data (`datasheet/data.json`), then samples ever
 mismatch in both views (below). The committed datasheets ran the post-layout view at the CI corners
 only, and fewer samples than the rule (rrio_amp: `--layout-corners ci --layout-mc-samples 50`
 over 16 rows, 25 min schematic PVT + 72 min schematic Monte Carlo + 54 min post-layout on 8 cores;
-ramp_gen: `--layout-corners ci --layout-mc-rows none --mc-samples 30`, 53 min on 2 cores, both runs sharing the machine): what
+ramp_gen: `--layout-corners ci --layout-mc-samples 20`, 100 min on 5 cores of a shared machine): what
 they leave out is in the unmet list. `make test` runs the fast tier, then: the layout
 built from its script with zero errors on both DRC decks, a unique LVS match and an extracted
 netlist; the benches and the spec check at the CI corners (tt_27C_3v3, ss_125C_3v0, ff_m40C_3v6
@@ -98,7 +98,7 @@ sampled again.
 | block | what | status | datasheet |
 |---|---|---|---|
 | rrio_amp | rail-to-rail I/O class-AB amplifier, common-gate compensation (one MIM Cc) | spec frozen (milestone 1); schematic, benches, layout (DRC 0 on both decks, LVS match, 0.02977 mm2) and planted faults done. Datasheet of commit eefc870 (5th iteration): all 20 rows pass over full PVT on the schematic; over mismatch (200 samples a row at its worst corner) 15 of 18 pass: Iq 155.6 uA, GM 9.76 dB and PSRR at DC 57.0 dB (mean -/+ 3 sigma) fail. After extraction at the CI corners 17 of 20 pass (GM 9.43 dB fails, noise not measured); over mismatch (50 samples) PM 57.1 deg, GM, Iq and enable fail. Not shown yet: post-layout full PVT, 200 post-layout samples, several cross-checks (`unmet.yaml`) | [datasheet](blocks/rrio_amp/datasheet.md), [design](blocks/rrio_amp/design.md), [hand analysis](blocks/rrio_amp/hand_report.md), [milestone 1](blocks/rrio_amp/milestone1.md) |
-| ramp_gen | ramp of an 8-bit single-slope ADC: VBE/R bias (pnp_05v5, res_xhigh_po) charging a MIM capacitor, reset/start, buffered by rrio_amp; DNL/INL of every code from a behavioural converter driven by the simulated ramp | spec frozen (milestone 1); schematic, ramp bench and behavioural converter done; layout (rrio_amp placed as its own cell; DRC 0 on both decks, LVS match, 0.0584 mm2). Datasheet of commit 4653971: all 15 rows pass over full PVT (81 corners) on the schematic and after extraction at its CI corners; over mismatch (30 samples a row, the rule asks 200) 13 of 14 pass, the slope spread fails (69.5 % against 65). Not shown yet: post-layout over full PVT and mismatch, planted faults, cross-checks (`unmet.yaml`) | [datasheet](blocks/ramp_gen/datasheet.md), [design](blocks/ramp_gen/design.md), [hand analysis](blocks/ramp_gen/hand_report.md), [milestone 1](blocks/ramp_gen/milestone1.md) |
+| ramp_gen | ramp of an 8-bit single-slope ADC: VBE/R bias (pnp_05v5, res_xhigh_po) charging a MIM capacitor, reset/start, buffered by rrio_amp; DNL/INL of every code from a behavioural converter driven by the simulated ramp | spec frozen (milestone 1); schematic, ramp bench and behavioural converter done; layout (rrio_amp placed as its own cell; DRC 0 on both decks, LVS match, 0.0586 mm2). Datasheet of commit 52adcba (mirror copies 2.5/20): all 15 rows pass over full PVT (81 corners) on the schematic; over mismatch (200 samples a row) 14 of 14 pass (slope spread 64.1 % at 3 sigma). After extraction the tt_27C_3v3 run failed (its disabled operating point failed every DC method), so the rows are not measured there; the other CI corners pass; over mismatch (20 samples) 13 of 14 pass, the slope spread not measured. Not shown yet: post-layout over full PVT and the rule's post-layout samples, planted faults, cross-checks (`unmet.yaml`) | [datasheet](blocks/ramp_gen/datasheet.md), [design](blocks/ramp_gen/design.md), [hand analysis](blocks/ramp_gen/hand_report.md), [milestone 1](blocks/ramp_gen/milestone1.md) |
 
 ## Speed
 
@@ -138,7 +138,9 @@ Monte Carlo of every row (committed datasheets, 2026-12-17): rrio_amp's schemati
 samples at 17 (bench, corner) pairs, **72 min wall on 8 cores** (23,357 s of ngspice time; the
 swing bench is the largest share) after a 25-minute full-PVT run; its post-layout view, 16 rows x
 50 samples at the CI corners' worst-corner set, 42 min (ramp_gen's run shared the machine).
-ramp_gen's schematic, 14 rows x 30 samples, 27 min on 2 cores. Batching samples (20 a start)
+ramp_gen's (commit 52adcba): schematic, 14 rows x 200 samples at 10 corners, 34 min on 5 cores
+(9,812 s of ngspice time); post-layout, 20 samples at each, 68 min (17,533 s: about 75 s a sample,
+10x the schematic's). Batching samples (20 a start)
 cut the ngspice time 2.8x against one start a sample (measured on a 20-sample run of every
 rrio_amp row: 4,784 s -> 1,710 s).
 

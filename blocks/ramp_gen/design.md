@@ -93,20 +93,24 @@ measurements: `datasheet.md`.
   highest end) and hh_125C_3v0 (lowest slope, smallest LSB, lowest start); full = 45 MOS corners
   plus the 4 passive corners x 3 temperatures x 3 supplies (81 runs, about 5 minutes on 3 cores).
 
-## Measured (schematic, full PVT: 81 corners, datasheet.md of commit 4653971)
+## Measured (schematic, full PVT: 81 corners, datasheet.md of commit 52adcba)
 
 | row | worst | corner | limit |
 |---|---|---|---|
 | ramp start | 0.471 V | sf 125 C 3.6 V | >= 0.3 |
 | ramp end | 2.378 V | ll -40 C 3.6 V | <= 2.7 |
-| slope vs design (tt 27 C 3.3 V) | 1.84 % | | <= 10 |
+| slope vs design (tt 27 C 3.3 V) | 1.87 % | | <= 10 |
 | slope spread | 59.1 % | ll -40 C 3.6 V | <= 65 |
-| ramp INL (ngspice) / converter INL | 0.439 / 0.439 LSB | ll -40 C 3.0 V | <= 1 |
-| steps at the major codes / converter DNL | 0.087 (hh 125 C 3.0 V) / 0.081 LSB | hh 125 C 3.6 V | <= 0.5 |
+| ramp INL (ngspice) / converter INL | 0.416 / 0.419 LSB | ll -40 C 3.0 V | <= 1 |
+| steps at the major codes / converter DNL | 0.083 (hh 125 C 3.6 V) / 0.081 LSB (hh 125 C 3.0 V) | | <= 0.5 |
 | missing codes | 0 | every corner | 0 |
-| reset / start-up | 0.96 / 2.37 us | hh / hl 125 C 3.0 V | <= 2 / <= 5 |
+| reset / start-up | 0.96 / 2.79 us | hh 125 C 3.0 V | <= 2 / <= 5 |
 | IDD generator / with the buffer (conversion average) | 19.4 / 203 uA | lh / ll -40 C 3.6 V | <= 25 / <= 250 |
-| disabled, 27 C | 0.23 nA | sf 3.6 V | <= 100 |
+| disabled, 27 C | 0.22 nA | sf 3.6 V | <= 100 |
+
+The mirror's 2.5/20 copies (issue 13) moved only the start-up time (2.37 us at hl 125 C before,
+now 2.79 us at hh 125 C: their gate area on VBP, with MPB's quarter of it) and the INL a little
+(0.439 -> 0.419 LSB: the longer devices' output resistance).
 
 The buffer's current follows the ramp's level (its class-AB output stage and the input pairs'
 hand-over): in one run at lh -40 C 3.3 V it went from 149 uA at the start to 186 uA at the
@@ -147,11 +151,11 @@ builds it under build/ramp_gen/signoff/, after running rrio_amp's own script the
   starts, the core's current dipped 11 % and took a microsecond to recover: after extraction the
   first codes narrowed and INL reached 1.13 LSB at hh 125 C (DNL 0.86). The reset devices now stand
   together at one end; RST to G or VBP is below 1 fF and the rows pass again.
-- **Measured**: 167.2 x 349.3 um = 0.0584 mm2 (limit 0.06; rrio_amp is 0.0298 of it, C1's array
+- **Measured**: 167.2 x 350.3 um = 0.0586 mm2 since the 2.5/20 mirror copies (0.0584 before; limit 0.06; rrio_amp is 0.0298 of it, C1's array
   0.0142); Magic drc(full) 0, KLayout deck 0; netgen: circuits match uniquely, no property
   errors (27 devices at the top, the buffer 56/56); R+C extraction 181 devices, about 4100 R and
   2200 C.
-- **Post-layout at the CI corners** (the committed datasheet, commit 4653971, 380 s on 2 cores):
+- **Post-layout at the CI corners** (history: the datasheet of commit 4653971, 2/8 mirror, 380 s on 2 cores):
   every row passes. Against the schematic: slope error at tt 3.0 % (1.8 %), reset 1.17 us at
   hh 125 C (0.96), start-up 3.16 us (2.37), DNL 0.05 LSB, INL 0.46 LSB (ll -40 C, as in the
   schematic). Before the MIM fix below the slope error was 7.0 %, 4.4 % of it 1.13 pF that the
@@ -160,7 +164,7 @@ builds it under build/ramp_gen/signoff/, after running rrio_amp's own script the
   device, although the capm top plate (on VC) lies between the two and terminates that field: a
   double count (about 4 % of C1). Since 2026-12-16 the shared PEX step takes it out
   (urvik/signoff.py `fix_mim_overlap`, contact area x 84.03 aF/um2 per MIM); the committed
-  datasheet's post-layout column (CI corners, 15/15) is from that extraction.
+  datasheet's post-layout columns since then are from that extraction.
 - **Post-layout over full PVT, before the MIM fix** (`urvik -j 3 datasheet ramp_gen`, 87 min on 3 cores of a loaded
   machine; not the committed datasheet, whose post-layout column is at the CI corners): 78 of 81
   corners ran, the three fs 125 C runs hit the 3600 s timeout. Every row passes (end 2.288 V,
@@ -174,26 +178,34 @@ builds it under build/ramp_gen/signoff/, after running rrio_amp's own script the
 
 ## Status and what is left
 
-- From the committed datasheet (commit 4653971, `urvik datasheet ramp_gen --layout-corners ci
-  --layout-mc-rows none --mc-samples 30`), with the 5th-iteration amplifier as its buffer.
-  Schematic level, full PVT (81 corners): every row of the frozen table passes, the area from the
-  layout's bounding box (0.0584 mm2; hand estimate 0.051). Post-layout at the CI corners: every
-  row passes (see Layout).
-- Over mismatch (schematic, 30 samples a row at its worst PVT corner, mean -/+ 3 sigma; the rule
-  asks for 200): 13 of 14 sampled rows pass. The slope spread fails: at ll_mm/-40 C/3.6 V its mean
-  is 59.7 % with a sigma of 3.3 %, so mean + 3 sigma is 69.5 % against 65 % (worst sample 64.8 %).
-  The kit's mismatch moves MOSFET thresholds only, so the slope's spread is the mirror that copies
-  IU into C1 and the buffer's offset; at tt the slope itself moves with sigma 1.7 % (slope vs
-  design 7.1 % at 3 sigma, limit 10). The spread is measured against the nominal slope without
-  mismatch, as the row's condition reads. Bigger mirror devices are the next step.
-- What is not yet shown is in the unmet list (`unmet.yaml`): the post-layout view over full PVT
-  (see Layout for the disabled-current operating point), the rule's 200 samples a row on the
-  schematic and any Monte Carlo of the extracted layout, planted faults, and an independent
-  cross-check of every figure but the area.
+- From the committed datasheet (commit 52adcba, `urvik datasheet ramp_gen --layout-corners ci
+  --layout-mc-samples 20`), with the 5th-iteration amplifier as its buffer. Schematic, full PVT
+  (81 corners): every row of the frozen table passes, the area from the layout's bounding box
+  (0.0586 mm2; hand estimate 0.051).
+- Over mismatch on the schematic (200 samples a row at its worst PVT corner, mean -/+ 3 sigma):
+  **14 of 14 sampled rows pass**. The slope spread, which failed with the 2/8 mirror (69.5 % at
+  3 sigma, 30 samples), is 59.35 + 3 x 1.58 = 64.1 % [63.6, 64.6] at ll_mm/-40 C/3.6 V (worst
+  sample 63.4 %). Where its sigma comes from (history: one threshold moved at a time, and Monte
+  Carlo with parts of the mismatch switched off): at 2/8 the diode MPDT (67 % of the MOS variance)
+  and the ramp source MPRT (29 %); the kit's mismatch also moves R1's body (4.64 %/sqrt(W L) in the
+  xhigh_po model), which alone leaves about 0.8-0.9 % points of sigma: below that only a larger R1
+  helps, and C1's row has no width for it.
+- Post-layout at the CI corners: the run at tt_27C_3v3 failed. The bench's first analysis, the
+  disabled operating point, failed every DC method on the extracted netlist there (gmin and source
+  stepping); the kit now ends such a run (before, ngspice's transient fallback printed a number that
+  is no DC solution: -53 to +57 uA as the disabled current at sf_mm 27 C 3.6 V for 18 of 20
+  seeds). The 1e15 Ohm shunts that let those seeds converge (0.36 nA mean) did not help at tt.
+  Every other CI corner passes every row; the rows are not measured at tt, and with it the slope
+  spread (measured against the tt slope). Next: the disabled current in a run of its own.
+- Over mismatch after extraction (20 samples, the rule asks 50, and 200 for the binding rows):
+  13 of 14 rows pass (slope error 6.1 %, start-up 3.65 us, disabled current 0.42 nA at 3 sigma);
+  the slope spread is not measured (its tt reference above).
+- What is not yet shown is in the unmet list (`unmet.yaml`): the post-layout view over full PVT,
+  the samples the rule asks for after extraction, planted faults, and an independent cross-check
+  of every figure but the area.
 - The layout is generated against rrio_amp's committed (5th-iteration) layout; `make layout-tcl`
   regenerates it after any change of the amplifier's layout, and a test fails on a stale script.
-- Not modelled or not run: mismatch of the pnp and the poly resistor (the kit's mismatch sections
-  move MOSFET thresholds only), supply ramp-up with EN already high, the comparator's own input
+- Not run: supply ramp-up with EN already high, the comparator's own input
   behaviour (its offset and delay are parameters of the behavioural converter, zero in the check).
 - The buffer is rrio_amp as it stands in the tree: its input pairs set part of the ramp's INL and
   the slope's 1.8 % offset, and its IBIAS current sets the reset and start-up times. A resized

@@ -271,6 +271,25 @@ capacitance that costs both PM (1.5 deg) and GM (1.85 dB at sf/125 C): removing 
 capacitance from g1's extracted netlist in turn gave GP +1.5 deg / +1.85 dB, GN +1.5 / 0,
 FNL/FNR +1.8 / -0.7, VCGN/VCGP +1.2 / -0.2, CX -0.4 / +0.8 dB.
 
+**Layout attempts on GP** (history, the same way: layout variants of g1, DRC 0 on both decks, LVS
+match). GP's 144 fF at sf/125 C/3.0 V are 103 fF of device capacitance (M23's gates 47.7 fF, M8's
+drains 21.1, M26's 16.6, M15's source and well 13.4), 24 fF inside the device cells and about
+17 fF of routing (three metal2 drops of ~21 um from row 1 across 24 of the channel's 27 tracks);
+GN's 190 fF are 149 fF of devices (M12's drains 79.7 fF, near the linear region there) and ~18 fF
+of routing. The routing the layout can change is therefore about 12 % of GP.
+
+| attempt | change | area mm2 | GP wiring fF | PM sf125 / ss125 / ss27 | GM sf125 / ss125 / ss27 | enable |
+|---|---|---|---|---|---|---|
+| g1 | - | 0.02977 | 41.2 | 59.33 / 61.27 / 63.88 | 10.30 / 9.43 / 10.15 | 2.015 |
+| P2b | M16 and M26 into row 0 beside M15 (GP drains next to GP's track) | 0.02928 | 36.0 | 59.84 / 61.80 / 64.39 | 10.48 / 9.61 / 10.21 | 1.978 |
+| P5 | P2b + M23, M26 at 2 fingers (a device change: Iq -1.9 uA) | 0.02928 | 32.6 | 60.05 / 62.09 / 64.54 | 10.44 / 9.64 / 10.14 | 1.983 |
+| P9 | P5 + Cc's plates swapped, Cc beside M12 (less CX) | 0.02928 | 32.6 | 59.20 / 61.42 / 63.86 | 10.85 / 9.92 / 10.43 | 1.986 |
+| P8 | P5 + Cc 35.87 -> 37.66 um wide in the width P2b frees | 0.02928 | 32.6 | 62.37 / 64.30 / 66.56 | 10.58 / 9.71 / 10.13 | 1.986 |
+
+P2b over the CI corners after extraction: 19 of 20 rows (GM 9.61 dB fails; PM 61.80, enable 1.953,
+noise 31.65 nV/rtHz and 73.3 uV measured). P8 puts the range-end UGB at 6.04 MHz (fs/125 C/3.0 V).
+Layout alone buys about 0.5 deg and 0.2 dB; with Cc in the width it frees, 3 deg of PM but not GM.
+
 **A1: the pMOS pair's well on its tail (the root of the DC supply rejection's spread).** A
 threshold moved by 1 mV at a time (sf/125 C/3.0 V) ranks the random part of the DC supply gain:
 the two pairs M1-M4 (67 % of the variance, equal and opposite coefficients), the folding sources
@@ -285,6 +304,25 @@ on TP, |VT| is 0.93 V, M28 has 0.59 V of VSD and the current moves 3 %/V: the ra
 (154.8 at 3 sigma, fails), swing 90.45 %; costs: UGB -0.25 MHz, the range-end UGB at
 sf/125 C/3.0 V 6.43 -> 6.21 MHz (its new worst corner). The four p-pair halves share one well
 (abutted, ABBA kept); in four wells the layout grows to 0.0307 mm2.
+
+**Next iteration: G3** (history: the best of 28 variants built on A1, each rebuilt, DRC 0 on both
+decks, LVS match; not yet drawn in the tree, so no datasheet holds it). Changes against g1: A1 (the
+p pair's well on TP, the four halves abutted in one well); Cc 35.87 x 29.5 um; tail M27
+21.96/18, tail M28 58.2/10 (3 fingers: VBP's load, hence the enable time, -0.18 us); sinks M9/M10
+21.66/9.75; n cascodes M11/M12 33 um (3 fingers); M16 5.76 and M19 4.16 um; output nfet M24 9.6 um
+with M20/M20B 2.05 um (M24 sat near the triode edge at the low end of the swing: narrower buys
+swing and Iq); MG1 35.7 um (-5 %: -4 uA of Iq for -0.8 to -1.0 dB of GM, which A1 and the longer
+sinks pay for). Area 0.02973 mm2. Extracted layout, nominal: PM 63.53 / 64.39 / 66.39 deg (sf/125 C/
+3.0 V, ss/125 C/3.0 V, ss/27 C/3.6 V), GM 12.20 / 11.62 / 11.79 dB, range-end UGB 6.29 (sf) and
+6.12 MHz (fs/125 C/3.0 V), enable 1.805 us; schematic Iq 133.8 uA (ff/-40 C/3.6 V), swing 91.77 %.
+Over mismatch (20 layout / 30 schematic samples at g1's worst corners, 95 % intervals): layout PM
+63.57 - 3 x 0.714 = 61.43 deg [60.68, 62.18], GM 11.79 - 3 x 0.33 = 10.80 dB [10.46, 11.15], enable
+1.849 us, range-end UGB 6.028 MHz [5.997, 6.059]; schematic Iq 134.14 + 3 x 4.39 = 147.31 uA
+[143.6, 151.0], swing 91.00 %, PSRR DC 80.69 dB. Every sampled row passes at its 3-sigma value, two
+narrowly (range-end UGB, Iq: both intervals cross the limit). The CI-corner check on the schematic
+passes 20 of 20. What it needs before it stands: drawing it, the full PVT on both views (the tails'
+shorter L copies the bias diodes less exactly over temperature), the rule's 200 samples, and the
+worst corners re-found (the range-end UGB binds at fs/125 C at the n-pair end).
 
 ## Status against the frozen table
 
