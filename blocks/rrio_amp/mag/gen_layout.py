@@ -38,11 +38,9 @@ PLAN = Plan(
         Row(["M25", "M24", "MPD4", "M16", "M26", "M12", "M11", "M14", "M9", "M10", "CC", "M27", "M1_a", "M2_a", "M2_b", "M1_b"],
             gaps={"M24": 2.6, "M26": 1.5, "CC": 0.6, "M27": 0.6}, up=True, align="left"),
         # pfets routed up into a channel of their own right under row 1 (short FNL/FNR/L2 trunks):
-        # input pair M3/M4 (body TP: its four halves abut in one nwell, 2.6 um from the VDD nwells
-        # on each side), its tail M28, M13, class-AB bias, enables; MG3 in its own nwell
-        Row(["M17", "M3_a", "M4_a", "M4_b", "M3_b", "M28", "M13", "MCP", "MEP", "MPD2", "MPD7", "MPD9",
-             "MDCP", "MG3"], gaps={"MG3": 2.6, "M3_a": 2.6, "M4_a": 0, "M4_b": 0, "M3_b": 0, "M28": 2.6},
-            up=True),   # M17 at the row's start: own nwell (body PAB1)
+        # input pair M3/M4 with its tail M28, M13, class-AB bias, enables; MG3 in its own nwell
+        Row(["M17", "M28", "M3_a", "M4_a", "M4_b", "M3_b", "M13", "MCP", "MEP", "MPD2", "MPD7", "MPD9",
+             "MDCP", "MG3"], gaps={"MG3": 2.6, "M28": 2.6}, up=True),   # M17 at the row's start: own nwell (body PAB1)
         # nfet bias mirrors and enables, MRG (sets VCGP)
         Row(["M19", "M20", "M20B", "MG2", "MCN", "MSIB", "MEN", "MPD1", "MPD5", "MPD6", "MPD8",
              "MBN", "MBN2", "MCP1", "M22", "MDCN", "MRG"]),

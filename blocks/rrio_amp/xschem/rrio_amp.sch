@@ -449,7 +449,7 @@ N 20 460 60 460 {lab=VDD}
 C {lab_pin.sym} 60 460 2 0 {name=l80 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 460 0 0 {name=M19
 L=1
-W=4.16
+W=3.47
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -471,7 +471,7 @@ N 280 460 320 460 {lab=VSS}
 C {lab_pin.sym} 320 460 2 0 {name=l84 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 460 0 0 {name=M20
 L=0.5
-W=2.05
+W=2.82
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -560,7 +560,7 @@ C {lab_pin.sym} 1360 460 2 0 {name=l100 sig_type=std_logic lab=VDD}
 T {common-gate bias: replicas of M26/M25 (half width) set their series current; MRG (triode nfet, gate VCGN) sets VCGP, low when cold, high when hot} -40 600 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 690 0 0 {name=MG1
 L=15
-W=35.7
+W=37.59
 nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -626,8 +626,8 @@ N 540 690 580 690 {lab=CGR}
 C {lab_pin.sym} 580 690 2 0 {name=l112 sig_type=std_logic lab=CGR}
 T {complementary input pairs M1/M2 (tail M27) and M3/M4 (tail M28)} -40 830 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 920 0 0 {name=M27
-L=18
-W=21.96
+L=20
+W=21.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -692,8 +692,8 @@ C {lab_pin.sym} 470 920 0 0 {name=l123 sig_type=std_logic lab=INP}
 N 540 920 580 920 {lab=VSS}
 C {lab_pin.sym} 580 920 2 0 {name=l124 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 920 0 0 {name=M28
-L=10
-W=58.2
+L=15
+W=72
 nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -733,8 +733,8 @@ N 1060 950 1060 970 {lab=FNL}
 C {lab_pin.sym} 1060 970 1 0 {name=l130 sig_type=std_logic lab=FNL}
 N 1020 920 990 920 {lab=INN}
 C {lab_pin.sym} 990 920 0 0 {name=l131 sig_type=std_logic lab=INN}
-N 1060 920 1100 920 {lab=TP}
-C {lab_pin.sym} 1100 920 2 0 {name=l132 sig_type=std_logic lab=TP}
+N 1060 920 1100 920 {lab=VDD}
+C {lab_pin.sym} 1100 920 2 0 {name=l132 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 920 0 0 {name=M4
 L=2
 W=200
@@ -755,8 +755,8 @@ N 1320 950 1320 970 {lab=FNR}
 C {lab_pin.sym} 1320 970 1 0 {name=l134 sig_type=std_logic lab=FNR}
 N 1280 920 1250 920 {lab=INP}
 C {lab_pin.sym} 1250 920 0 0 {name=l135 sig_type=std_logic lab=INP}
-N 1320 920 1360 920 {lab=TP}
-C {lab_pin.sym} 1360 920 2 0 {name=l136 sig_type=std_logic lab=TP}
+N 1320 920 1360 920 {lab=VDD}
+C {lab_pin.sym} 1360 920 2 0 {name=l136 sig_type=std_logic lab=VDD}
 T {summing stage: folded cascode M5-M12, floating current source M13/M14} -40 1060 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1150 0 0 {name=M5
 L=10.9
@@ -847,8 +847,8 @@ C {lab_pin.sym} 730 1150 0 0 {name=l151 sig_type=std_logic lab=VCP}
 N 800 1150 840 1150 {lab=VDD}
 C {lab_pin.sym} 840 1150 2 0 {name=l152 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 1150 0 0 {name=M9
-L=9.75
-W=21.66
+L=8.75
+W=19.44
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -869,8 +869,8 @@ C {lab_pin.sym} 990 1150 0 0 {name=l155 sig_type=std_logic lab=L2}
 N 1060 1150 1100 1150 {lab=VSS}
 C {lab_pin.sym} 1100 1150 2 0 {name=l156 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 1150 0 0 {name=M10
-L=9.75
-W=21.66
+L=8.75
+W=19.44
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -892,8 +892,8 @@ N 1320 1150 1360 1150 {lab=VSS}
 C {lab_pin.sym} 1360 1150 2 0 {name=l160 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1560 1150 0 0 {name=M11
 L=1
-W=33
-nf=3
+W=72
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -914,8 +914,8 @@ N 1580 1150 1620 1150 {lab=VSS}
 C {lab_pin.sym} 1620 1150 2 0 {name=l164 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1820 1150 0 0 {name=M12
 L=1
-W=33
-nf=3
+W=72
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1003,7 +1003,7 @@ N 20 1380 60 1380 {lab=GP}
 C {lab_pin.sym} 60 1380 2 0 {name=l180 sig_type=std_logic lab=GP}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 1380 0 0 {name=M16
 L=1
-W=5.76
+W=4.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1091,7 +1091,7 @@ N 1060 1380 1100 1380 {lab=VDD}
 C {lab_pin.sym} 1100 1380 2 0 {name=l196 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 1380 0 0 {name=M24
 L=0.5
-W=9.6
+W=13.2
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1111,7 +1111,7 @@ N 1280 1380 1250 1380 {lab=GN}
 C {lab_pin.sym} 1250 1380 0 0 {name=l199 sig_type=std_logic lab=GN}
 N 1320 1380 1360 1380 {lab=VSS}
 C {lab_pin.sym} 1360 1380 2 0 {name=l200 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 1380 0 0 {name=CC model=cap_mim_m3_1 W=35.87 L=29.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 1380 0 0 {name=CC model=cap_mim_m3_1 W=35.87 L=27 MF=1 spiceprefix=X}
 N 1900 1350 1900 1330 {lab=OUT}
 C {lab_pin.sym} 1900 1330 3 0 {name=l201 sig_type=std_logic lab=OUT}
 N 1900 1410 1900 1430 {lab=CX}
@@ -1220,7 +1220,7 @@ N 1320 3100 1360 3100 {lab=VDD}
 C {lab_pin.sym} 1360 3100 2 0 {name=lM18b4 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 3100 0 0 {name=M20B
 L=0.5
-W=2.05
+W=2.82
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
