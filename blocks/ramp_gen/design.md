@@ -197,6 +197,20 @@ builds it under build/ramp_gen/signoff/, after running rrio_amp's own script the
   seeds). The 1e15 Ohm shunts that let those seeds converge (0.36 nA mean) did not help at tt.
   Every other CI corner passes every row; the rows are not measured at tt, and with it the slope
   spread (measured against the tt slope). Next: the disabled current in a run of its own.
+- With G3, rrio_amp's next design (drawn at commit a6b2e12, then reverted; rrio_amp's design.md,
+  'G3 drawn and run'), this block's schematic view passed again over full PVT (15 of 15 rows) and
+  mismatch (14 of 14 at 200 samples), but its INL doubled: 0.88 LSB at ll/-40 C/3.0 V, 0.993 LSB
+  [0.981, 1.004] at 3 sigma. We trace it to G3's input capacitance, which changes more with the
+  common mode and loads C1 (measured there; the buffer's DC offset over the range moved 0.2 mV).
+  On that commit the extracted layout's disabled operating point converged at tt_27C_3v3 (`urvik
+  check ramp_gen --view layout`: 15 of 15 rows pass at the CI corners, INL 0.92 LSB at ll/-40 C/
+  3.0 V, disabled current 0.148 nA at tt), so the failure above depends on the netlist; its
+  post-layout samples took 3.3 minutes each on this machine and the datasheet run was stopped.
+- Why the disabled current is not in a run of its own yet: the conversion's transient starts from
+  the same disabled operating point (EN low at t = 0), so a separate run would fail the same way
+  and the conversion with it. What would help: an operating point that converges for any draw
+  (nodesets from the schematic's disabled solution, or entering the disabled state by a transient
+  from an enabled start).
 - Over mismatch after extraction (20 samples, the rule asks 50, and 200 for the binding rows):
   13 of 14 rows pass (slope error 6.1 %, start-up 3.65 us, disabled current 0.42 nA at 3 sigma);
   the slope spread is not measured (its tt reference above).

@@ -324,6 +324,46 @@ passes 20 of 20. What it needs before it stands: drawing it, the full PVT on bot
 shorter L copies the bias diodes less exactly over temperature), the rule's 200 samples, and the
 worst corners re-found (the range-end UGB binds at fs/125 C at the n-pair end).
 
+**G3 drawn and run (history: commit a6b2e12, reverted in aa31f9f).** G3 was drawn in the
+schematic, sizing and row plan (DRC 0 on both decks, LVS match, 0.02973 mm2; ramp_gen's layout
+regenerated around it, 0.05809 mm2) and `urvik datasheet rrio_amp --layout-corners ci
+--layout-mc-samples 50` was started on it with 6 of this machine's 8 cores, ramp_gen's beside it on
+3. Its schematic view finished:
+
+- Full PVT (45 corners, 1174 s wall): **20 of 20 rows pass.** DC gain 87.84 dB (sf/125 C/3.0 V), UGB
+  10.77 MHz (fs/125 C/3.3 V), PM 63.75 deg (fs/125 C/3.0 V), GM 11.32 dB (ss/27 C/3.6 V), range-end
+  UGB 6.227 MHz (fs/125 C/3.0 V), Iq 135.4 uA (ss/-40 C/3.6 V), enable 1.678 us (sf/125 C/3.6 V),
+  swing 91.77 % (sf/125 C/3.0 V), offset 4.41 mV (ss_mm/125 C/3.0 V), PSRR DC 88.2 dB, CMRR DC
+  87.8 dB, THD -69.1 dB, slew 8.52 V/us.
+- Over mismatch (200 samples a row at its worst corner, 3317 s wall): **18 of 18 sampled rows
+  pass**, mean -/+ 3 sigma [95 % interval]: Iq 148.75 uA [147.36, 150.14] (ss_mm/-40 C/3.6 V;
+  g1 155.6), GM 10.61 dB [10.54, 10.68] (g1 9.76), PSRR DC 79.71 dB [78.73, 80.69] (g1 57.0), PM
+  61.49 deg [61.25, 61.74], range-end UGB 6.140 MHz [6.131, 6.149], swing 91.11 %, UGB 10.46 MHz,
+  enable 1.693 us, DC gain 85.81 dB, CMRR DC 60.53 dB [57.57, 63.49] (mean 87.8, sigma 9.1: the long
+  tail of a rejection in dB), THD -62.0 dB. Two intervals reach past the limit (Iq, CMRR DC).
+
+Its post-layout Monte Carlo (18 rows x 50 samples) did not finish: after 85 minutes 24 of 51
+ngspice starts were done, while the swing, THD and CM-sweep batches on the extracted netlist (10-20
+samples a start) had each run over an hour, and ramp_gen's post-layout samples took 3.3 minutes
+each (10 starts of 20 on 3 cores: over 4 hours). The batches at sf_mm/27 C/3.6 V (disabled current)
+failed: the extracted netlist's disabled operating point failed gmin and source stepping for some
+seeds, as ramp_gen's did at tt_27C_3v3 on commit 52adcba (its design.md). Both runs were stopped, and G3 was reverted so that the tree and
+its committed datasheets describe the same design (g1); re-apply it with `git revert` of that
+commit once a full run fits (issue 14: post-layout speed). The CI-corner check of G3's extracted
+layout, run on its own afterwards (`urvik check rrio_amp --view layout`, 2172 s wall on 5 cores):
+**20 of 20 rows pass** (g1: 17 of 20); PM 64.39 deg, GM 11.62 dB (g1 9.43), range-end UGB 6.319
+MHz, enable 1.781 us, all at ss/125 C/3.0 V; Iq 134.7 uA (ff/-40 C/3.6 V), swing 94.19 %, noise
+29.29 nV/rtHz and 71.1 uV (measured: the default solver), disabled current 0.115 nA at tt.
+
+What G3 does to ramp_gen (its schematic view finished too: full PVT 15 of 15 rows, over mismatch 14
+of 14 at 200 samples): its INL doubled, 0.42 -> 0.88 LSB at ll/-40 C/3.0 V, 0.993 LSB [0.981, 1.004]
+at 3 sigma. Not the buffer's DC offset (it moves 0.2 mV over 0.8-2.4 V in both designs), but its
+input capacitance, which loads C1 and changes with the common mode: as a follower at -40 C, 3.0 V,
+15 uA into IBIAS, 470-620 fF with g1 and 246-580 fF with G3 (246 fF at 1.4 V, 386 at 1.8 V, 579 at
+2.0 V): with the p pair's well on its tail node (A1) the gate-to-well capacitance is bootstrapped
+while the pair conducts and no longer once it turns off near the top of the range. Before G3 is
+re-applied: a well that stays bootstrapped, or a reason the ramp can afford it.
+
 ## Status against the frozen table
 
 From the committed datasheet (commit eefc870, `urvik datasheet rrio_amp --layout-corners ci
