@@ -26,7 +26,11 @@ mismatch in both views (below). The committed datasheets ran the post-layout vie
 only, and fewer samples than the rule (rrio_amp: `--layout-corners ci --layout-mc-samples 50`
 over 16 rows, 25 min schematic PVT + 72 min schematic Monte Carlo + 54 min post-layout on 8 cores;
 ramp_gen: `--layout-corners ci --layout-mc-samples 20`, 100 min on 5 cores of a shared machine): what
-they leave out is in the unmet list. `make test` runs the fast tier, then: the layout
+they leave out is in the unmet list. A run on rrio_amp's G3 (2026-12-17, this machine's 8 cores, every row sampled
+post-layout: 18 rows x 50 samples, with ramp_gen's run beside it) was stopped after its schematic
+view (20 + 75 min): its post-layout Monte Carlo had done 24 of 51 ngspice starts in 85 minutes, the
+swing, THD and CM-sweep batches on the extracted netlist taking over an hour each, and ramp_gen's
+post-layout samples 3.3 minutes each (issue 14). `make test` runs the fast tier, then: the layout
 built from its script with zero errors on both DRC decks, a unique LVS match and an extracted
 netlist; the benches and the spec check at the CI corners (tt_27C_3v3, ss_125C_3v0, ff_m40C_3v6
 and a 100-sample fixed-seed Monte Carlo) on the schematic and on the extracted layout; the
