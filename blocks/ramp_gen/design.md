@@ -196,7 +196,7 @@ builds it under build/ramp_gen/signoff/, after running rrio_amp's own script the
   is no DC solution: -53 to +57 uA as the disabled current at sf_mm 27 C 3.6 V for 18 of 20
   seeds). The 1e15 Ohm shunts that let those seeds converge (0.36 nA mean) did not help at tt.
   Every other CI corner passes every row; the rows are not measured at tt, and with it the slope
-  spread (measured against the tt slope). Next: the disabled current in a run of its own.
+  spread (measured against the tt slope). Next: a disabled operating point that converges (below).
 - With G3, rrio_amp's next design (drawn at commit a6b2e12, then reverted; rrio_amp's design.md,
   'G3 drawn and run'), this block's schematic view passed again over full PVT (15 of 15 rows) and
   mismatch (14 of 14 at 200 samples), but its INL doubled: 0.88 LSB at ll/-40 C/3.0 V, 0.993 LSB

@@ -347,9 +347,9 @@ ngspice starts were done, while the swing, THD and CM-sweep batches on the extra
 samples a start) had each run over an hour, and ramp_gen's post-layout samples took 3.3 minutes
 each (10 starts of 20 on 3 cores: over 4 hours). The batches at sf_mm/27 C/3.6 V (disabled current)
 failed: the extracted netlist's disabled operating point failed gmin and source stepping for some
-seeds, as ramp_gen's did at tt_27C_3v3 on commit 52adcba (its design.md). Both runs were stopped, and G3 was reverted so that the tree and
-its committed datasheets describe the same design (g1); re-apply it with `git revert` of that
-commit once a full run fits (issue 14: post-layout speed). The CI-corner check of G3's extracted
+seeds, as ramp_gen's did at tt_27C_3v3 on commit 52adcba (its design.md). Both runs were stopped,
+and G3 was reverted so that the tree and its committed datasheets describe the same design (g1);
+re-apply it with `git revert aa31f9f 3f148b0` once a full run fits (issue 14: post-layout speed). The CI-corner check of G3's extracted
 layout, run on its own afterwards (`urvik check rrio_amp --view layout`, 2172 s wall on 5 cores):
 **20 of 20 rows pass** (g1: 17 of 20); PM 64.39 deg, GM 11.62 dB (g1 9.43), range-end UGB 6.319
 MHz, enable 1.781 us, all at ss/125 C/3.0 V; Iq 134.7 uA (ff/-40 C/3.6 V), swing 94.19 %, noise
@@ -357,8 +357,8 @@ MHz, enable 1.781 us, all at ss/125 C/3.0 V; Iq 134.7 uA (ff/-40 C/3.6 V), swing
 
 What G3 does to ramp_gen (its schematic view finished too: full PVT 15 of 15 rows, over mismatch 14
 of 14 at 200 samples): its INL doubled, 0.42 -> 0.88 LSB at ll/-40 C/3.0 V, 0.993 LSB [0.981, 1.004]
-at 3 sigma. Not the buffer's DC offset (it moves 0.2 mV over 0.8-2.4 V in both designs), but its
-input capacitance, which loads C1 and changes with the common mode: as a follower at -40 C, 3.0 V,
+at 3 sigma. Not the buffer's DC offset (it moves 0.2 mV over 0.8-2.4 V in both designs); we trace
+it to its input capacitance, which loads C1 and changes with the common mode: as a follower at -40 C, 3.0 V,
 15 uA into IBIAS, 470-620 fF with g1 and 246-580 fF with G3 (246 fF at 1.4 V, 386 at 1.8 V, 579 at
 2.0 V): with the p pair's well on its tail node (A1) the gate-to-well capacitance is bootstrapped
 while the pair conducts and no longer once it turns off near the top of the range. Before G3 is
