@@ -3,10 +3,13 @@
 A bench deck is an ordinary ngspice deck. It pulls in three files that the kit writes into the
 run folder, so the folder can be re-run by hand with `ngspice -b <deck>`:
 
-* `corner.spice` - `.lib <PDK_ROOT>/.../combined/sky130.lib.spice <section>`, `.temp`, `.param vdd=`
+* `corner.spice` - `.lib sky130_<section>.lib.spice <section>`, `.temp`, `.param vdd=`
   (and `.option seed=<n>` for a Monte Carlo sample: its mismatch draw)
 * `params.spice` - the bench's `.param` values for this run
 * `dut.spice`    - `.include` of the device under test's netlist (when the bench has one)
+* `sky130_<section>.lib.spice` - the corner's one section of the kit's combined library (the same
+  kit files; corner.spice loads it: 0.15 s instead of 3.4-5 s, see tools.sky130_section)
+* `warm.ngs`     - the warm start a deck sources after an operating point (urvik.warmstart)
 
 and `.spiceinit` holds the kit's ngspice settings plus `set` variables (e.g. `urvik_seed`).
 The deck reports by lines `URVIK key=value ...` on standard output and a last line `URVIK_DONE`.
@@ -33,7 +36,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable, Iterable
 
-from . import tools
+from . import tools, warmstart
 from .corners import Corner
 from .dut import Dut
 from .errors import SimulationError
@@ -181,10 +184,13 @@ def prepare(job: Job, workdir: Path) -> Path:
         shutil.rmtree(workdir)
     workdir.mkdir(parents=True)
     c = job.corner
+    # the corner's one section of the kit's library (the same kit files; see tools.sky130_section)
+    lib = f"sky130_{c.lib_section}.lib.spice"
+    _write_atomic(workdir / lib, tools.sky130_section(c.lib_section))
     _write_atomic(
         workdir / "corner.spice",
-        f"* corner {c.name} (written by urvik)\n"
-        f".lib {tools.sky130_lib()} {c.lib_section}\n"
+        f"* corner {c.name} (written by urvik): section {c.lib_section} of the kit's combined/sky130.lib.spice\n"
+        f".lib {lib} {c.lib_section}\n"
         + (f".option seed={job.seed}\n" if job.seed is not None else "")
         + f".temp {c.temp_c:g}\n"
         f".param vdd={c.vdd_v:g}\n",
@@ -197,6 +203,8 @@ def prepare(job: Job, workdir: Path) -> Path:
     )
     dut = job.dut.wrapper() if job.dut else ""
     _write_atomic(workdir / "dut.spice", "* device under test (written by urvik)\n" + dut)
+    # warm.ngs: the deck sources it after an operating point (urvik.warmstart)
+    warmstart.write(job.deck, [dut] + ([job.dut.netlist.read_text()] if job.dut else []), workdir)
     init = tools.spinit().read_text()
     init += "".join(f"set {k}={v}\n" for k, v in job.variables.items())
     _write_atomic(workdir / ".spiceinit", init)
@@ -262,7 +270,17 @@ def run(job: Job, workdir: Path, timeout_s: float = DEFAULT_TIMEOUT_S, _batch: _
     if _batch is not None and _batch.cancelled:
         raise Interrupted("batch cancelled before this run started")
     tools.require("ngspice")
-    deck = prepare(job, workdir)
+    prepare(job, workdir)
+    return execute(job, workdir, timeout_s, _batch)
+
+
+def execute(job: Job, workdir: Path, timeout_s: float = DEFAULT_TIMEOUT_S, _batch: _Batch | None = None) -> Result:
+    """Run ngspice on a folder `prepare` laid out for `job` (as it is now: a copy changed by hand
+    runs as changed); Result or SimulationError."""
+    tools.require("ngspice")
+    deck = workdir / job.deck.name
+    if not deck.is_file():
+        raise SimulationError(f"{job.label}: {deck} not found (prepare the run folder first)")
     t0 = time.monotonic()
     argv = ["ngspice", "-b", deck.name]
     proc = _batch.start(argv, workdir) if _batch is not None else _popen(argv, workdir)

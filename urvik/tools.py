@@ -32,6 +32,33 @@ def sky130_lib() -> Path:
     return lib
 
 
+def sky130_section(section: str) -> str:
+    """One section of the combined model library as a file of its own: the same `.param` lines and
+    the same `.include`s of the kit's unchanged files (made absolute), inside `.lib <section>` ...
+    `.endl`. ngspice reads the includes of all 19 sections of sky130.lib.spice whichever one a deck
+    selects (3.4-5 s a start); this file loads in about 0.15 s and defines the same models."""
+    lib = sky130_lib()
+    lines = lib.read_text().splitlines()
+    start = [i for i, l in enumerate(lines) if l.split()[:2] == [".lib", section]]
+    end = [i for i, l in enumerate(lines) if l.split()[:2] == [".endl", section]]
+    if len(start) != 1 or len(end) != 1 or end[0] < start[0]:
+        raise ToolMissing(f"{lib}: no single section '.lib {section}' ... '.endl {section}'")
+    out = [f"* section {section} of {lib.name} (written by urvik; the kit's own files, included unchanged)"]
+    for line in lines[start[0]:end[0] + 1]:
+        words = line.split()
+        if words[:1] == [".include"]:
+            if len(words) != 2:
+                raise ToolMissing(f"{lib}: cannot read the include line '{line}' of section {section}")
+            target = lib.parent / words[1].strip("'\"")
+            if not target.is_file():
+                raise ToolMissing(f"{lib}: section {section} includes {words[1]}, not found")
+            line = f".include {target}"
+        elif words[:1] == [".lib"] and words[1:2] != [section]:
+            raise ToolMissing(f"{lib}: section {section} refers to another section ('{line}'), not supported")
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
 def spinit() -> Path:
     init = pdk_root() / "sky130A" / "libs.tech" / "combined" / "spinit"
     if not init.is_file():

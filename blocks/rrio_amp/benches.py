@@ -61,6 +61,12 @@ def _isnan(x) -> bool:
     return isinstance(x, float) and x != x
 
 
+# The loop-gain run visits its common modes in ascending order (low end, mid-range, high end): each
+# op starts from the previous one's solution (warm.ngs), and the mid-range one lies between the ends
+# (from the low end straight to the high end, Newton did not converge on the extracted layout at
+# tt 27 C and fell back to gmin stepping).
+
+
 def loopgain_split(c: Corner, which: str) -> list[dict]:
     """The loop-gain run cut into one run per common mode (mid-range first: it writes bode.txt)."""
     return [{"urvik_vcms": vlist([vc]), "urvik_bode": f"{c.vdd_v / 2:g}"} for vc in ends(c)]
@@ -122,6 +128,11 @@ def reduce_loopgain(c: Corner, recs):
             "gain_margin_db": m["gm"], "ugb_cm_ends_mhz": worst_of([a["ugb"], b["ugb"]], min),
             "pm_mid_deg": m["pm"], "pm_cm_ends_deg": worst_of([a["pm"], b["pm"]], min),
             "dc_gain_cm_ends_db": worst_of([a["dc"], b["dc"]], min)}
+
+
+#: the CM sweep reads the DC gain (|T| at 0.1 Hz, flat over 0.1-1 Hz) and the offset only: its AC
+#: runs stop at 10 Hz instead of 1 GHz
+CMSWEEP_FSTOP_HZ = "10"
 
 
 def cm_points(c: Corner, n: int = 23) -> list[float]:
@@ -328,10 +339,11 @@ BESIDE = {
 BENCHES = [
     Bench("loopgain", "xschem/tb_loopgain.sch",
           ("dc_gain_db", "ugb_mhz", "pm_deg", "gain_margin_db", "ugb_cm_ends_mhz"), pvt, base_params,
-          lambda c, which: {"urvik_vcms": vlist(ends(c)), "urvik_bode": f"{c.vdd_v / 2:g}"}, reduce_loopgain,
+          lambda c, which: {"urvik_vcms": vlist(sorted(ends(c))), "urvik_bode": f"{c.vdd_v / 2:g}"}, reduce_loopgain,
           split=loopgain_split),
     Bench("cmsweep", "xschem/tb_loopgain.sch", ("icmr_pct_vdd",), pvt, base_params,
-          lambda c, which: {"urvik_vcms": vlist(cm_points(c)), "urvik_bode": "-1"}, reduce_cmsweep),
+          lambda c, which: {"urvik_vcms": vlist(cm_points(c)), "urvik_bode": "-1", "urvik_fstop": CMSWEEP_FSTOP_HZ},
+          reduce_cmsweep),
     Bench("swing", "xschem/tb_swing.sch", ("swing_pct_vdd",), pvt, base_params,
           lambda c, which: {"urvik_vins": vlist(swing_points(c))}, reduce_swing),
     Bench("slew", "xschem/tb_slew.sch", ("sr_v_per_us",), pvt, base_params, lambda c, which: {}, reduce_slew),

@@ -53,8 +53,11 @@ C {code_shown.sym} 0 350 0 0 {name=SETUP only_toplevel=false value="* models, te
 .include corner.spice
 .include params.spice
 .include dut.spice
-* the ammeters add .save lines; keep every node and branch as well
-.save all
+* KLU, ngspice's sparse solver: faster on the extracted layout, the same figures
+.option klu
+* only the vector the control block reads (the ammeters add their own .save lines): on an
+* extracted layout every saved vector costs time at every time step
+.save v(ramp)
 * 1e15 Ohm from every node to ground (1 fS: at most a few fA a node against the disabled current's
 * 0.2-0.4 nA): disabled, the extracted netlist's nodes between off devices float on gmin alone, and
 * at sf_mm 27 C 3.6 V the disabled operating point failed gmin and source stepping for 18 of 20
@@ -68,8 +71,11 @@ C {code_shown.sym} 900 350 0 0 {name=CONTROL only_toplevel=false value="
 * RST rises after ncodes clocks (reset). The timing comes as variables urvik_ten urvik_t0
 * urvik_tclk urvik_ncodes urvik_tend (the same numbers as the parameters).
 * Code transition k (k = 1 .. n-1) is the ramp at edge k; LSB is the end-point one.
+* After the disabled op, `source warm.ngs` (urvik/warmstart.py) makes it every MOSFET's first Newton
+* iterate: the transient's op (the disabled state again) starts there.
 .control
 op
+source warm.ngs
 let idis_na = (vddm#branch + vddam#branch)*1e9
 let idis_gen_na = vddm#branch*1e9
 tran 5n $urvik_tend 0 5n

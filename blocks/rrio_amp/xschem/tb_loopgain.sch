@@ -30,7 +30,7 @@ N 800 -30 800 -50 {lab=VIB}
 C {lab_pin.sym} 800 -50 0 0 {name=l9 sig_type=std_logic lab=VIB}
 N 800 30 800 50 {lab=IBP}
 C {lab_pin.sym} 800 50 0 0 {name=l10 sig_type=std_logic lab=IBP}
-C {diode.sym} 1000 0 0 0 {name=DCL model=dclamp area=1}
+C {diode.sym} 1000 0 0 0 {name=DCL model=dclamp area="1 off"}
 N 1000 -30 1000 -50 {lab=IBP}
 C {lab_pin.sym} 1000 -50 0 0 {name=l11 sig_type=std_logic lab=IBP}
 N 1000 30 1000 50 {lab=VIB}
@@ -81,8 +81,11 @@ C {code_shown.sym} 0 350 0 0 {name=SETUP only_toplevel=false value="* models, te
 .include params.spice
 .include dut.spice
 .model dclamp D
-* the ammeters add .save lines; keep every node and branch as well
-.save all
+* KLU, ngspice's sparse solver: 1.5-3x faster on the extracted layout, the same figures
+.option klu
+* only the vectors the control block reads (the ammeters add their own .save lines): on an
+* extracted layout every saved vector costs time in every analysis
+.save v(vdd) v(inp) v(inn) v(out) i(vprb)
 "}
 C {code_shown.sym} 900 350 0 0 {name=CONTROL only_toplevel=false value="
 * Loop gain by Tian's method: probe VPRB (series) and IPRB (shunt) at INN, inside the closed loop.
@@ -95,7 +98,10 @@ C {code_shown.sym} 900 350 0 0 {name=CONTROL only_toplevel=false value="
 * (|T|(1 Hz) - |T|(0.1 Hz)) beside it, so the reader can tell a flat DC gain from a slope. UGB and
 * phase margin where |T| falls through 0 dB (its last fall), else nan; gain margin where the phase
 * first falls through -180 deg, else nan; f_end_hz, tdb_end_db, tph_end_deg: the sweep's last
-* point, which says how far the sweep looked.
+* point, which says how far the sweep looked (up to $urvik_fstop: 1 GHz for the margins; the CM sweep,
+* which reads only the DC gain and the offset, stops at 10 Hz).
+* After each op, `source warm.ngs` (written by urvik) makes that solution every MOSFET's first
+* Newton iterate in the next op (the ones inside the ACs too): see urvik/warmstart.py.
 .control
 if $?urvik_vcms = 0
   set urvik_vcms = ( 1.65 )
@@ -103,9 +109,13 @@ end
 if $?urvik_bode = 0
   set urvik_bode = 1.65
 end
+if $?urvik_fstop = 0
+  set urvik_fstop = 1e9
+end
 set wr_singlescale
 set wr_vecnames
 op
+source warm.ngs
 let vm = v(vdd)/2
 set vmid = $&vm
 foreach vc $urvik_vcms
@@ -115,16 +125,17 @@ foreach vc $urvik_vcms
   alter vprb acmag = 0
   alter iprb acmag = 0
   op
+  source warm.ngs
   let vos_mv = 1000*(v(inp) - v(inn))
   let vo = v(out)
   set vo_s = $&vo
   set vos_s = $&vos_mv
   alter vprb acmag = 1
-  ac dec 20 0.1 1e9
+  ac dec 20 0.1 $urvik_fstop
   set p1 = $curplot
   alter vprb acmag = 0
   alter iprb acmag = 1
-  ac dec 20 0.1 1e9
+  ac dec 20 0.1 $urvik_fstop
   set p2 = $curplot
   let t = -1/(1-1/(2*(\{$p1\}.i(vprb)*\{$p2\}.v(inn)-\{$p1\}.v(inn)*\{$p2\}.i(vprb))+\{$p1\}.v(inn)+\{$p2\}.i(vprb)))
   let tdb = db(t)

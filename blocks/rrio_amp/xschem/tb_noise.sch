@@ -30,7 +30,7 @@ N 800 -30 800 -50 {lab=VIB}
 C {lab_pin.sym} 800 -50 0 0 {name=l9 sig_type=std_logic lab=VIB}
 N 800 30 800 50 {lab=IBP}
 C {lab_pin.sym} 800 50 0 0 {name=l10 sig_type=std_logic lab=IBP}
-C {diode.sym} 1000 0 0 0 {name=DCL model=dclamp area=1}
+C {diode.sym} 1000 0 0 0 {name=DCL model=dclamp area="1 off"}
 N 1000 -30 1000 -50 {lab=IBP}
 C {lab_pin.sym} 1000 -50 0 0 {name=l11 sig_type=std_logic lab=IBP}
 N 1000 30 1000 50 {lab=VIB}
@@ -71,13 +71,19 @@ C {code_shown.sym} 0 350 0 0 {name=SETUP only_toplevel=false value="* models, te
 .include params.spice
 .include dut.spice
 .model dclamp D
-* the ammeters add .save lines; keep every node and branch as well
-.save all
+* no KLU here: ngspice 45 refuses a noise analysis under it
+* only the vectors the control block reads (the ammeters add their own .save lines): on an
+* extracted layout every saved vector costs time in every analysis. A noise analysis saves no data
+* unless its own vectors are named.
+.save v(out) inoise_spectrum inoise_total
 "}
 C {code_shown.sym} 900 350 0 0 {name=CONTROL only_toplevel=false value="
 * Input-referred noise of the unity-gain buffer (INP driven by VIN, INN = OUT): spot densities at
-* 1 kHz and 10 kHz, and the total over 10 Hz - 10 MHz.
+* 1 kHz and 10 kHz, and the total over 10 Hz - 10 MHz. The op first, then `source warm.ngs`
+* (urvik/warmstart.py): the op inside each noise analysis starts from that solution.
 .control
+op
+source warm.ngs
 noise v(out) vin lin 1 1k 1k
 let n1k = inoise_spectrum*1e9
 echo URVIK noise_1k_nv_rthz=$&n1k

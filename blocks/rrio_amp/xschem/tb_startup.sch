@@ -30,7 +30,7 @@ N 800 -30 800 -50 {lab=VIB}
 C {lab_pin.sym} 800 -50 0 0 {name=l9 sig_type=std_logic lab=VIB}
 N 800 30 800 50 {lab=IBP}
 C {lab_pin.sym} 800 50 0 0 {name=l10 sig_type=std_logic lab=IBP}
-C {diode.sym} 1000 0 0 0 {name=DCL model=dclamp area=1}
+C {diode.sym} 1000 0 0 0 {name=DCL model=dclamp area="1 off"}
 N 1000 -30 1000 -50 {lab=IBP}
 C {lab_pin.sym} 1000 -50 0 0 {name=l11 sig_type=std_logic lab=IBP}
 N 1000 30 1000 50 {lab=VIB}
@@ -71,8 +71,10 @@ C {code_shown.sym} 0 350 0 0 {name=SETUP only_toplevel=false value="* models, te
 .include params.spice
 .include dut.spice
 .model dclamp D
-* the ammeters add .save lines; keep every node and branch as well
-.save all
+* no KLU here: on the extracted layout it moved the disabled current (0.18 nA) by 0.1-0.2 %
+* only the vectors the control block reads (the ammeters add their own .save lines): on an
+* extracted layout every saved vector costs time in every analysis
+.save v(vdd) v(en) v(out)
 "}
 C {code_shown.sym} 900 350 0 0 {name=CONTROL only_toplevel=false value="
 * Disabled current, enabled operating point, and the start-up from the disabled state.
@@ -88,10 +90,13 @@ C {code_shown.sym} 900 350 0 0 {name=CONTROL only_toplevel=false value="
 *    (a single time point catches the trapezoidal rule's current ringing), a cross-check of iq_op_ua.
 * The reducer (benches.py) reads startup.txt: settling time from EN's edge to OUT's last entry into
 * the 0.1 % band around vfinal, and whether OUT stays there long enough to call it settled.
+* After the disabled op, `source warm.ngs` (urvik/warmstart.py) makes it every MOSFET's first Newton
+* iterate: the transient's op (the disabled state again) starts there.
 .param t_en=0.2u
 .ic v(out)=0
 .control
 op
+source warm.ngs
 let idis_na = (vddm#branch + vibm#branch)*1e9
 let idd_dis_na = vddm#branch*1e9
 echo URVIK idis_na=$&idis_na idd_dis_na=$&idd_dis_na

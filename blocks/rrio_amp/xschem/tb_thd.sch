@@ -30,7 +30,7 @@ N 800 -30 800 -50 {lab=VIB}
 C {lab_pin.sym} 800 -50 0 0 {name=l9 sig_type=std_logic lab=VIB}
 N 800 30 800 50 {lab=IBP}
 C {lab_pin.sym} 800 50 0 0 {name=l10 sig_type=std_logic lab=IBP}
-C {diode.sym} 1000 0 0 0 {name=DCL model=dclamp area=1}
+C {diode.sym} 1000 0 0 0 {name=DCL model=dclamp area="1 off"}
 N 1000 -30 1000 -50 {lab=IBP}
 C {lab_pin.sym} 1000 -50 0 0 {name=l11 sig_type=std_logic lab=IBP}
 N 1000 30 1000 50 {lab=VIB}
@@ -71,17 +71,21 @@ C {code_shown.sym} 0 350 0 0 {name=SETUP only_toplevel=false value="* models, te
 .include params.spice
 .include dut.spice
 .model dclamp D
+* KLU, ngspice's sparse solver: 1.5-3x faster on the extracted layout, the same figures
+.option klu
 * only what the harmonics are computed from: a 500 us transient of every node of an extracted
 * layout takes gigabytes (the ammeters add their own .save lines)
 .save v(out) v(inp)
 "}
 C {code_shown.sym} 900 350 0 0 {name=CONTROL only_toplevel=false value="
 * THD: unity-gain buffer, 10 kHz sine of amplitude amp_pp_33 * vdd/3.3 (peak to peak) around VDD/2.
-* Fourier coefficients of harmonics 1..5 by integration over the last of 5 periods;
-* THD = sqrt(sum h2..h5^2)/h1. The input's own THD is reported as the bench's floor.
+* Fourier coefficients of harmonics 1..5 by integration over the second of 2 periods (the first
+* holds the start, which settles within microseconds: over the 5th of 5 periods, 2026-12-17, the
+* figure moved by at most 0.0023 dB at 4 corners and 3 Monte Carlo seeds); 50 ns steps, 2,000 a
+* period. THD = sqrt(sum h2..h5^2)/h1. The input's own THD is reported as the bench's floor.
 .param amp_pk=\{amp_pp_33*vdd/3.3/2\}
 .control
-tran 20n 500u 0 20n
+tran 50n 200u 0 50n
 let w = 2*pi*1e4
 let k = 1
 foreach n 1 2 3 4 5
@@ -89,10 +93,10 @@ foreach n 1 2 3 4 5
   let s = v(out)*sin($n*w*time)
   let ci = v(inp)*cos($n*w*time)
   let si = v(inp)*sin($n*w*time)
-  meas tran a$n integ c from=400u to=500u
-  meas tran b$n integ s from=400u to=500u
-  meas tran ai$n integ ci from=400u to=500u
-  meas tran bi$n integ si from=400u to=500u
+  meas tran a$n integ c from=100u to=200u
+  meas tran b$n integ s from=100u to=200u
+  meas tran ai$n integ ci from=100u to=200u
+  meas tran bi$n integ si from=100u to=200u
 end
 let h1 = sqrt(a1^2 + b1^2)
 let hh = sqrt(a2^2+b2^2+a3^2+b3^2+a4^2+b4^2+a5^2+b5^2)
