@@ -43,8 +43,8 @@ mismatch: env  ## every row over mismatch at its worst corner of the committed d
 	@for b in $(BLOCKS); do $(URVIK) $(J) mismatch $$b --view $(or $(VIEW),schematic) $(if $(SAMPLES),--samples $(SAMPLES),) \
 	  $(if $(ROWS),--rows $(ROWS),) || exit $$?; done
 
-benchmark: env  ## full-PVT wall time and the share of ngspice time spent in analyses
-	@for b in $(BLOCKS); do $(URVIK) $(J) benchmark $$b --corners $(or $(CORNERS),full) || exit $$?; done
+benchmark: env  ## every view's full PVT timed, the datasheet job's cost estimated (VIEW=schematic|layout)
+	@$(URVIK) $(J) benchmark $(BLOCKS) --corners $(or $(CORNERS),full) --view $(or $(VIEW),both)
 
 datasheet: env  ## the main job: characterise every block and write its datasheet
 	@for b in $(BLOCKS); do $(URVIK) $(J) datasheet $$b || exit $$?; done

@@ -58,7 +58,14 @@ def without_warm(folder: Path, deck: str) -> None:
 
 
 def without_klu(folder: Path, deck: str) -> None:
-    _edit(folder / deck, lambda t: _sub_once(t, r"^\.option klu\s*\n", "", "KLU", flags=re.MULTILINE | re.IGNORECASE))
+    """Every `.option klu` line (the whole run) and `option klu` control command (the analyses after
+    it) removed."""
+    def fn(t: str) -> str:
+        new, n = re.subn(r"^\s*\.?option klu\s*\n", "", t, flags=re.MULTILINE | re.IGNORECASE)
+        if n == 0:
+            raise AssertionError("cannot take out KLU: no `.option klu` or `option klu` line in the deck")
+        return new
+    _edit(folder / deck, fn)
 
 
 def without_saves(folder: Path, deck: str) -> None:
@@ -91,8 +98,12 @@ TOL = (
     ("_deg", 0.0, 0.01),           # degrees
     ("_mv", 5e-4, 1e-3),           # mV: 0.05 % or 1 uV
     ("_na", 5e-4, 1e-4),           # nA: 0.05 % or 0.1 pA
-    ("_clk", 0.0, 1e-3),           # clock periods (ramp timing errors)
-    ("_lsb", 0.0, 1e-3),           # LSB
+    ("_clk", 0.0, 5e-3),           # clock periods: crossing times between time points up to 5 ns (0.05 clk)
+                                   # apart, to a tenth of that
+    ("_lsb", 0.0, 1e-2),           # LSB: the converter's INL from a waveform sampled at time points up to 5 ns
+                                   # apart has a numerical floor of this order (2026-12-17, extracted layout,
+                                   # tt_mm -40 C 3.0 V seed 20261216: 0.3259 with KLU and with a 2.5 ns step
+                                   # under either solver, 0.3315 with the default solver at 5 ns)
     ("", 5e-4, 1e-6),              # everything else: 0.05 % or 1e-6 of its unit
 )
 #: values that say how the run was set up, not what it measured (the sweep's last frequency)

@@ -19,9 +19,10 @@ def test_good_deck_parallel_over_corners(cases, tmp_path):
         assert vmid == pytest.approx(vdd / 3, rel=1e-6)
     # the run folder is self-contained and re-runnable by hand
     folder = results[0].workdir
-    for name in ("corner.spice", "params.spice", "dut.spice", ".spiceinit", "deck_divider.spice", "ngspice.log"):
+    for name in ("corner.spice", "params.spice", "dut.spice", ".spiceinit", "deck_divider.spice", "ngspice.log",
+                 "sky130_tt.lib.spice", "warm.ngs"):
         assert (folder / name).is_file()
-    assert "combined/sky130.lib.spice tt" in (folder / "corner.spice").read_text()
+    assert ".lib sky130_tt.lib.spice tt\n" in (folder / "corner.spice").read_text()
 
 
 @pytest.mark.parametrize("deck,words", [

@@ -48,7 +48,7 @@ LEFT_OUT = {
                                     "extracted layout, tt 27 C, 2026-12-17)",
 }
 #: what each part looks like in a deck (the schematic's text), and whether its presence means "in"
-MARK = {"warm": (r"^\s*source warm\.ngs\s*$", True), "klu": (r"^\.option klu\s*$", True),
+MARK = {"warm": (r"^\s*source warm\.ngs\s*$", True), "klu": (r"^\s*\.?option klu\s*$", True),
         "saves": (r"^\.save all\s*$", False)}
 
 NOMINAL = "tt_27C_3v3"
@@ -213,7 +213,9 @@ def test_recipe_part_changes_no_figure(block, name, view, part, recipe_runs, tmp
         pr = sr.pair(f"{block}:{name} {view} {p.name}", part, b, p.corner, fast_res, fast_dir, res, folder,
                      SKIP.get(part, set()))
         diffs += pr.diffs
-        lines.append(f"{p.name}: {pr.fast_s:.1f} s with, {pr.plain_s:.1f} s without {part}")
+        rows = ", ".join(f"{k} {pr.fast_values[k]:.6g}/{pr.plain_values[k]:.6g}" for k in b.rows
+                         if isinstance(pr.fast_values.get(k), float) and isinstance(pr.plain_values.get(k), float))
+        lines.append(f"{p.name}: {pr.fast_s:.1f} s with, {pr.plain_s:.1f} s without {part} ({rows})")
         if part == "thd":
             floor, thd = pr.fast_values["thd_input_db"], pr.fast_values["thd_db"]
             if not floor <= thd - THD_FLOOR_BELOW_DB:

@@ -83,13 +83,30 @@ def cmd_check(args) -> int:
 
 
 def cmd_benchmark(args) -> int:
-    from .check import run_check
-    from .datasheet import benchmark_line
-    box: list = []
-    res = run_check(args.block, args.corners, BUILD, n_jobs=args.jobs, progress=not args.quiet, outcome_out=box,
-                    view=args.view)
-    print(f"benchmark {args.block} over '{args.corners}': {benchmark_line(args.block, args.corners, res, box[0], args.jobs)}")
-    return 0
+    """Full PVT of every view of each block, timed, and the datasheet job's estimate (urvik.benchmark)."""
+    from . import benchmark
+    blocks = args.blocks
+    for b in blocks:
+        if not (BLOCKS / b / "benches.py").is_file():
+            raise UrvikError(f"no block '{b}' (blocks/{b}/benches.py not found)")
+    views_of = {b: ["schematic", "layout"] if args.view == "both" else [args.view] for b in blocks}
+    for b in blocks:
+        if "layout" in views_of[b] and not (BLOCKS / b / "mag" / f"{b}.tcl").is_file():
+            if args.view == "layout":
+                raise UrvikError(f"{b} has no layout script (blocks/{b}/mag/{b}.tcl): no post-layout view to time")
+            views_of[b] = ["schematic"]
+    total, costs = 0.0, []
+    for b in blocks:
+        for v in benchmark.run(b, args.corners, views_of[b], args.jobs, not args.quiet):
+            print("benchmark " + benchmark.line(v), flush=True)
+            costs.append(v)
+            total += v.job_s
+    failed = sum(v.failed_runs for v in costs)
+    print(f"benchmark: the datasheet job of {' and '.join(blocks)} (views: "
+          f"{', '.join(sorted({v.view for v in costs}))}; {args.corners} PVT measured, Monte Carlo estimated) "
+          f"about {total / 60:.1f} min wall on {costs[0].cores if costs else 0} cores"
+          + (f"; {failed} PVT runs failed (their time is not counted)" if failed else ""))
+    return 1 if failed else 0
 
 
 def cmd_run_bench(args) -> int:
@@ -275,7 +292,6 @@ def build_parser() -> argparse.ArgumentParser:
     for name, func, default, helptext in (
         ("datasheet", cmd_datasheet, "full", "characterise a block over a corner set and write its datasheet"),
         ("check", cmd_check, "ci", "run every bench over a corner set and hold each row against its limit"),
-        ("benchmark", cmd_benchmark, "full", "time a corner set: wall time and the share spent in analyses"),
     ):
         sp = sub.add_parser(name, help=helptext)
         sp.add_argument("block")
@@ -293,6 +309,13 @@ def build_parser() -> argparse.ArgumentParser:
             sp.add_argument("--layout-mc-samples", type=_samples, default=None,
                             help="post-layout samples per row (default: the spec's rule; fewer stay in the unmet list)")
         sp.set_defaults(func=func)
+    sp = sub.add_parser("benchmark", help="time every view's full PVT run and estimate the datasheet job "
+                                          "(with its Monte Carlo) on these cores")
+    sp.add_argument("blocks", nargs="+", metavar="block")
+    sp.add_argument("--corners", default="full", help="ci, full, or names like tt_27C_3v3 (default full)")
+    sp.add_argument("--view", choices=("schematic", "layout", "both"), default="both",
+                    help="the view(s) to time (default both: the datasheet's two columns)")
+    sp.set_defaults(func=cmd_benchmark)
     sp = sub.add_parser("run", help="run one ngspice deck, or a block's bench (<block>:<bench>), over corners "
                                     "and print its URVIK result lines (and the bench's row values)")
     sp.add_argument("deck", help="a deck file, or <block>:<bench>, e.g. rrio_amp:startup")

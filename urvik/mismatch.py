@@ -16,7 +16,8 @@ The rule is the block's, in `spec.yaml` under `mismatch:` (read by `Rule.of`):
 
 For each row the full PVT run found a worst corner (process, temperature, supply); the row is then
 sampled at the kit's mismatch section of that process (`sf` -> `sf_mm`) at that temperature and
-supply. Every sample is one ngspice run of the row's bench with `.option seed=<seed + i>`: the same
+supply. Every sample is a run of the row's bench with the draw of `.option seed=<seed + i>` (alone, or in
+a batch of samples where `setseed` + `reset` draw the same devices): the same
 seed draws the same devices, so `urvik run <block>:<bench> --corners <corner> --seed <seed>`
 reproduces any sample by hand. Rows that share a bench and a worst corner share the runs.
 

@@ -53,8 +53,6 @@ C {code_shown.sym} 0 350 0 0 {name=SETUP only_toplevel=false value="* models, te
 .include corner.spice
 .include params.spice
 .include dut.spice
-* KLU, ngspice's sparse solver: faster on the extracted layout, the same figures
-.option klu
 * only the vector the control block reads (the ammeters add their own .save lines): on an
 * extracted layout every saved vector costs time at every time step
 .save v(ramp)
@@ -73,11 +71,17 @@ C {code_shown.sym} 900 350 0 0 {name=CONTROL only_toplevel=false value="
 * Code transition k (k = 1 .. n-1) is the ramp at edge k; LSB is the end-point one.
 * After the disabled op, `source warm.ngs` (urvik/warmstart.py) makes it every MOSFET's first Newton
 * iterate: the transient's op (the disabled state again) starts there.
+* Solvers: the disabled op with ngspice's default one (option sparse: each Monte Carlo sample of a
+* batch starts there again), the transient with KLU (2x faster on the extracted layout, the same
+* figures). Under KLU the cold disabled op failed every DC method on the schematic at ff -40 C 3.3 V,
+* where the default solver converges (2026-12-17).
 .control
+option sparse
 op
 source warm.ngs
 let idis_na = (vddm#branch + vddam#branch)*1e9
 let idis_gen_na = vddm#branch*1e9
+option klu
 tran 5n $urvik_tend 0 5n
 let ten = $urvik_ten
 let t0 = $urvik_t0
