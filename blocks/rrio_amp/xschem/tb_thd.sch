@@ -80,9 +80,11 @@ C {code_shown.sym} 0 350 0 0 {name=SETUP only_toplevel=false value="* models, te
 C {code_shown.sym} 900 350 0 0 {name=CONTROL only_toplevel=false value="
 * THD: unity-gain buffer, 10 kHz sine of amplitude amp_pp_33 * vdd/3.3 (peak to peak) around VDD/2.
 * Fourier coefficients of harmonics 1..5 by integration over the second of 2 periods (the first
-* holds the start, which settles within microseconds: over the 5th of 5 periods, 2026-12-17, the
-* figure moved by at most 0.0023 dB at 4 corners and 3 Monte Carlo seeds); 50 ns steps, 2,000 a
-* period. THD = sqrt(sum h2..h5^2)/h1. The input's own THD is reported as the bench's floor.
+* holds the start, which settles within microseconds); 50 ns steps, 2,000 a period. Against the
+* last of 5 periods at 20 ns (the bench before 2026-12-17) tests/test_speed_recipe.py holds the THD
+* within 0.01 dB in both views (extracted layout, tt 27 C: -72.7376 vs -72.7359 dB); the floor
+* moves from about -164 to -137 dB, still far below the figure.
+* THD = sqrt(sum h2..h5^2)/h1. The input's own THD is reported as the bench's floor.
 .param amp_pk=\{amp_pp_33*vdd/3.3/2\}
 .control
 tran 50n 200u 0 50n
