@@ -83,6 +83,13 @@ def staleness(block: str, data: dict | None = None) -> str | None:
     return None
 
 
+def portable(text: str) -> str:
+    """A committed file names no folder of this machine: run folders in messages (a failed run's
+    log) as `build/...` (or `$URVIK_BUILD/...`), the checkout as `.`."""
+    build = "build" if BUILD == ROOT / "build" else "$URVIK_BUILD"
+    return text.replace(str(BUILD), build).replace(str(ROOT) + "/", "")
+
+
 def _cores(n_jobs: int | None = None) -> int:
     """Cores the parallel runs used: those this process may run on (taskset), or fewer if -j said so."""
     n = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 1)
@@ -324,11 +331,11 @@ def write_datasheet(block: str, n_jobs: int | None, progress: bool = True, which
                      f"ngspice time {results[v].sim_s:.0f} s, on {_cores(n_jobs)} cores")
     lines += [f"- speed (schematic): {bench_line}",
               f"- host: {platform.node() or 'unknown'}, Python {platform.python_version()}"]
-    lines += [f"- {v}" for v in versions]
+    lines += [f"- {v}" for v in versions if not v.startswith("PDK_ROOT:")] + [f"- {tools.kit_version()}"]
     path = BLOCKS / block / "datasheet.md"
-    write_atomic(path, "\n".join(lines) + "\n")
-    write_atomic(data_path(block), json.dumps({
+    write_atomic(path, portable("\n".join(lines) + "\n"))
+    write_atomic(data_path(block), portable(json.dumps({
         "block": block, "commit": commit, "dirty": dirty, "date": now.isoformat(timespec="seconds"),
         "views": {v: {k: val for k, val in asdict(results[v]).items() if k != "extra"} for v in views},
-    }, indent=1, sort_keys=False) + "\n")
+    }, indent=1, sort_keys=False) + "\n"))
     return path, results[views[-1]]

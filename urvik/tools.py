@@ -17,7 +17,7 @@ def pdk_root() -> Path:
     """$PDK_ROOT with sky130A inside, or ToolMissing naming what is wrong."""
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise ToolMissing("PDK_ROOT is not set: point it at the folder that holds sky130A (e.g. /opt/pdk)")
+        raise ToolMissing("PDK_ROOT is not set: point it at the folder that holds sky130A")
     path = Path(root)
     if not (path / "sky130A").is_dir():
         raise ToolMissing(f"PDK_ROOT={root} has no sky130A folder")
@@ -79,6 +79,19 @@ def check_all() -> list[str]:
     sky130_lib()
     require(*TOOLS)
     return [f"{name}: {version(name)}" for name in TOOLS] + [f"PDK_ROOT: {pdk_root()}"]
+
+
+def kit_version() -> str:
+    """The process kit's identity for reports: open_pdks build and sky130_fd_pr commit from
+    sky130A/.config/nodeinfo.json (no folder of this machine)."""
+    import json
+    info = pdk_root() / "sky130A" / ".config" / "nodeinfo.json"
+    try:
+        d = json.loads(info.read_text())
+        return (f"sky130A: open_pdks {d['build']['open_pdks']}, sky130_fd_pr "
+                f"{d['reference']['sky130_fd_pr'][:12]}")
+    except (OSError, ValueError, KeyError, TypeError) as exc:
+        return f"sky130A: version unknown ({info.name} not readable: {exc.__class__.__name__})"
 
 
 _VERSION_ARGS = {

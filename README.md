@@ -5,7 +5,7 @@ few microseconds, convert, shut down): hand analysis as code, benches over corne
 every figure held against a written specification, layout sign-off and a generated datasheet.
 
 ```sh
-make datasheet   # the main job: set up, characterise every block, write its datasheet
+make datasheet   # the main job: set up, characterise every block, write its datasheet (about 77 min on 6 cores)
 make test        # the test suite (fast tier + tool-backed tier); CI runs this; ends by printing the unmet list
 ```
 
@@ -22,20 +22,14 @@ extracted layout instead of the schematic.
 extracted layout (built from its Magic script, LVS-matched first), holds each row of the frozen
 table against its limit and writes the datasheet with both columns side by side, the commit it
 was made from and its figures as data (`datasheet/data.json`), then samples every row over
-mismatch in both views (below). The committed datasheets ran the post-layout view at the CI corners
-only, and fewer samples than the rule (rrio_amp: `--layout-corners ci --layout-mc-samples 50`
-over 16 rows, 25 min schematic PVT + 72 min schematic Monte Carlo + 54 min post-layout on 8 cores;
-ramp_gen: `--layout-corners ci --layout-mc-samples 20`, 100 min on 5 cores of a shared machine): what
-they leave out is in the unmet list. A run on rrio_amp's G3 (2026-12-17, this machine's 8 cores, every row sampled
-post-layout: 18 rows x 50 samples, with ramp_gen's run beside it) was stopped after its schematic
-view (20 + 75 min): its post-layout Monte Carlo had done 24 of 51 ngspice starts in 85 minutes, the
-swing, THD and CM-sweep batches on the extracted netlist taking over an hour each, and ramp_gen's
-post-layout samples 3.3 minutes each (issue 14). `make test` runs the fast tier, then: the layout
+mismatch in both views (below). It costs about 77 minutes on 6 of this machine's cores for both
+blocks (the committed datasheets, commit 25f55d5, 2026-12-18: rrio_amp 30 min, ramp_gen 46 min;
+`make benchmark` estimates it without running the Monte Carlo, see Speed). `make test` runs the fast tier, then: the layout
 built from its script with zero errors on both DRC decks, a unique LVS match and an extracted
 netlist; the benches and the spec check at the CI corners (tt_27C_3v3, ss_125C_3v0, ff_m40C_3v6
 and a 100-sample fixed-seed Monte Carlo) on the schematic and on the extracted layout; the
-benches against behavioural amplifiers with known answers; and every planted fault (`make
-faults`). Every row must pass at the CI corners, on the schematic and after extraction, or be in
+benches against behavioural amplifiers with known answers; every planted fault (`make
+faults`); and every bench of both blocks with and without each part of the speed recipe (Speed). Every row must pass at the CI corners, on the schematic and after extraction, or be in
 the unmet list. For ramp_gen the corner sets add the kit's passive corners ll/hh/hl/lh (R and C
 low/high, which alone move its slope), and `make test` runs its check at its CI corners (the
 three above plus ll_m40C_3v0 and hh_125C_3v0) on the schematic, with the area from its layout;
@@ -101,52 +95,73 @@ sampled again.
 
 | block | what | status | datasheet |
 |---|---|---|---|
-| rrio_amp | rail-to-rail I/O class-AB amplifier, common-gate compensation (one MIM Cc) | spec frozen (milestone 1); schematic, benches, layout (DRC 0 on both decks, LVS match, 0.02977 mm2) and planted faults done. Datasheet of commit eefc870 (5th iteration): all 20 rows pass over full PVT on the schematic; over mismatch (200 samples a row at its worst corner) 15 of 18 pass: Iq 155.6 uA, GM 9.76 dB and PSRR at DC 57.0 dB (mean -/+ 3 sigma) fail. After extraction at the CI corners 17 of 20 pass (GM 9.43 dB fails, noise not measured); over mismatch (50 samples) PM 57.1 deg, GM, Iq and enable fail. Not shown yet: post-layout full PVT, 200 post-layout samples, several cross-checks (`unmet.yaml`) | [datasheet](blocks/rrio_amp/datasheet.md), [design](blocks/rrio_amp/design.md), [hand analysis](blocks/rrio_amp/hand_report.md), [milestone 1](blocks/rrio_amp/milestone1.md) |
-| ramp_gen | ramp of an 8-bit single-slope ADC: VBE/R bias (pnp_05v5, res_xhigh_po) charging a MIM capacitor, reset/start, buffered by rrio_amp; DNL/INL of every code from a behavioural converter driven by the simulated ramp | spec frozen (milestone 1); schematic, ramp bench and behavioural converter done; layout (rrio_amp placed as its own cell; DRC 0 on both decks, LVS match, 0.0586 mm2). Datasheet of commit 52adcba (mirror copies 2.5/20): all 15 rows pass over full PVT (81 corners) on the schematic; over mismatch (200 samples a row) 14 of 14 pass (slope spread 64.1 % at 3 sigma). After extraction the tt_27C_3v3 run failed (its disabled operating point failed every DC method), so the rows are not measured there; the other CI corners pass; over mismatch (20 samples) 13 of 14 pass, the slope spread not measured. Not shown yet: post-layout over full PVT and the rule's post-layout samples, planted faults, cross-checks (`unmet.yaml`) | [datasheet](blocks/ramp_gen/datasheet.md), [design](blocks/ramp_gen/design.md), [hand analysis](blocks/ramp_gen/hand_report.md), [milestone 1](blocks/ramp_gen/milestone1.md) |
+| rrio_amp | rail-to-rail I/O class-AB amplifier, common-gate compensation (one MIM Cc) | spec frozen (milestone 1); schematic, benches, layout (DRC 0 on both decks, LVS match, 0.02977 mm2) and planted faults done. Datasheet of commit 25f55d5 (5th iteration, both views over full PVT and the rule's Monte Carlo): schematic, all 20 rows pass over full PVT; over mismatch (200 samples a row at its worst corner) 15 of 18 pass: Iq 155.6 uA, GM 9.76 dB and PSRR at DC 57.0 dB (mean -/+ 3 sigma) fail. After extraction, over full PVT 17 of 20 pass: PM 59.33 deg (sf/125 C/3.0 V), enable 2.015 us (sf/-40 C/3.6 V) and GM 9.23 dB (ss/27 C/3.0 V) fail; over mismatch (200 or 50 samples by the rule) 13 of 18 pass: PM, Iq, enable, GM and PSRR at DC fail. Not shown yet: several cross-checks (`unmet.yaml`) | [datasheet](blocks/rrio_amp/datasheet.md), [design](blocks/rrio_amp/design.md), [hand analysis](blocks/rrio_amp/hand_report.md), [milestone 1](blocks/rrio_amp/milestone1.md) |
+| ramp_gen | ramp of an 8-bit single-slope ADC: VBE/R bias (pnp_05v5, res_xhigh_po) charging a MIM capacitor, reset/start, buffered by rrio_amp; DNL/INL of every code from a behavioural converter driven by the simulated ramp | spec frozen (milestone 1); schematic, ramp bench and behavioural converter done; layout (rrio_amp placed as its own cell; DRC 0 on both decks, LVS match, 0.0586 mm2). Datasheet of commit 25f55d5 (both views over full PVT, 81 corners, and the rule's Monte Carlo): schematic, all 15 rows pass; over mismatch (200 samples a row) 14 of 14 pass (slope spread 64.1 % at 3 sigma). After extraction 74 of 81 corners ran and pass every row; at the other 7 (tt, ss at 3.0/3.3 V, ll, hh, hl, lh, all at 27 C) the disabled operating point failed every DC method, so every bench row is not measured (only the area passes); over mismatch 11 of 12 sampled rows pass, the disabled current not measured (one sample's operating point failed), the slope rows not sampled. Not shown yet: planted faults, cross-checks (`unmet.yaml`) | [datasheet](blocks/ramp_gen/datasheet.md), [design](blocks/ramp_gen/design.md), [hand analysis](blocks/ramp_gen/hand_report.md), [milestone 1](blocks/ramp_gen/milestone1.md) |
 
 ## Speed
 
 Every bench batches its analyses in one ngspice start (the loop-gain bench runs 3 common modes x
-(op + 2 AC), the CM sweep 23, the swing bench 31 levels, Monte Carlo all its samples), and runs
-go in parallel over the cores with a progress bar. ngspice is run single-threaded with a passive
+(op + 2 AC), the CM sweep 23, the swing bench 70 levels, Monte Carlo 20 samples a start), and runs
+go in parallel over the cores with a progress bar. ngspice runs single-threaded with a passive
 OpenMP wait policy: its OpenMP threads otherwise spin against each other when several runs share
-few cores (two runs on two cores went from 10 s to 6 minutes each). `make benchmark` times a
-corner set. The committed rrio_amp datasheet's run (commit 811c8b1, 8 cores): **schematic, full
-PVT + Monte Carlo, 363 ngspice starts: 414 s wall**, 2920 s of ngspice time of which 54 % went into
-analyses (a start costs 3.7 s of library load); **post-layout at the CI corners, 25 starts: 476 s
-wall**, 1887 s of ngspice time: the R+C extracted layout (about 2100 R and 1400 C) simulates 3-5x
-slower than the schematic. ramp_gen's (commit f65e995, 4 cores, beside the amplifier's run):
-schematic 81 corners 138 s, post-layout CI corners 149 s. A full post-layout PVT + Monte Carlo
-datasheet run was tried on 2026-12-16: 69 of its 363 starts were done after ~18 minutes on 6 cores,
-with the swing and Monte Carlo benches still ahead, i.e. several hours; it was stopped, so the
-committed datasheets' post-layout columns are at the CI corners (an item of the unmet list).
+few cores (two runs on two cores went from 10 s to 6 minutes each).
 
-CI (`.ci/run` = `make test`, fresh clone, empty HOME, `CI=true`, `taskset -c 0,1`, measured
-2026-12-17 on commit fd923de: **209 tests, all passed, 1586 s of tests, 26.7 min in all** with
-set-up and the unmet list printed at the end; the other six cores were partly busy, so the times
-are an upper bound; `make test` prints the time per test module):
+Each bench also runs a speed recipe that changes where ngspice starts and how it solves, never
+what it solves (`tests/test_speed_recipe.py` runs every bench in both views at its nominal
+corner, its binding corner and one Monte Carlo sample once more with each part taken out of a copy
+of the run folder, and holds every value equal within 0.01 dB, 0.01 deg, 0.05 %):
+
+- **warm-started operating points**: after an op, `source warm.ngs` (`urvik/warmstart.py`) makes
+  its solution every MOSFET's first Newton iterate in the next op; BSIM4's own first iterate never
+  converged by plain Newton on rrio_amp, so every op stepped gmin (630 iterations on its extracted
+  layout) where a warm one takes 3-15. `reset` (a new Monte Carlo draw) drops it: the first op of
+  each sample starts cold;
+- **the corner's one section of the kit's library** (`sky130_<section>.lib.spice` in the run
+  folder, the same kit files): 0.15 s a start instead of 3.4-5 s;
+- **KLU** (`.option klu`) except in noise (ngspice refuses it) and start-up (it moved the disabled
+  current by 0.11 %); ramp_gen's bench solves its disabled operating point with the default solver
+  and its transient under KLU;
+- **`.save`** of what each deck reads instead of `.save all`;
+- the **CM sweep**'s AC runs stop at 10 Hz (it reads the DC gain), and **THD** integrates the
+  second of 2 periods at 50 ns instead of the last of 5 at 20 ns.
+
+Per run on the extracted layout (tt 27 C, this machine): rrio_amp's loop gain 2.0 s, CM sweep
+4.2 s, swing 6.9 s, THD 8.0 s, slew 6.3 s, start-up 5.5 s (27.7, 153.7, 298.8, 116.3, 21.9 and
+10.9 s before); ramp_gen's conversion 17-19 s (75 s before; a 38 us transient at a 5 ns step).
+
+`make benchmark` runs every view's full PVT set of both blocks, timed, and prices the datasheet
+job's Monte Carlo at the rule's sample counts from those runs (`urvik/benchmark.py`). The
+committed datasheets' job (commit 25f55d5, 2026-12-18, on 6 of this machine's 8 cores while CI
+ran on the other two; 76.7 min in all with the hand analysis, layout builds and plots) and
+`make benchmark`'s estimate of it (BENCHLINE):
+
+| block, view | full PVT: runs, wall, ngspice time | Monte Carlo: samples, wall, ngspice time | benchmark's estimate of the view's job |
+|---|---|---|---|
+| rrio_amp, schematic | 363, 92 s, 374 s | 3,200, 215 s, 1,253 s | EST1 |
+| rrio_amp, post-layout | 363, 425 s, 1,812 s | 2,200, 990 s, 5,793 s | EST2 |
+| ramp_gen, schematic | 81, 41 s, 237 s | 1,800, 829 s, 4,865 s | EST3 |
+| ramp_gen, post-layout | 81 (7 failed: their disabled operating point), 262 s, 1,339 s | 550, 1,713 s, 8,984 s | EST4 |
+
+The target the speed issue set, both blocks' whole job within 25 minutes on 8 cores, is not met:
+24,657 s of ngspice time, about 58 minutes on 8 cores at the parallel efficiency this run had
+(the estimate's figure: EST8). Before the recipe the same job did not finish: rrio_amp's post-layout
+Monte Carlo alone had done 24 of 51 starts in 85 minutes. rrio_amp is 37 % of it now (9,232 s);
+ramp_gen's Monte Carlo is 56 %: 1,800 schematic samples at 2.7 s and 550 post-layout samples at
+16 s, each one conversion, a 38 us transient at a 5 ns maximum step (7,700 time points; at 20 ns
+the INL at the clock edges moved from 0.036 to 0.051 LSB, so the step stays).
+
+CI (`.ci/run` = `make test`, fresh clone, empty HOME, `CI=true`, `taskset -c 0,1`; rehearsal on commit 25f55d5, 2026-12-17, before the datasheets were regenerated: 332 passed and 1 failed (the staleness test: the datasheets were older than the benches), 28.8 min of tests, while the datasheet job ran on the other six cores; `make
+test` prints the time per test module):
 
 | test module (what it runs) | 2 cores |
 |---|---|
-| test_benches: rrio_amp's benches and spec check at the CI corners on the schematic and on the R+C extracted layout (layout built, DRC, LVS, PEX first), the ideal-amplifier benches | 1217 s |
-| test_faults: 15 planted faults (3 schematic kinds, 4 layout kinds x 3 seeded places) | 162 s |
-| test_ramp_tools: ramp_gen's spec check at its five CI corners, hand analysis, CLI | 62 s |
-| test_bench_honesty: the benches on behavioural amplifiers that fail to settle, never cross 0 dB or -180 deg, fail at one common mode | 31 s |
-| test_ngspice, test_hand_rrio, test_ramp_signoff, test_signoff, test_area_crosscheck, test_cli, test_dut, test_cg_bias, fast tier | about 115 s |
-| **total** (with set-up) | **26.7 min**, within the 60-minute budget |
-
-The layout view dominates: the swing bench steps 20 mV within 0.5 V of each rail (gap-free,
-about 70 points), which on the extracted netlist costs several minutes per corner.
-
-Monte Carlo of every row (committed datasheets, 2026-12-17): rrio_amp's schematic, 18 rows x 200
-samples at 17 (bench, corner) pairs, **72 min wall on 8 cores** (23,357 s of ngspice time; the
-swing bench is the largest share) after a 25-minute full-PVT run; its post-layout view, 16 rows x
-50 samples at the CI corners' worst-corner set, 42 min (ramp_gen's run shared the machine).
-ramp_gen's (commit 52adcba): schematic, 14 rows x 200 samples at 10 corners, 34 min on 5 cores
-(9,812 s of ngspice time); post-layout, 20 samples at each, 68 min (17,533 s: about 75 s a sample,
-10x the schematic's). Batching samples (20 a start)
-cut the ngspice time 2.8x against one start a sample (measured on a 20-sample run of every
-rrio_amp row: 4,784 s -> 1,710 s).
+| test_speed_recipe: every bench of both blocks, both views, at 3 points, with and without each part of the recipe (76 comparisons) | 1162 s |
+| test_benches: rrio_amp's benches and spec check at the CI corners on the schematic and on the R+C extracted layout (layout built, DRC, LVS, PEX first), the ideal-amplifier benches | 172 s |
+| test_ngspice: the runner on good and failing decks (one deck whose operating point no DC method finds takes most of it) | 163 s |
+| test_faults: 15 planted faults (3 schematic kinds, 4 layout kinds x 3 seeded places) | 90 s |
+| test_mismatch_tools: samples reproducible by seed, CI's short run at the binding rows against the datasheet's samples | 47 s |
+| the others (sign-off of both layouts, ramp_gen's CI check, hand analysis, CLI, fast tier) | about 95 s |
+| **total** (with set-up) | **about 31 min**, within the 60-minute budget |
 
 ## Tree
 
@@ -158,6 +173,8 @@ unmet.yaml               the unmet list: what is not met or not built (make test
 urvik/                   shared by every block
   cli.py                 `urvik env|spec|hand|milestone|check|datasheet|benchmark|run|drc|lvs|pex|signoff|faults|unmet|release`
   ngspice.py             batch runs, one folder each under build/, parallel, timeouts, error reading
+  warmstart.py           warm.ngs: a solved operating point as every MOSFET's first Newton iterate next time
+  benchmark.py           `urvik benchmark`: every view's full PVT timed, the datasheet job's Monte Carlo priced
   bench.py               xschem batch netlisting of benches, (bench x corner) jobs, per-bench reducers
   dut.py                 the device under test: netlist + subcircuit + pin map -> urvik_dut wrapper
   check.py               worst value per row over corners, margin, PASS/FAIL/NOT MEASURED, JSON under build/
@@ -171,7 +188,7 @@ urvik/                   shared by every block
   milestone.py           milestone1.md: written once, then holds spec.yaml frozen
   handcalc.py            hand-analysis math: Pelgrom, loop metrics, eqs. (4)-(7) and the model with C1
   hand.py, datasheet.py  drivers: per-block hand analysis, datasheet writer (plots, per-corner tables, commit)
-  tools.py, report.py    tool/kit checks with version lines; atomic file writes
+  tools.py, report.py    tool/kit checks with version lines; the kit library's one-section file; atomic writes
 blocks/rrio_amp/
   spec.yaml              the specification table (data): brief figure, limit, unit, condition, reason
   milestone1.md          frozen record of milestone 1 (generated once)
@@ -197,16 +214,20 @@ blocks/ramp_gen/         the same layout of files (mag/ramp_gen.tcl places rrio_
                          currents); ramp.txt, the waveform the behavioural converter reads
 tests/                   test_*.py; cases/ holds inputs the project wrote (decks, behavioural amplifiers
                          with known answers, malformed specs, netgen/KLayout report samples, a small .mag);
-                         a session guard fails the run if any test changed a tracked file
+                         speed_recipe.py takes one part of the speed recipe out of a run folder's copy
+                         (test_speed_recipe.py); a session guard fails the run if any test changed a
+                         tracked file
 build/                   everything generated (git-ignored; URVIK_BUILD=<folder> puts it elsewhere)
 ```
 
 ## Running a deck by hand
 
 `urvik run <deck> --corners tt_27C_3v3,ss_125C_3v0 --param name=value` lays out
-`build/runs/<deck>/<corner>/` with `corner.spice` (the kit's combined library section,
-temperature, `vdd`), `params.spice`, `dut.spice` and `.spiceinit`; `cd` there and
-`ngspice <deck>` to open it interactively. Every bench run leaves such a folder under
+`build/runs/<deck>/<corner>/` with `corner.spice` (temperature, `vdd`, and the corner's section
+of the kit's combined library, loaded from `sky130_<section>.lib.spice` beside it: that one
+section's `.include`s of the kit's own files, 0.15 s to load instead of 3.4-5 s for the whole
+library), `params.spice`, `dut.spice`, `warm.ngs` (the warm start a bench sources after an
+operating point) and `.spiceinit`; `cd` there and `ngspice <deck>` to open it interactively. Every bench run leaves such a folder under
 `build/rrio_amp/runs/<bench>/<corner>_<bench>/`. Every run has a folder of its own (a corner
 named twice runs once; two identical jobs get `<corner>` and `<corner>_2`). Ctrl-C kills the
 running ngspice and starts no queued one; a killed run leaves no log or result that reads as

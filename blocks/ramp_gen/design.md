@@ -176,6 +176,22 @@ builds it under build/ramp_gen/signoff/, after running rrio_amp's own script the
   iteration stop in a different state); the other 76 corners give 0.2-4 nA. To be settled before
   the post-layout full-PVT column is committed (a transient into the disabled state, or nodesets).
 
+## The bench's speed (issue 24, 2026-12-17; commits 62a7350, 45a03fd)
+
+One conversion is a 38 us transient at a 5 ns maximum step: 7,700 time points, 3,710 equations
+on the extracted layout. Measured on this machine (extracted layout, ss 125 C 3.0 V): 17-19 s a
+run with the recipe, 43-44 s without KLU, 22-26 s without the one-section library; the warm start
+gains nothing here (the transient, not the operating point, is the cost), and the run was 75 s a
+sample before. The solvers: the disabled operating point with ngspice's default one, the transient
+under KLU (`option klu` in the control block). Under KLU from the start, the cold disabled op failed
+every DC method on the schematic at ff -40 C 3.3 V, where the default solver converges; on the
+extracted layout at tt 27 C it is the other way round (the default solver fails there, the known
+failure below). The step stays: at 20 ns the schematic's INL at the clock edges moved from 0.036 to
+0.051 LSB and the major codes' DNL from 0.0013 to 0.027 LSB (tt 27 C). The converter's INL from the
+written waveform has a numerical floor of about 0.006 LSB at 5 ns (extracted layout, tt_mm -40 C
+3.0 V, seed 20261216: 0.3259 LSB under KLU, 0.3315 with the default solver, 0.3259 with either at
+2.5 ns); the recipe's equality test allows 0.01 LSB on LSB-valued figures for that reason.
+
 ## Status and what is left
 
 - From the committed datasheet (commit 52adcba, `urvik datasheet ramp_gen --layout-corners ci

@@ -1,7 +1,8 @@
 # rrio_amp: design reasoning
 
 Rail-to-rail input/output class-AB amplifier with common-gate (current-buffer) frequency
-compensation after reference 000 (Fig. 1, eqs. 1-7), in `sky130_fd_pr__{n,p}fet_g5v0d10v5` at
+compensation after "A Rail-to-Rail Input/Output Amplifier Using Common-Gate Frequency
+Compensation" (Fig. 1, eqs. (1)-(7)), in `sky130_fd_pr__{n,p}fet_g5v0d10v5` at
 3.3 V with one `cap_mim_m3_1` as Cc. Sizes live in `sizing.yaml` (one row per device role, read by
 the hand analysis now and by the schematic later); the figures quoted here come from
 `hand_report.md` (generated) and the frozen table in `milestone1.md`.
@@ -366,13 +367,14 @@ re-applied: a well that stays bootstrapped, or a reason the ramp can afford it.
 
 ## Status against the frozen table
 
-From the committed datasheet (commit eefc870, `urvik datasheet rrio_amp --layout-corners ci
---layout-mc-rows <16 rows> --layout-mc-samples 50`; the 5th-iteration design, g1 above). Every
-figure below is that run's.
+From the committed datasheet (commit 25f55d5, 2026-12-18, `urvik datasheet rrio_amp`: both views
+over full PVT and the rule's Monte Carlo, the first datasheet with the post-layout view over full
+PVT; the 5th-iteration design, g1 above). Every figure below is that run's.
 
-**Schematic, full PVT (45 corners): all 20 rows pass.** DC gain 86.3 dB (sf/125 C/3.0 V), UGB
-11.69 MHz (fs/125 C/3.0 V), PM 65.2 deg (sf/125 C/3.0 V), GM 10.52 dB (ss/27 C/3.6 V), UGB at the
-range ends 6.35 MHz (fs/125 C/3.0 V), Iq 139.6 uA (ff/-40 C/3.6 V), enable 1.86 us
+**Schematic, full PVT (45 corners): all 20 rows pass** (the same figures as the datasheet of
+commit eefc870 to the digits shown, the THD within 0.002 dB): DC gain 86.3 dB (sf/125 C/3.0 V),
+UGB 11.69 MHz (fs/125 C/3.0 V), PM 65.2 deg (sf/125 C/3.0 V), GM 10.52 dB (ss/27 C/3.6 V), UGB at
+the range ends 6.35 MHz (fs/125 C/3.0 V), Iq 139.6 uA (ff/-40 C/3.6 V), enable 1.86 us
 (sf/-40 C/3.6 V), swing 91.95 % (sf/125 C/3.0 V), offset 4.37 mV (ss_mm/125 C/3.0 V), area
 0.02977 mm2.
 
@@ -380,27 +382,29 @@ range ends 6.35 MHz (fs/125 C/3.0 V), Iq 139.6 uA (ff/-40 C/3.6 V), enable 1.86 
 Fail: Iq 155.6 uA (140.2 + 3 x 5.13, ff_mm/-40 C/3.6 V; 2 of 200 samples above 150), GM 9.76 dB
 (10.49 - 3 x 0.245, ss_mm/27 C/3.6 V; 4 samples below 10), PSRR at DC 57.0 dB (89.2 - 3 x 10.7;
 no sample below 75.4 dB: the long upper tail of a rejection in dB). Least margin among the
-passing rows: PM 63.4 deg, swing 90.8 %, CMRR at DC 61.2 dB, range-end UGB 6.29 MHz, enable
-1.89 us.
+passing rows: swing 90.8 %, CMRR at DC 61.2 dB, range-end UGB 6.29 MHz, enable 1.89 us, PM
+63.4 deg.
 
-**Post-layout (R+C extraction, LVS-matched) at the CI corners: 17 of 20 rows pass.** GM 9.43 dB
-at ss/125 C/3.0 V fails (the 4th iteration's extracted layout had 11.4 dB there); PM 61.3 deg and
-enable 1.98 us at the same corner pass with little margin; the two noise rows are not measured
-(that run used ngspice's KLU solver, which refuses noise analysis; the kit no longer sets it).
-**Post-layout over mismatch (50 samples, 16 rows; the rule asks 200 for the tight ones):** PM
-57.1 deg (59.3 - 3 x 0.73, sf_mm/125 C/3.0 V: its mean is below 60), GM 8.65 dB, Iq 155.9 uA and
-enable 2.04 us (2.018 mean at sf_mm/-40 C/3.6 V) fail; swing 90.8 %, UGB 11.3 MHz, range-end UGB
-6.22 MHz, DC gain 83.7 dB pass.
+**Post-layout (R+C extraction, LVS-matched), full PVT: 17 of 20 rows pass.** PM 59.33 deg at
+sf/125 C/3.0 V (65.25 on the schematic there; its range-end part 64.0), enable 2.015 us at
+sf/-40 C/3.6 V and GM 9.23 dB at ss/27 C/3.0 V fail. None of these corners had run on the
+extracted layout before: the earlier datasheets' post-layout view covered the CI corners only,
+where GM failed (9.43 dB at ss/125 C/3.0 V) and PM passed (61.3 deg).
+**Post-layout over mismatch (the rule's counts: 200 samples for the rows tight on the schematic,
+50 for the others): 13 of 18 pass.** Fail: PM 56.69 deg (59.31 - 3 x 0.87, sf_mm/125 C/3.0 V),
+Iq 156.7 uA, enable 2.040 us (mean 2.018), GM 7.75 dB (9.25 - 3 x 0.50, ss_mm/27 C/3.0 V) and
+PSRR at DC 54.0 dB (no sample below 75.0 dB). Noise, THD, swing, UGB and the rejections at 100 kHz
+pass; the noise rows are measured post-layout for the first time (the noise deck runs without
+KLU).
 
-**What this iteration bought and cost.** Over mismatch on the schematic Iq went from 172.5 to
-155.6 uA, swing from 88.2 to 90.8 % (pass), GM from 9.46 to 9.76 dB. After extraction the wider
-M11/M12 and M15/M16 load GN and GP: PM and GM at ss/125 C/3.0 V fell from 64.6 / 11.4 to
-61.3 / 9.4. Neither design meets every row over mismatch after extraction; the unmet list holds
-each failing row with the attempts above.
+**What binds now.** Phase and gain margin after extraction, at corners the layout had not run
+before; the enable time at sf/-40 C/3.6 V (0.015 us over on the layout, 0.14 us under on the
+schematic), and Iq over mismatch. Next: the rrio_amp design issue (PM and GM after extraction at
+the layout's own worst corners, over mismatch), after the Monte Carlo statistics issue (PSRR at DC
+fails on the statistic of a dB figure, not on any sample).
 
-**Not shown yet** (each an entry of `unmet.yaml`): the post-layout view over full PVT; 200
-post-layout samples of the tight rows and any of THD and input range; an independent cross-check
-of several reported figures; a hand prediction for the planted common-gate fault.
+**Not shown yet** (each an entry of `unmet.yaml`): an independent cross-check of several reported
+figures; a hand prediction for the planted common-gate fault.
 
 **Extraction trap found on the way** (urvik/signoff.py `fix_coupling_double_count`): Magic's
 extresist adds each coupling capacitor of a net to the net's capacitance to substrate and
@@ -468,6 +472,39 @@ of it and of the schematic), at 3.0 V where the rows bind; the datasheet gives t
   shrinking row 2 or putting the MIM over active devices; (b) input-pair
   current that tracks temperature (a constant-gm bias instead of mirroring IBIAS), which changes the
   block's bias interface and is a design decision for the brief's owner, not a sizing step.
+
+## The benches' speed recipe (issue 24, 2026-12-17; commits 62a7350, 45a03fd, 25f55d5)
+
+Nothing of the circuit changed; what changed is where ngspice starts and how it solves. Measured on
+this machine with the extracted layout at tt 27 C (seconds per run; `tests/test_speed_recipe.py`
+prints the same pairs at its points): loop gain 2.0 s (5.7 s without the warm start), CM sweep
+4.2 s (39 s without the warm start), swing 6.9 s (90 s without the warm start), THD 8.0 s (39 s
+over 5 periods at 20 ns), slew 6.3 s (15 s without KLU), start-up 5.5 s, noise 1.7 s (4.6 s
+without the warm start), PSRR/CMRR 1.0 s. With none of the parts the issue's own measurement gave
+27.7, 153.7, 298.8, 116.3, 21.9, 10.9, 8.0 and 7.5 s.
+
+- **Warm start** (`urvik/warmstart.py`, `source warm.ngs` after an op in every deck with more than
+  one operating point). BSIM4's default first iterate never converged by plain Newton on this
+  amplifier: every op fell back to gmin stepping, 630 iterations on the extracted layout. From the
+  previous solution an op takes 3-15. Two traps on the way: BSIM4 reports a p-channel device's vds,
+  vgs, vbs with the sign turned, and with the values written back unturned every later op still
+  stepped gmin (630 iterations, no gain); and the loop-gain bench went straight from the low end of
+  the input range (0.2 V) to the high end (3.1 V), where Newton from the other pair's state failed
+  and fell back to gmin stepping (1,089 iterations): it now visits them in ascending order, through
+  mid-range. The bench's clamp diode carries `off`.
+- **One-section library**: 0.15 s a start instead of 3.4-5 s (the same kit files).
+- **KLU** in every deck but noise (ngspice 45 refuses it) and start-up (it moved the disabled
+  current by 0.11 %: 0.184464 -> 0.184265 nA on the extracted layout at tt 27 C).
+- **`.save`** of what each deck reads (a noise analysis saves nothing unless its own vectors are
+  named: `inoise_spectrum inoise_total`).
+- **CM sweep** AC to 10 Hz (it reads only the DC gain and the offset); **THD** over the second of 2
+  periods at 50 ns instead of the last of 5 at 20 ns: the THD moved 0.0017 dB (tt, extracted
+  layout), the bench's floor (the input's own THD through the same integration) rose from -164 to
+  -137 dB, still more than 40 dB below every figure (a test holds that).
+
+The test runs every bench at the nominal corner, its binding corner and one Monte Carlo sample, in
+both views, with each part taken out of a copy of the run folder, and holds every value equal
+within 0.01 dB, 0.01 deg and 0.05 % (1 uV for offsets, 0.1 pA for the disabled current).
 
 ## Known weak spots to watch in simulation
 
