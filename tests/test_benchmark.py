@@ -50,13 +50,17 @@ def test_each_group_is_priced_at_its_bench_and_corner_and_the_wall_time_at_its_c
         hand_total += cost
     assert n == sum(g["n"] for g in p.groups.values()) == RULE.samples["schematic"] * len(p.groups)
     assert total == pytest.approx(hand_total)
-    assert wall == pytest.approx(max(hand_total / cores, MC_BATCH * (10.0 - load) + load))
+    longest = MC_BATCH * (10.0 - load) + load                     # a batch of the slowest group
+    assert hand_total / cores > longest and wall == pytest.approx(hand_total / cores)
 
 
-def test_the_wall_estimate_is_never_below_the_longest_batch():
-    """One slow group on many cores: the estimate is that group's longest batch, not total / cores."""
+@pytest.mark.parametrize("slow", [("startup", "ff_m40C_3v6"), ("loopgain", "ss_125C_3v0"), ("thd", "ss_125C_3v0")])
+def test_the_wall_estimate_is_never_below_the_longest_batch(slow):
+    """One slow group on many cores, first, in the middle or last of the plan: the estimate is that
+    group's longest batch, not total / cores (and not another group's batch)."""
     times = {(b, "ss_125C_3v0"): 1.0 for b in BENCHES if b != "offset_mc"}
-    times[("startup", "ff_m40C_3v6")] = 1000.0
+    times[("startup", "ff_m40C_3v6")] = 1.0
+    times[slow] = 1000.0
     _, total, wall, _ = benchmark.estimate_mc("rrio_amp", "schematic", _rows(), _runs(times), 0.5, 10_000, None)
     assert wall == pytest.approx(MC_BATCH * 999.5 + 0.5) and wall > total / 10_000
 

@@ -100,6 +100,14 @@ def test_a_deck_without_a_part_cannot_be_compared_for_it(tmp_path):
             sr.PATCH[part](tmp_path, "d.spice")
 
 
+def test_a_run_that_failed_on_either_side_fails_the_comparison():
+    b = next(x for x in load_block("rrio_amp").BENCHES if x.name == "psrr_cmrr")
+    from urvik.errors import SimulationError
+    for fast, plain in ((SimulationError("x: source stepping failed"), None), (None, SimulationError("y: crashed"))):
+        with pytest.raises(AssertionError, match="failed: [xy]"):
+            sr.pair("w", "klu", b, parse(NOMINAL), fast, Path("."), plain, Path("."))
+
+
 def test_differences_catch_a_change_past_each_tolerance_and_pass_one_inside():
     for key, ref, inside, past in (("pm_deg", 63.0, 63.009, 63.011), ("gain_db", 60.0, 60.009, 60.011),
                                    ("iq_ua", 131.5, 131.5 * 1.00049, 131.5 * 1.00051),

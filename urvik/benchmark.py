@@ -96,7 +96,7 @@ def run(block: str, which: str, views: list[str], n_jobs: int | None, progress: 
 
 
 def line(v: ViewCost) -> str:
-    return (f"{v.block} {v.view}: {v.corners} PVT {v.runs} runs"
+    return (f"{v.block} {v.view}: {v.corners} PVT {v.runs + v.failed_runs} runs"
             + (f" ({v.failed_runs} failed)" if v.failed_runs else "")
             + f" in {v.wall_s:.0f} s wall on {v.cores} cores, {v.ngspice_s:.0f} s of ngspice time, "
             f"{v.analysis_share:.0%} of it in analyses (library load {v.load_s:.2f} s a start); Monte Carlo by the "

@@ -125,6 +125,12 @@ of the run folder, and holds every value equal within 0.01 dB, 0.01 deg, 0.05 %)
 - the **CM sweep**'s AC runs stop at 10 Hz (it reads the DC gain), and **THD** integrates the
   second of 2 periods at 50 ns instead of the last of 5 at 20 ns.
 
+The datasheet run with the recipe (commit 25f55d5) repeated the schematic views of the datasheets
+before it (commits eefc870 and 52adcba) seed by seed: every row's worst PVT value within 0.05 %
+at the same corner, every row's mean -/+ 3 sigma over its 200 samples within 0.02 %; of 6,400
+single samples the largest changes were 0.58 % in an enable time (a band-entry crossing) and
+0.0074 LSB in ramp_gen's converter INL (its numerical floor at a 5 ns step).
+
 Per run on the extracted layout (tt 27 C, this machine): rrio_amp's loop gain 2.0 s, CM sweep
 4.2 s, swing 6.9 s, THD 8.0 s, slew 6.3 s, start-up 5.5 s (27.7, 153.7, 298.8, 116.3, 21.9 and
 10.9 s before); ramp_gen's conversion 17-19 s (75 s before; a 38 us transient at a 5 ns step).
@@ -133,35 +139,37 @@ Per run on the extracted layout (tt 27 C, this machine): rrio_amp's loop gain 2.
 job's Monte Carlo at the rule's sample counts from those runs (`urvik/benchmark.py`). The
 committed datasheets' job (commit 25f55d5, 2026-12-18, on 6 of this machine's 8 cores while CI
 ran on the other two; 76.7 min in all with the hand analysis, layout builds and plots) and
-`make benchmark`'s estimate of it (BENCHLINE):
+`make benchmark`'s estimate of it (`make benchmark` on commit f82409c, 2026-12-18, the same 6 cores: 77.9 min in all; it also found the same 7 failing post-layout corners and exits 1 for them):
 
 | block, view | full PVT: runs, wall, ngspice time | Monte Carlo: samples, wall, ngspice time | benchmark's estimate of the view's job |
 |---|---|---|---|
-| rrio_amp, schematic | 363, 92 s, 374 s | 3,200, 215 s, 1,253 s | EST1 |
-| rrio_amp, post-layout | 363, 425 s, 1,812 s | 2,200, 990 s, 5,793 s | EST2 |
-| ramp_gen, schematic | 81, 41 s, 237 s | 1,800, 829 s, 4,865 s | EST3 |
-| ramp_gen, post-layout | 81 (7 failed: their disabled operating point), 262 s, 1,339 s | 550, 1,713 s, 8,984 s | EST4 |
+| rrio_amp, schematic | 363, 92 s, 374 s | 3,200, 215 s, 1,253 s | 5.5 min (measured 5.1) |
+| rrio_amp, post-layout | 363, 425 s, 1,812 s | 2,200, 990 s, 5,793 s | 24.2 min (measured 23.6) |
+| ramp_gen, schematic | 81, 41 s, 237 s | 1,800, 829 s, 4,865 s | 15.1 min (measured 14.5) |
+| ramp_gen, post-layout | 81 (7 failed: their disabled operating point), 262 s, 1,339 s | 550, 1,713 s, 8,984 s | 33.1 min (measured 32.9) |
 
 The target the speed issue set, both blocks' whole job within 25 minutes on 8 cores, is not met:
 24,657 s of ngspice time, about 58 minutes on 8 cores at the parallel efficiency this run had
-(the estimate's figure: EST8). Before the recipe the same job did not finish: rrio_amp's post-layout
+(the benchmark's estimate: 77.9 min on 6 cores). Before the recipe the same job did not finish: rrio_amp's post-layout
 Monte Carlo alone had done 24 of 51 starts in 85 minutes. rrio_amp is 37 % of it now (9,232 s);
 ramp_gen's Monte Carlo is 56 %: 1,800 schematic samples at 2.7 s and 550 post-layout samples at
 16 s, each one conversion, a 38 us transient at a 5 ns maximum step (7,700 time points; at 20 ns
 the INL at the clock edges moved from 0.036 to 0.051 LSB, so the step stays).
 
-CI (`.ci/run` = `make test`, fresh clone, empty HOME, `CI=true`, `taskset -c 0,1`; rehearsal on commit 25f55d5, 2026-12-17, before the datasheets were regenerated: 332 passed and 1 failed (the staleness test: the datasheets were older than the benches), 28.8 min of tests, while the datasheet job ran on the other six cores; `make
-test` prints the time per test module):
+CI (`.ci/run` = `make test`, fresh clone, empty HOME, `CI=true`, `taskset -c 0,1`; commit f82409c,
+2026-12-18, while `make benchmark` ran on the other six cores: **340 tests, all passed, 29.2 min of
+tests, 29.4 min in all** with set-up and the unmet list printed at the end; `make test` prints
+the time per test module):
 
 | test module (what it runs) | 2 cores |
 |---|---|
-| test_speed_recipe: every bench of both blocks, both views, at 3 points, with and without each part of the recipe (76 comparisons) | 1162 s |
-| test_benches: rrio_amp's benches and spec check at the CI corners on the schematic and on the R+C extracted layout (layout built, DRC, LVS, PEX first), the ideal-amplifier benches | 172 s |
+| test_speed_recipe: every bench of both blocks, both views, at 3 points, with and without each part of the recipe (76 comparisons) | 1196 s |
+| test_benches: rrio_amp's benches and spec check at the CI corners on the schematic and on the R+C extracted layout (layout built, DRC, LVS, PEX first), the ideal-amplifier benches | 163 s |
 | test_ngspice: the runner on good and failing decks (one deck whose operating point no DC method finds takes most of it) | 163 s |
-| test_faults: 15 planted faults (3 schematic kinds, 4 layout kinds x 3 seeded places) | 90 s |
-| test_mismatch_tools: samples reproducible by seed, CI's short run at the binding rows against the datasheet's samples | 47 s |
-| the others (sign-off of both layouts, ramp_gen's CI check, hand analysis, CLI, fast tier) | about 95 s |
-| **total** (with set-up) | **about 31 min**, within the 60-minute budget |
+| test_faults: 15 planted faults (3 schematic kinds, 4 layout kinds x 3 seeded places) | 89 s |
+| test_mismatch_tools: samples reproducible by seed, CI's short run at the binding rows against the datasheet's samples | 45 s |
+| the others (sign-off of both layouts, ramp_gen's CI check, hand analysis, CLI, fast tier) | about 93 s |
+| **total** (with set-up) | **29.4 min**, within the 60-minute budget |
 
 ## Tree
 

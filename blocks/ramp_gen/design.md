@@ -194,10 +194,11 @@ written waveform has a numerical floor of about 0.006 LSB at 5 ns (extracted lay
 
 ## Status and what is left
 
-- From the committed datasheet (commit 52adcba, `urvik datasheet ramp_gen --layout-corners ci
-  --layout-mc-samples 20`), with the 5th-iteration amplifier as its buffer. Schematic, full PVT
-  (81 corners): every row of the frozen table passes, the area from the layout's bounding box
-  (0.0586 mm2; hand estimate 0.051).
+- From the committed datasheet (commit 25f55d5, 2026-12-18, `urvik datasheet ramp_gen`: both
+  views over full PVT, 81 corners, and the rule's Monte Carlo; the first with the post-layout view
+  over full PVT), with the 5th-iteration amplifier as its buffer. Schematic, full PVT: every row
+  of the frozen table passes, the area from the layout's bounding box (0.0586 mm2; hand estimate
+  0.051); the figures equal those of the datasheet of commit 52adcba.
 - Over mismatch on the schematic (200 samples a row at its worst PVT corner, mean -/+ 3 sigma):
   **14 of 14 sampled rows pass**. The slope spread, which failed with the 2/8 mirror (69.5 % at
   3 sigma, 30 samples), is 59.35 + 3 x 1.58 = 64.1 % [63.6, 64.6] at ll_mm/-40 C/3.6 V (worst
@@ -206,13 +207,23 @@ written waveform has a numerical floor of about 0.006 LSB at 5 ns (extracted lay
   and the ramp source MPRT (29 %); the kit's mismatch also moves R1's body (4.64 %/sqrt(W L) in the
   xhigh_po model), which alone leaves about 0.8-0.9 % points of sigma: below that only a larger R1
   helps, and C1's row has no width for it.
-- Post-layout at the CI corners: the run at tt_27C_3v3 failed. The bench's first analysis, the
-  disabled operating point, failed every DC method on the extracted netlist there (gmin and source
-  stepping); the kit now ends such a run (before, ngspice's transient fallback printed a number that
-  is no DC solution: -53 to +57 uA as the disabled current at sf_mm 27 C 3.6 V for 18 of 20
-  seeds). The 1e15 Ohm shunts that let those seeds converge (0.36 nA mean) did not help at tt.
-  Every other CI corner passes every row; the rows are not measured at tt, and with it the slope
-  spread (measured against the tt slope). Next: a disabled operating point that converges (below).
+- Post-layout over full PVT: 74 of 81 corners ran and every row passes there (INL 0.436 LSB at
+  ll/-40 C/3.0 V, start-up 3.54 us and reset 1.135 us at hh/125 C/3.0 V, end 2.359 V, IDD
+  202 uA). At the other 7, all at 27 C (tt, ss at 3.0 and 3.3 V, ll, hh, hl, lh at 3.3 V), the
+  bench's first analysis, the disabled operating point, failed every DC method on the extracted
+  netlist (gmin and source stepping); the kit ends such a run (before, ngspice's transient fallback
+  printed a number that is no DC solution: -53 to +57 uA as the disabled current at sf_mm 27 C
+  3.6 V for 18 of 20 seeds). So every bench row is not measured post-layout, and the slope rows
+  (measured against the tt slope) have no figure at all. The earlier datasheets ran only the CI
+  corners, where tt was the one failure. Next (issue 25): a disabled operating point that
+  converges for any netlist and draw. The 1e15 Ohm shunts did not help at these corners; at tt
+  27 C the op converged under KLU, which failed it on the schematic at ff -40 C 3.3 V ('The bench's
+  speed' above).
+- Post-layout over mismatch (the rule's counts: 50 samples, 200 for the rows tight on the
+  schematic): 11 of 12 sampled rows pass (INL 0.565 LSB, start-up 3.64 us, reset 1.16 us,
+  IDD 219 uA at 3 sigma); the disabled current is not measured (49 of 50 samples: seed 20261255's
+  operating point at sf_mm 27 C 3.6 V failed), the slope error and spread are not sampled (no
+  post-layout PVT figure to take their worst corner from).
 - With G3, rrio_amp's next design (drawn at commit a6b2e12, then reverted; rrio_amp's design.md,
   'G3 drawn and run'), this block's schematic view passed again over full PVT (15 of 15 rows) and
   mismatch (14 of 14 at 200 samples), but its INL doubled: 0.88 LSB at ll/-40 C/3.0 V, 0.993 LSB
@@ -227,12 +238,8 @@ written waveform has a numerical floor of about 0.006 LSB at 5 ns (extracted lay
   and the conversion with it. What would help: an operating point that converges for any draw
   (nodesets from the schematic's disabled solution, or entering the disabled state by a transient
   from an enabled start).
-- Over mismatch after extraction (20 samples, the rule asks 50, and 200 for the binding rows):
-  13 of 14 rows pass (slope error 6.1 %, start-up 3.65 us, disabled current 0.42 nA at 3 sigma);
-  the slope spread is not measured (its tt reference above).
-- What is not yet shown is in the unmet list (`unmet.yaml`): the post-layout view over full PVT,
-  the samples the rule asks for after extraction, planted faults, and an independent cross-check
-  of every figure but the area.
+- What is not yet shown is in the unmet list (`unmet.yaml`): the post-layout rows at the 7
+  corners above, planted faults, and an independent cross-check of every figure but the area.
 - The layout is generated against rrio_amp's committed (5th-iteration) layout; `make layout-tcl`
   regenerates it after any change of the amplifier's layout, and a test fails on a stale script.
 - Not run: supply ramp-up with EN already high, the comparator's own input

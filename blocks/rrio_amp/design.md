@@ -504,7 +504,13 @@ without the warm start), PSRR/CMRR 1.0 s. With none of the parts the issue's own
 
 The test runs every bench at the nominal corner, its binding corner and one Monte Carlo sample, in
 both views, with each part taken out of a copy of the run folder, and holds every value equal
-within 0.01 dB, 0.01 deg and 0.05 % (1 uV for offsets, 0.1 pA for the disabled current).
+within 0.01 dB, 0.01 deg and 0.05 % (1 uV for offsets, 0.1 pA for the disabled current). The
+datasheet run with the recipe (commit 25f55d5) also repeats the schematic view of the one before
+it (commit eefc870) seed by seed: every row's worst PVT value within 0.05 % at the same corner,
+every row's mean -/+ 3 sigma over 200 samples within 0.02 %; of the 3,600 single samples, 4
+moved by more than 0.05 %: two enable times (1.8596 -> 1.8705 us at seed 20261384: the last
+entry into the 0.1 % band is a threshold crossing that can jump by part of a ringing period), one
+disabled current (0.051 %) and one PSRR at DC (0.084 dB of 145 dB).
 
 ## Known weak spots to watch in simulation
 
