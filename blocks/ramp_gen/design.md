@@ -9,6 +9,14 @@ too far (the ADC's gain error, calibrated by the system). Sizes: `sizing.yaml`; 
 per-corner figures: `hand.py` / `hand_report.md`; the frozen table: `spec.yaml` / `milestone1.md`;
 measurements: `datasheet.md`.
 
+## Now (datasheet of commit 25f55d5, 2026-12-18)
+
+The schematic meets every row over full PVT and over mismatch. After extraction 74 of 81 corners
+meet every row; at the 7 others (all at 27 C) the bench's disabled operating point fails every DC
+method, so post-layout every bench row stands as not measured: that binds now, and it is the next
+issue's first item (a disabled operating point that converges). Details under 'Status and what is
+left' below; the bench's simulation speed under 'The bench's speed'.
+
 ## Circuit (xschem/ramp_gen.sch: 26 kit devices and the buffer)
 
 - **Bias core, IU = VEB(Q1)/R1.** Q1 (pnp_05v5_W3p40L3p40, diode-connected to VSS) carries IU

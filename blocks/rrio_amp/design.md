@@ -7,6 +7,16 @@ Compensation" (Fig. 1, eqs. (1)-(7)), in `sky130_fd_pr__{n,p}fet_g5v0d10v5` at
 the hand analysis now and by the schematic later); the figures quoted here come from
 `hand_report.md` (generated) and the frozen table in `milestone1.md`.
 
+## Now (datasheet of commit 25f55d5, 2026-12-18)
+
+The schematic meets every row over full PVT; over mismatch Iq, GM and PSRR at DC fail. The first
+post-layout run over full PVT (the benches now run the extracted layout about as fast as they
+ran the schematic before; 'The benches' speed recipe' below) shows what binds: phase margin
+59.33 deg at sf/125 C/3.0 V, gain margin 9.23 dB at ss/27 C/3.0 V and the enable time 2.015 us at
+sf/-40 C/3.6 V, all after extraction, and over mismatch PM, GM, Iq and enable. Next: the Monte
+Carlo statistics issue (PSRR at DC fails on the statistic, not on a sample), then the rrio_amp
+design issue. Figures: 'Status against the frozen table' below.
+
 ## Topology as we draw it (xschem/rrio_amp.sch)
 
 - **Input stage.** nMOS pair M1/M2 (100/2, 4 fingers) with tail M27, pMOS pair M3/M4 (200/2) with
