@@ -176,8 +176,6 @@ class Pair:
     diffs: list[str] = field(default_factory=list)
     fast_values: dict = field(default_factory=dict)
     plain_values: dict = field(default_factory=dict)
-    fast_records: list = field(default_factory=list)
-    plain_records: list = field(default_factory=list)
 
 
 @dataclass
@@ -222,7 +220,7 @@ def pair(where: str, part: str, b: bench.Bench, corner: Corner, fast, fast_dir: 
         if isinstance(res, Exception):
             raise AssertionError(f"{where}: the {name} run ({part} {'in' if name == 'fast' else 'taken out'}) "
                                  f"failed: {res}")
-    out = Pair(where, fast.elapsed_s, plain.elapsed_s, fast_records=fast.records, plain_records=plain.records)
+    out = Pair(where, fast.elapsed_s, plain.elapsed_s)
     if len(fast.records) != len(plain.records):
         out.diffs.append(f"{where}: {len(fast.records)} result lines (fast) vs {len(plain.records)} (plain)")
     for i, (ra, rb) in enumerate(zip(fast.records, plain.records)):
@@ -231,24 +229,3 @@ def pair(where: str, part: str, b: bench.Bench, corner: Corner, fast, fast_dir: 
     out.plain_values = bench._reduce(b, corner, plain.records, plain_dir)
     out.diffs += differences(out.fast_values, out.plain_values, f"{where} ->", skip)
     return out
-
-
-def compare(block: str, bench_name: str, view: str, corner: Corner, part: str, root: Path, build: Path,
-            seed: int | None = None, variables: dict | None = None, timeout_s: float = 3600.0,
-            skip: set[str] = frozenset()) -> Pair:
-    """The bench at `corner` (sample `seed`) as the kit runs it and with `part` taken out, both runs
-    side by side."""
-    point = Point(corner, seed, variables or {})
-    job, b = job_for(block, bench_name, view, point, build)
-    where = f"{block}:{bench_name} {view} {point.name}"
-    results = {}
-
-    def go(name: str, patch: str | None) -> None:
-        results[name] = run_folder(job, root / name, patch, timeout_s)
-
-    threads = [threading.Thread(target=go, args=a) for a in (("fast", None), ("plain", part))]
-    for t in threads:
-        t.start()
-    for t in threads:
-        t.join()
-    return pair(where, part, b, corner, results["fast"], root / "fast", results["plain"], root / "plain", skip)

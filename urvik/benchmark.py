@@ -17,10 +17,10 @@ import json
 import math
 from dataclasses import asdict, dataclass, field
 
-from . import BLOCKS, BUILD, mismatch
+from . import BUILD, mismatch
 from .bench import MC_BATCH
 from .check import run_check
-from .corners import parse
+from .corners import Corner, parse
 from .errors import UrvikError
 from .report import write_atomic
 
@@ -44,8 +44,14 @@ class ViewCost:
     mc_groups: list[dict] = field(default_factory=list)
 
 
+def analysis_share(n_starts: int, load_s: float, sim_s: float) -> float:
+    """The share of `sim_s` (ngspice time over `n_starts` starts) not spent loading the library."""
+    return max(0.0, 1 - n_starts * load_s / sim_s) if sim_s else 0.0
+
+
 def _committed_schematic_mc(block: str) -> dict | None:
-    path = BLOCKS / block / "datasheet" / "data.json"
+    from .datasheet import data_path
+    path = data_path(block)
     if not path.is_file():
         return None
     return json.loads(path.read_text())["views"].get("schematic", {}).get("mismatch")
@@ -60,7 +66,7 @@ def estimate_mc(block: str, view: str, rows: list[dict], runs, load_s: float, co
     groups, total, longest, n_all = [], 0.0, 0.0, 0
     for (bname, cname), g in p.groups.items():
         c = parse(cname)
-        pvt = f"{c.process}_{cname.split('_', 2)[2]}"          # sf_mm_125C_3v0 -> sf_125C_3v0
+        pvt = Corner(c.process, c.temp_c, c.vdd_v).name            # sf_mm_125C_3v0 -> sf_125C_3v0
         if (bname, pvt) not in took:
             raise UrvikError(f"{block} {view}: no PVT run of {bname} at {pvt} to price its Monte Carlo with")
         per = max(took[(bname, pvt)] - load_s, 0.0)
@@ -83,8 +89,7 @@ def run(block: str, which: str, views: list[str], n_jobs: int | None, progress: 
         box: list = []
         res = run_check(block, which, BUILD, n_jobs=n_jobs, progress=progress, outcome_out=box, view=view)
         outcome = box[0]
-        n_runs = len(outcome.runs) + len(outcome.failed)
-        share = max(0.0, 1 - n_runs * load / res.sim_s) if res.sim_s else 0.0
+        share = analysis_share(len(outcome.runs) + len(outcome.failed), load, res.sim_s)
         cores = _cores(n_jobs)
         n, mc_s, mc_wall, groups = estimate_mc(block, view, [asdict(r) for r in res.rows], outcome.runs, load, cores,
                                                sch_mc)

@@ -89,12 +89,13 @@ def cmd_benchmark(args) -> int:
     for b in blocks:
         if not (BLOCKS / b / "benches.py").is_file():
             raise UrvikError(f"no block '{b}' (blocks/{b}/benches.py not found)")
-    views_of = {b: ["schematic", "layout"] if args.view == "both" else [args.view] for b in blocks}
+    views_of = {}
     for b in blocks:
-        if "layout" in views_of[b] and not (BLOCKS / b / "mag" / f"{b}.tcl").is_file():
-            if args.view == "layout":
-                raise UrvikError(f"{b} has no layout script (blocks/{b}/mag/{b}.tcl): no post-layout view to time")
-            views_of[b] = ["schematic"]
+        has_layout = (BLOCKS / b / "mag" / f"{b}.tcl").is_file()
+        if args.view == "layout" and not has_layout:
+            raise UrvikError(f"{b} has no layout script (blocks/{b}/mag/{b}.tcl): no post-layout view to time")
+        views_of[b] = {"both": ["schematic"] + (["layout"] if has_layout else []),
+                       "schematic": ["schematic"], "layout": ["layout"]}[args.view]
     total, costs = 0.0, []
     for b in blocks:
         for v in benchmark.run(b, args.corners, views_of[b], args.jobs, not args.quiet):

@@ -97,16 +97,14 @@ def _cores(n_jobs: int | None = None) -> int:
 
 
 def benchmark_line(block: str, which: str, res: CheckResult, outcome, n_jobs: int | None = None) -> str:
-    """Wall time and the share of ngspice time spent in analyses (not in loading the library);
-    written to build/<block>/benchmark_<set>.json."""
+    """Wall time and the share of ngspice time spent in analyses (not in loading the library), for
+    the datasheet's run record (`urvik benchmark` writes build/<block>/benchmark_<set>.json)."""
+    from .benchmark import analysis_share
     from .corners import parse
     from .ngspice import startup_cost_s
     t_load = startup_cost_s(BUILD / block / "runs" / "load_only", parse("tt_27C_3v3"))
     n_starts = len(outcome.runs) + len(outcome.failures)
-    share = max(0.0, 1 - n_starts * t_load / res.sim_s) if res.sim_s else 0.0
-    write_atomic(BUILD / block / f"benchmark_{which}.json", json.dumps(
-        {"corners": which, "wall_s": res.wall_s, "ngspice_s": res.sim_s, "starts": n_starts, "load_s": t_load,
-         "analysis_share": share, "cores": _cores(n_jobs)}, indent=1))
+    share = analysis_share(n_starts, t_load, res.sim_s)
     return (f"wall {res.wall_s:.0f} s on {_cores(n_jobs)} cores; {n_starts} ngspice starts at {t_load:.1f} s of "
             f"library load each, so {share:.0%} of the {res.sim_s:.0f} s of ngspice time went into analyses")
 

@@ -269,7 +269,6 @@ def run(job: Job, workdir: Path, timeout_s: float = DEFAULT_TIMEOUT_S, _batch: _
     """Run one job in `workdir`; Result or SimulationError (Interrupted if its batch was cancelled)."""
     if _batch is not None and _batch.cancelled:
         raise Interrupted("batch cancelled before this run started")
-    tools.require("ngspice")
     prepare(job, workdir)
     return execute(job, workdir, timeout_s, _batch)
 
