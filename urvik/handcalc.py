@@ -75,7 +75,7 @@ def loop_metrics(num: np.ndarray, den: np.ndarray, f_lo: float = 1e-2, f_hi: flo
 # --------------------------------------------------------------------------- CG compensated stage
 def cg_stage_tf(gm_out: float, gm_cg: float, rs: float, rl: float, cl: float, cc: float,
                 c1: float = 0.0, cx: float = 0.0) -> tuple[np.ndarray, np.ndarray]:
-    """Vout/Iin of the output stage with common-gate compensation (reference 000, Fig. 1b).
+    """Vout/Iin of the output stage with common-gate compensation ("A Rail-to-Rail Input/Output Amplifier Using Common-Gate Frequency Compensation", Fig. 1b).
 
     Nodes: v1 (output-device gate, Rs || C1, fed by Iin), vx (common-gate source, Cx), vout (RL || CL).
     Cc runs from vout to vx; the common-gate device (transconductance gm_cg, gate at AC ground)
@@ -93,7 +93,7 @@ def cg_stage_tf(gm_out: float, gm_cg: float, rs: float, rl: float, cl: float, cc
 
 
 def eq4_tf(gm24, gm26, rs, rl, cl, cc):
-    """Eq. (4) of reference 000 written out literally (the check on cg_stage_tf)."""
+    """Eq. (4) of "A Rail-to-Rail Input/Output Amplifier Using Common-Gate Frequency Compensation" written out literally (the check on cg_stage_tf)."""
     num = -gm24 * rs * rl * np.array([cc, gm26])
     den = np.array([rl * cl * cc, (1 + gm24 * rs) * gm26 * rl * cc + cc + gm26 * rl * cl, gm26])
     return num, den

@@ -1,5 +1,5 @@
 """Hand analysis of rrio_amp as code: device operating points from the kit's models (ngspice op
-at tt/ss/ff x -40/27/125 C), then reference 000's equations and a small-signal model of the
+at tt/ss/ff x -40/27/125 C), then the equations of "A Rail-to-Rail Input/Output Amplifier Using Common-Gate Frequency Compensation" and a small-signal model of the
 amplifier. Every figure is printed with its unit, per corner, and its worst case.
 
 Entry point for the kit: `analyse(ctx) -> HandResult` (called by `urvik hand rrio_amp`).

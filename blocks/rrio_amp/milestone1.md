@@ -13,7 +13,7 @@ Written by `urvik milestone rrio_amp` on 2026-12-16 from `spec.yaml` and the han
 | offset_3sigma_mv | <= 5 | 3.73 (ff_125C_3v3) | <= 5 | mV | confirmed | hand analysis meets the brief's figure: margin +1.27 mV |
 | idis_27c_na | <= 50 | 0.015 (tt_27C_3v3) | <= 50 | nA | confirmed | hand analysis meets the brief's figure: margin +50 nA |
 | area_mm2 | <= 0.03 | 0.023 (-) | <= 0.03 | mm2 | confirmed | hand analysis meets the brief's figure: margin +0.00737 mm2 |
-| ugb_cm_ends_mhz | - | 7.034 (ff_125C_3v3) | >= 6 | MHz | added | At the range ends one pair carries the input alone, so gm and the UGB halve (no gm control in reference 000's topology). Hand analysis: 7.0 MHz worst (ff, 125 C) against 16 MHz at mid-range; the limit leaves ~15 % below the hand figure for the model's gm spread. |
+| ugb_cm_ends_mhz | - | 7.034 (ff_125C_3v3) | >= 6 | MHz | added | At the range ends one pair carries the input alone, so gm and the UGB halve (no gm control in the topology of Fig. 1 of 'A Rail-to-Rail Input/Output Amplifier Using Common-Gate Frequency Compensation'). Hand analysis: 7.0 MHz worst (ff, 125 C) against 16 MHz at mid-range; the limit leaves ~15 % below the hand figure for the model's gm spread. |
 | gain_margin_db | - | 18.846 (ss_125C_3v3) | >= 10 | dB | added | Customary floor for a buffer whose load may vary; hand analysis of the three-pole loop (C1, Cx, folding node) gives more. |
 | sr_v_per_us | - | 6.115 (tt_m40C_3v3) | >= 3.3 | V/us | added | Needed, not just achieved: a 1.65 V step must slew within 0.5 us, a quarter of the 2 us enable-to-settled budget. Hand analysis (one pair's tail current into Cc) gives about twice that. |
 | thd_db | - | -83.111 (ss_125C_3v3) [thd_10k_db] | <= -54 | dB | added | Half an LSB of the 8-bit ADC this amplifier buffers: 20 log10(0.5/256) = -54 dB. The reference measured -51.6 dB with 150 pF; hand analysis (loop gain at 10 kHz over an assumed 10 % open-loop distortion) gives far better. |
