@@ -23,7 +23,8 @@ extracted layout (built from its Magic script, LVS-matched first), holds each ro
 table against its limit and writes the datasheet with both columns side by side, the commit it
 was made from and its figures as data (`datasheet/data.json`), then samples every row over
 mismatch in both views (below). It costs about 77 minutes on 6 of this machine's cores for both
-blocks (the committed datasheets, commit 25f55d5, 2026-12-18: rrio_amp 30 min, ramp_gen 46 min;
+blocks (the job of commit 25f55d5, 2026-12-18: rrio_amp 30 min, ramp_gen 46 min; rrio_amp's alone
+took 28.7 min on all 8 cores at commit a5b02db;
 `make benchmark` estimates it without running the Monte Carlo, see Speed). `make test` runs the fast tier, then: the layout
 built from its script with zero errors on both DRC decks, a unique LVS match and an extracted
 netlist; the benches and the spec check at the CI corners (tt_27C_3v3, ss_125C_3v0, ff_m40C_3v6
@@ -95,7 +96,7 @@ sampled again.
 
 | block | what | status | datasheet |
 |---|---|---|---|
-| rrio_amp | rail-to-rail I/O class-AB amplifier, common-gate compensation (one MIM Cc) | spec frozen (milestone 1); schematic, benches, layout (DRC 0 on both decks, LVS match, 0.02977 mm2) and planted faults done. Datasheet of commit 25f55d5 (5th iteration, both views over full PVT and the rule's Monte Carlo): schematic, all 20 rows pass over full PVT; over mismatch (200 samples a row at its worst corner) 15 of 18 pass: Iq 155.6 uA, GM 9.76 dB and PSRR at DC 57.0 dB (mean -/+ 3 sigma) fail. After extraction, over full PVT 17 of 20 pass: PM 59.33 deg (sf/125 C/3.0 V), enable 2.015 us (sf/-40 C/3.6 V) and GM 9.23 dB (ss/27 C/3.0 V) fail; over mismatch (200 or 50 samples by the rule) 13 of 18 pass: PM, Iq, enable, GM and PSRR at DC fail. Not shown yet: several cross-checks (`unmet.yaml`) | [datasheet](blocks/rrio_amp/datasheet.md), [design](blocks/rrio_amp/design.md), [hand analysis](blocks/rrio_amp/hand_report.md), [milestone 1](blocks/rrio_amp/milestone1.md) |
+| rrio_amp | rail-to-rail I/O class-AB amplifier, common-gate compensation (one MIM Cc) | spec frozen (milestone 1); schematic, benches, layout (DRC 0 on both decks, LVS match, 0.02977 mm2) and planted faults done. Datasheet of commit a5b02db (5th iteration, both views over full PVT and the rule's Monte Carlo): schematic, all 20 rows pass over full PVT; over mismatch (200 samples a row at its worst corner) 15 of 18 pass: Iq 155.6 uA, GM 9.76 dB and PSRR at DC 57.0 dB (mean -/+ 3 sigma) fail. After extraction, over full PVT 17 of 20 pass: PM 59.33 deg (sf/125 C/3.0 V), enable 2.015 us (sf/-40 C/3.6 V) and GM 9.23 dB (ss/27 C/3.0 V) fail; over mismatch (200 or 50 samples by the rule) 13 of 18 pass: PM, Iq, enable, GM and PSRR at DC fail. Not shown yet: several cross-checks (`unmet.yaml`) | [datasheet](blocks/rrio_amp/datasheet.md), [design](blocks/rrio_amp/design.md), [hand analysis](blocks/rrio_amp/hand_report.md), [milestone 1](blocks/rrio_amp/milestone1.md) |
 | ramp_gen | ramp of an 8-bit single-slope ADC: VBE/R bias (pnp_05v5, res_xhigh_po) charging a MIM capacitor, reset/start, buffered by rrio_amp; DNL/INL of every code from a behavioural converter driven by the simulated ramp | spec frozen (milestone 1); schematic, ramp bench and behavioural converter done; layout (rrio_amp placed as its own cell; DRC 0 on both decks, LVS match, 0.0586 mm2). Datasheet of commit 25f55d5 (both views over full PVT, 81 corners, and the rule's Monte Carlo): schematic, all 15 rows pass; over mismatch (200 samples a row) 14 of 14 pass (slope spread 64.1 % at 3 sigma). After extraction 74 of 81 corners ran and pass every row; at the other 7 (tt, ss at 3.0/3.3 V, ll, hh, hl, lh, all at 27 C) the disabled operating point failed every DC method, so every bench row is not measured (only the area passes); over mismatch 11 of 12 sampled rows pass, the disabled current not measured (one sample's operating point failed), the slope rows not sampled. Not shown yet: planted faults, cross-checks (`unmet.yaml`) | [datasheet](blocks/ramp_gen/datasheet.md), [design](blocks/ramp_gen/design.md), [hand analysis](blocks/ramp_gen/hand_report.md), [milestone 1](blocks/ramp_gen/milestone1.md) |
 
 ## Speed
@@ -137,8 +138,10 @@ Per run on the extracted layout (tt 27 C, this machine): rrio_amp's loop gain 2.
 
 `make benchmark` runs every view's full PVT set of both blocks, timed, and prices the datasheet
 job's Monte Carlo at the rule's sample counts from those runs (`urvik/benchmark.py`). The
-committed datasheets' job (commit 25f55d5, 2026-12-18, on 6 of this machine's 8 cores while CI
-ran on the other two; 76.7 min in all with the hand analysis, layout builds and plots) and
+datasheet job of commit 25f55d5 (2026-12-18, on 6 of this machine's 8 cores while CI ran on the
+other two; 76.7 min in all with the hand analysis, layout builds and plots; rrio_amp's datasheet
+was made again at commit a5b02db after a comment-only change of its spec.yaml, with the same
+figures to 8 digits but the post-layout PSRR at DC over mismatch, 54.04 -> 54.03 dB) and
 `make benchmark`'s estimate of it (`make benchmark` on commit f82409c, 2026-12-18, the same 6 cores: 77.9 min in all; it also found the same 7 failing post-layout corners and exits 1 for them):
 
 | block, view | full PVT: runs, wall, ngspice time | Monte Carlo: samples, wall, ngspice time | benchmark's estimate of the view's job |

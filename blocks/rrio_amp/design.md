@@ -7,7 +7,7 @@ Compensation" (Fig. 1, eqs. (1)-(7)), in `sky130_fd_pr__{n,p}fet_g5v0d10v5` at
 the hand analysis now and by the schematic later); the figures quoted here come from
 `hand_report.md` (generated) and the frozen table in `milestone1.md`.
 
-## Now (datasheet of commit 25f55d5, 2026-12-18)
+## Now (datasheet of commit a5b02db, 2026-12-18)
 
 The schematic meets every row over full PVT; over mismatch Iq, GM and PSRR at DC fail. The first
 post-layout run over full PVT (the benches now run the extracted layout about as fast as they
@@ -377,7 +377,7 @@ re-applied: a well that stays bootstrapped, or a reason the ramp can afford it.
 
 ## Status against the frozen table
 
-From the committed datasheet (commit 25f55d5, 2026-12-18, `urvik datasheet rrio_amp`: both views
+From the committed datasheet (commit a5b02db, 2026-12-18, `urvik datasheet rrio_amp`: both views
 over full PVT and the rule's Monte Carlo, the first datasheet with the post-layout view over full
 PVT; the 5th-iteration design, g1 above). Every figure below is that run's.
 
